@@ -1,0 +1,49 @@
+# ------------------------------------------------------------------------------
+# Makefile    builds, simulates and signs off himpreamp
+# ------------------------------------------------------------------------------
+
+CONFIG   := signoff/himpreamp.toml
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON   ?= python3
+JOBS     ?= $(shell nproc)
+
+# benches of the locked transistor rows
+BENCHES  := pre_ac pre_noise pre_psrr pre_pm vga_pm chan_gain chan_thd chan_thd15 \
+            chan_power bias_start chan_tran
+
+.PHONY: all main build unit test signoff gmid plots clean
+
+# ---- main job: every locked bench at tt ----------------------------------------
+all: main
+
+main: build
+	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/signoff/main-tt ; \
+	status=$$? ; cat build/signoff/main-tt/spec/table.md ; exit $$status
+
+# ---- views -----------------------------------------------------------------------
+# Every view is a hand-written netlist so far; build checks that each configuration reads.
+build:
+	@for config in $(CONFIGS); do signoff validate $$config || exit 1; done
+
+# ---- tests and sign-off ------------------------------------------------------
+unit:
+	$(PYTHON) tests/run.py
+
+signoff: build
+	@status=0 ; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config -j $(JOBS) || status=1 ; \
+	done ; \
+	echo "---- signoff/pending ----" ; cat signoff/pending ; exit $$status
+
+test: unit signoff
+
+# ---- characterisation ----------------------------------------------------------
+gmid: build
+	for corner in tt ss_cold; do \
+	  signoff sim $(CONFIG) gmid_n gmid_p --corner $$corner -j 2 --out build/signoff/gmid-$$corner || exit 1 ; \
+	done
+	$(PYTHON) benches/plot_gmid.py build/signoff/gmid-tt build/signoff/gmid-ss_cold
+
+clean:
+	rm -rf build

@@ -1,0 +1,111 @@
+chan_gain: channel gain at every code, both channels
+* ------------------------------------------------------------------------------
+* chan_gain.sp    channel gain, mute and separation at 1 kHz
+* ------------------------------------------------------------------------------
+
+.include ../cells/himpreamp.spice
+.option gmin=1e-15
+
+.param b0=1 b1=0 b2=0 b3=0 bsel=0 aca=1 acb=0
+
+* ---- supply ------------------------------------------------------------------
+vdd vdd 0 {vdd}
+
+* ---- sensors -------------------------------------------------------------------
+vsa sa 0 dc 0 ac {aca}
+csa sa in_a 100p
+rsa sa in_a 100G
+vsb sb 0 dc 0 ac {acb}
+csb sb in_b 100p
+rsb sb in_b 100G
+
+* ---- controls through 1 kOhm -------------------------------------------------
+vg0  g0d  0 {b0*vdd}
+vg1  g1d  0 {b1*vdd}
+vg2  g2d  0 {b2*vdd}
+vg3  g3d  0 {b3*vdd}
+vsel seld 0 {bsel*vdd}
+vset setd 0 0
+rg0  g0d  g0  1k
+rg1  g1d  g1  1k
+rg2  g2d  g2  1k
+rg3  g3d  g3  1k
+rsel seld sel 1k
+rset setd settle 1k
+
+* ---- channel and ADC load ----------------------------------------------------
+xdut in_a in_b out vmid sel g0 g1 g2 g3 settle vdd 0 himpreamp
+radc out adc 1k
+cadc adc 0 10p
+
+.control
+save out vmid
+
+* codes 1 to 15, channel A then B
+foreach channel 0 1
+  foreach code 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let value = $code
+    let bit0 = value - 2*floor(value/2)
+    let bit1 = floor(value/2) - 2*floor(value/4)
+    let bit2 = floor(value/4) - 2*floor(value/8)
+    let bit3 = floor(value/8)
+    let other = 1 - $channel
+    alterparam b0 = $&bit0
+    alterparam b1 = $&bit1
+    alterparam b2 = $&bit2
+    alterparam b3 = $&bit3
+    alterparam bsel = $channel
+    alterparam aca = $&other
+    alterparam acb = $channel
+    reset
+    ac lin 1 1k 1k
+    let gain = real(vdb(out))
+    let error = gain[0] - 40 - 20*log10(value)
+    echo "gain_err_db = $&error"
+  end
+end
+
+* offset at code 15, channel A
+alterparam b0 = 1
+alterparam b1 = 1
+alterparam b2 = 1
+alterparam b3 = 1
+alterparam bsel = 0
+alterparam aca = 1
+alterparam acb = 0
+reset
+op
+let offset = 1000*(v(out) - v(vmid))
+echo "out_offset_mv = $&offset"
+
+* separation: channel A selected, tone on B
+ac lin 1 1k 1k
+let selected = real(vdb(out))
+set selected = $&selected
+alterparam aca = 0
+alterparam acb = 1
+reset
+ac lin 1 1k 1k
+let leaked = real(vdb(out))
+let separation = $selected - leaked[0]
+echo "separation_db = $&separation"
+
+* mute: code 0 against code 1
+alterparam b1 = 0
+alterparam b2 = 0
+alterparam b3 = 0
+alterparam aca = 1
+alterparam acb = 0
+reset
+ac lin 1 1k 1k
+let coded = real(vdb(out))
+set coded = $&coded
+alterparam b0 = 0
+reset
+ac lin 1 1k 1k
+let muted = real(vdb(out))
+let mute = $coded - muted[0]
+echo "mute_db = $&mute"
+.endc
+
+.end

@@ -1,0 +1,65 @@
+chan_step: output DC shift after a code step and a channel switch
+* ------------------------------------------------------------------------------
+* chan_step.sp    code 0 to 15, then channel A to B
+* ------------------------------------------------------------------------------
+
+.include ../cells/himpreamp.spice
+.option gmin=1e-15
+
+* code steps to 15 at tcode, sel to B at tsel; final=1 holds the end state for the op
+.param tcode=0.5m tsel=3m final=0 selstart=0 selend=1
+
+* ---- supply ------------------------------------------------------------------
+vdd vdd 0 {vdd}
+
+* ---- quiet sensors ---------------------------------------------------------------
+vsa sa 0 0
+csa sa in_a 100p
+rsa sa in_a 100G
+vsb sb 0 0
+csb sb in_b 100p
+rsb sb in_b 100G
+
+* ---- controls through 1 kOhm, 10 ns edges ------------------------------------
+vg0  g0d  0 pwl(0 {vdd*final} {tcode} {vdd*final} {tcode+10n} {vdd})
+vg1  g1d  0 pwl(0 {vdd*final} {tcode} {vdd*final} {tcode+10n} {vdd})
+vg2  g2d  0 pwl(0 {vdd*final} {tcode} {vdd*final} {tcode+10n} {vdd})
+vg3  g3d  0 pwl(0 {vdd*final} {tcode} {vdd*final} {tcode+10n} {vdd})
+vsel seld 0 pwl(0 {vdd*selstart} {tsel} {vdd*selstart} {tsel+10n} {vdd*selend})
+vset setd 0 0
+rg0  g0d  g0  1k
+rg1  g1d  g1  1k
+rg2  g2d  g2  1k
+rg3  g3d  g3  1k
+rsel seld sel 1k
+rset setd settle 1k
+
+* ---- channel and ADC load ----------------------------------------------------
+xdut in_a in_b out vmid sel g0 g1 g2 g3 settle vdd 0 himpreamp
+radc out adc 1k
+cadc adc 0 10p
+
+.control
+save out
+tran 2u 4m 0 2u
+meas tran after_code find v(out) at=1.5m
+meas tran after_sel find v(out) at=4m
+set after_code = $&after_code
+set after_sel = $&after_sel
+
+* end states, as operating points
+alterparam final = 1
+alterparam selend = 0
+reset
+op
+let shift = 1000*($after_code - v(out))
+echo "step_code_mv = $&shift"
+alterparam selstart = 1
+alterparam selend = 1
+reset
+op
+let shift = 1000*($after_sel - v(out))
+echo "step_sel_mv = $&shift"
+.endc
+
+.end

@@ -1,0 +1,189 @@
+# ------------------------------------------------------------------------------
+# test_measure.py    tests of the THD and tone measurements
+# ------------------------------------------------------------------------------
+
+import math
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import thd  # noqa: E402
+import tone  # noqa: E402
+import waves  # noqa: E402
+
+
+def write(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as stream:
+        stream.write(" ".join(names) + "\n")
+        for row in rows:
+            stream.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+
+
+def run(script, *arguments):
+    return subprocess.run([sys.executable, str(ROOT / "benches" / script), *map(str, arguments)],
+                          capture_output=True, text=True)
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        name, _, value = line.partition(" = ")
+        found.setdefault(name.strip(), []).append(float(value))
+    return found
+
+
+# ---- THD -----------------------------------------------------------------------
+
+class Thd(unittest.TestCase):
+    time = np.arange(0, 3e-3, 1e-6) + 1e-3
+
+    def tone(self, second, third, drift=0.0):
+        phase = 2 * math.pi * 1000 * self.time + 0.3
+        return 0.9 + 0.5 * np.sin(phase) + 0.5 * second * np.sin(2 * phase + 1) + 0.5 * third * np.cos(3 * phase) \
+            + drift * (self.time - self.time[0])
+
+    def test_known_harmonics(self):
+        value, frequency = thd.thd_pct(self.time, self.tone(0.01, 0.005))
+        self.assertAlmostEqual(value, 100 * math.hypot(0.01, 0.005), delta=1e-4)
+        self.assertAlmostEqual(frequency, 1000, delta=0.01)
+
+    def test_second_harmonic_alone(self):
+        value, _ = thd.thd_pct(self.time, self.tone(0.004, 0))
+        self.assertAlmostEqual(value, 0.4, delta=1e-4)
+
+    def test_pure_tone_with_drift(self):
+        value, _ = thd.thd_pct(self.time, self.tone(0, 0, drift=5.0))
+        self.assertLess(value, 1e-4)
+
+    def test_tone_off_the_bin_grid(self):
+        time = np.arange(0, 2.37e-3, 1e-6)
+        phase = 2 * math.pi * 1130 * time
+        value, frequency = thd.thd_pct(time, np.sin(phase) + 0.02 * np.sin(3 * phase))
+        self.assertAlmostEqual(value, 2.0, delta=1e-3)
+        self.assertAlmostEqual(frequency, 1130, delta=0.01)
+
+    def test_command_prints_figure(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "thd.csv"
+            write(path, {"time": self.time, "out": self.tone(0.003, 0.004)})
+            done = run("thd.py", path)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertAlmostEqual(figures(done.stdout)["thd_pct"][0], 0.5, delta=1e-4)
+
+    def test_case_file(self):
+        done = run("thd.py", CASES / "thd_two_percent.csv")
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertAlmostEqual(figures(done.stdout)["thd_pct"][0], 2.0, delta=1e-3)
+
+    def test_missing_file_fails(self):
+        done = run("thd.py", CASES / "no_such_record.csv")
+        self.assertNotEqual(done.returncode, 0)
+        self.assertNotIn("thd_pct", done.stdout)
+
+    def test_garbled_file_fails(self):
+        done = run("thd.py", CASES / "garbled_record.csv")
+        self.assertNotEqual(done.returncode, 0)
+        self.assertNotIn("thd_pct", done.stdout)
+
+    def test_missing_column_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "thd.csv"
+            write(path, {"time": self.time, "other": self.tone(0, 0)})
+            done = run("thd.py", path)
+        self.assertNotEqual(done.returncode, 0)
+
+    def test_flat_record_fails(self):
+        with self.assertRaises(waves.RecordError):
+            thd.thd_pct(self.time, np.full_like(self.time, 0.9))
+
+    def test_uneven_grid_fails(self):
+        time = np.sort(np.random.default_rng(7).uniform(0, 1e-3, 500))
+        with self.assertRaises(waves.RecordError):
+            thd.thd_pct(time, np.sin(2 * math.pi * 1000 * time))
+
+
+# ---- tone error ----------------------------------------------------------------
+
+class Tone(unittest.TestCase):
+    period = 1 / 32000
+
+    def record(self, gain_a=1.0, gain_b=1.0, code_a=4, code_b=4):
+        time = np.arange(0, 10e-3, self.period) + 3e-6
+        second = time >= 5e-3
+        in_a = 0.9 + 1e-3 * np.sin(2 * math.pi * 1000 * time)
+        in_b = 0.9 + 1e-3 * np.sin(2 * math.pi * 1250 * time + 1.1)
+        code = np.where(second, code_b, code_a)
+        gain = np.where(second, gain_b, gain_a) * 100 * code
+        selected = np.where(second, in_b, in_a)
+        out = 0.9 + gain * (selected - 0.9) * 1 + 0.01 * np.sin(2 * math.pi * 1000 * time + 0.2) * second
+        bits = {f"g{bit}": 1.8 * ((code >> bit) & 1) for bit in range(4)}
+        return {"time": time, "held": out, "src_a": in_a, "src_b": in_b, "sel": 1.8 * second, **bits,
+                "vdd": np.full_like(time, 1.8)}
+
+    def test_exact_gain_reads_zero(self):
+        found = tone.tone_errors(self.record(), 32, 64)
+        self.assertEqual([(channel, code) for channel, code, *_ in found], [("a", 4), ("b", 4)])
+        for *_, error in found:
+            self.assertAlmostEqual(error, 0.0, delta=0.02)
+
+    def test_channel_errors_in_both_orders(self):
+        first = tone.tone_errors(self.record(gain_a=1.1, gain_b=0.5), 32, 64)
+        second = tone.tone_errors(self.record(gain_a=0.5, gain_b=1.1), 32, 64)
+        self.assertAlmostEqual(first[0][3], 20 * math.log10(1.1), delta=0.02)
+        self.assertAlmostEqual(first[1][3], 20 * math.log10(0.5), delta=0.02)
+        self.assertAlmostEqual(second[0][3], 20 * math.log10(0.5), delta=0.02)
+        self.assertAlmostEqual(second[1][3], 20 * math.log10(1.1), delta=0.02)
+
+    def test_code_is_read_from_the_bits(self):
+        found = tone.tone_errors(self.record(code_a=3, code_b=12), 32, 64)
+        self.assertEqual([code for _, code, *_ in found], [3, 12])
+        for *_, error in found:
+            self.assertAlmostEqual(error, 0.0, delta=0.02)
+
+    def test_selected_input_is_used(self):
+        found = tone.tone_errors(self.record(), 32, 64)
+        self.assertAlmostEqual(found[0][2], 1000, delta=1)
+        self.assertAlmostEqual(found[1][2], 1250, delta=1)
+
+    def test_command_prints_each_channel(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "tone.csv"
+            write(path, self.record(gain_a=2.0))
+            done = run("tone.py", path)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        errors = figures(done.stdout)["tone_err_db"]
+        self.assertEqual(len(errors), 2)
+        self.assertAlmostEqual(errors[0], 20 * math.log10(2.0), delta=0.02)
+        self.assertAlmostEqual(errors[1], 0.0, delta=0.02)
+
+    def test_code_zero_fails(self):
+        with self.assertRaises(waves.RecordError):
+            tone.tone_errors(self.record(code_b=0), 32, 64)
+
+    def test_short_record_fails(self):
+        with self.assertRaises(waves.RecordError):
+            tone.tone_errors(self.record(), 32, 1000)
+
+    def test_missing_file_fails(self):
+        done = run("tone.py", CASES / "no_such_record.csv")
+        self.assertNotEqual(done.returncode, 0)
+        self.assertNotIn("tone_err_db", done.stdout)
+
+    def test_garbled_file_fails(self):
+        done = run("tone.py", CASES / "garbled_record.csv")
+        self.assertNotEqual(done.returncode, 0)
+        self.assertNotIn("tone_err_db", done.stdout)
+
+
+if __name__ == "__main__":
+    unittest.main()
