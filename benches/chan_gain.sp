@@ -3,8 +3,8 @@ chan_gain: channel gain at every code, both channels
 * chan_gain.sp    channel gain, mute and separation at 1 kHz
 * ------------------------------------------------------------------------------
 
-.include ../cells/himpreamp.spice
-.option gmin=1e-15
+.include channel.spice
+.option gmin=1e-13
 
 .param b0=1 b1=0 b2=0 b3=0 bsel=0 aca=1 acb=0
 
@@ -12,29 +12,18 @@ chan_gain: channel gain at every code, both channels
 vdd vdd 0 {vdd}
 
 * ---- sensors -------------------------------------------------------------------
-vsa sa 0 dc 0 ac {aca}
-csa sa in_a 100p
-rsa sa in_a 100G
-vsb sb 0 dc 0 ac {acb}
-csb sb in_b 100p
-rsb sb in_b 100G
+vsa src_a 0 dc 0 ac {aca}
+vsb src_b 0 dc 0 ac {acb}
 
-* ---- controls through 1 kOhm -------------------------------------------------
+* ---- controls -----------------------------------------------------------------
 vg0  g0d  0 {b0*vdd}
 vg1  g1d  0 {b1*vdd}
 vg2  g2d  0 {b2*vdd}
 vg3  g3d  0 {b3*vdd}
 vsel seld 0 {bsel*vdd}
 vset setd 0 0
-rg0  g0d  g0  1k
-rg1  g1d  g1  1k
-rg2  g2d  g2  1k
-rg3  g3d  g3  1k
-rsel seld sel 1k
-rset setd settle 1k
 
-* ---- channel and ADC load ----------------------------------------------------
-xdut in_a in_b out vmid sel g0 g1 g2 g3 settle vdd 0 himpreamp
+* ---- ADC load ------------------------------------------------------------------
 radc out adc 1k
 cadc adc 0 10p
 
@@ -60,7 +49,7 @@ foreach channel 0 1
     reset
     ac lin 1 1k 1k
     let gain = real(vdb(out))
-    let error = gain[0] - 40 - 20*log10(value)
+    let error = gain - 40 - 20*log10(value)
     echo "gain_err_db = $&error"
   end
 end
@@ -87,7 +76,7 @@ alterparam acb = 1
 reset
 ac lin 1 1k 1k
 let leaked = real(vdb(out))
-let separation = $selected - leaked[0]
+let separation = $selected - leaked
 echo "separation_db = $&separation"
 
 * mute: code 0 against code 1
@@ -104,7 +93,7 @@ alterparam b0 = 0
 reset
 ac lin 1 1k 1k
 let muted = real(vdb(out))
-let mute = $coded - muted[0]
+let mute = $coded - muted
 echo "mute_db = $&mute"
 .endc
 

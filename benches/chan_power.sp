@@ -3,36 +3,25 @@ chan_power: channel supply power with a tone
 * chan_power.sp    mean supply power, code 1, 10 mVpp at 1 kHz
 * ------------------------------------------------------------------------------
 
-.include ../cells/himpreamp.spice
-.option gmin=1e-15
+.include channel.spice
+.option gmin=1e-13
 
 * ---- supply ------------------------------------------------------------------
 vdd vdd 0 {vdd}
 
 * ---- sensors -------------------------------------------------------------------
-vsa sa 0 dc 0 sin(0 5m 1k)
-csa sa in_a 100p
-rsa sa in_a 100G
-vsb sb 0 dc 0
-csb sb in_b 100p
-rsb sb in_b 100G
+vsa src_a 0 dc 0 sin(0 5m 1k)
+vsb src_b 0 dc 0
 
-* ---- controls through 1 kOhm -------------------------------------------------
+* ---- controls -----------------------------------------------------------------
 vg0  g0d  0 {vdd}
 vg1  g1d  0 0
 vg2  g2d  0 0
 vg3  g3d  0 0
 vsel seld 0 0
 vset setd 0 0
-rg0  g0d  g0  1k
-rg1  g1d  g1  1k
-rg2  g2d  g2  1k
-rg3  g3d  g3  1k
-rsel seld sel 1k
-rset setd settle 1k
 
-* ---- channel and ADC load ----------------------------------------------------
-xdut in_a in_b out vmid sel g0 g1 g2 g3 settle vdd 0 himpreamp
+* ---- ADC load ------------------------------------------------------------------
 radc out adc 1k
 cadc adc 0 10p
 

@@ -3,8 +3,8 @@ chan_step: output DC shift after a code step and a channel switch
 * chan_step.sp    code 0 to 15, then channel A to B
 * ------------------------------------------------------------------------------
 
-.include ../cells/himpreamp.spice
-.option gmin=1e-15
+.include channel.spice
+.option gmin=1e-13
 
 * code steps to 15 at tcode, sel to B at tsel; final=1 holds the end state for the op
 .param tcode=0.5m tsel=3m final=0 selstart=0 selend=1
@@ -13,29 +13,18 @@ chan_step: output DC shift after a code step and a channel switch
 vdd vdd 0 {vdd}
 
 * ---- quiet sensors ---------------------------------------------------------------
-vsa sa 0 0
-csa sa in_a 100p
-rsa sa in_a 100G
-vsb sb 0 0
-csb sb in_b 100p
-rsb sb in_b 100G
+vsa src_a 0 0
+vsb src_b 0 0
 
-* ---- controls through 1 kOhm, 10 ns edges ------------------------------------
+* ---- controls, 10 ns edges ---------------------------------------------------
 vg0  g0d  0 pwl(0 {vdd*final} {tcode} {vdd*final} {tcode+10n} {vdd})
 vg1  g1d  0 pwl(0 {vdd*final} {tcode} {vdd*final} {tcode+10n} {vdd})
 vg2  g2d  0 pwl(0 {vdd*final} {tcode} {vdd*final} {tcode+10n} {vdd})
 vg3  g3d  0 pwl(0 {vdd*final} {tcode} {vdd*final} {tcode+10n} {vdd})
 vsel seld 0 pwl(0 {vdd*selstart} {tsel} {vdd*selstart} {tsel+10n} {vdd*selend})
 vset setd 0 0
-rg0  g0d  g0  1k
-rg1  g1d  g1  1k
-rg2  g2d  g2  1k
-rg3  g3d  g3  1k
-rsel seld sel 1k
-rset setd settle 1k
 
-* ---- channel and ADC load ----------------------------------------------------
-xdut in_a in_b out vmid sel g0 g1 g2 g3 settle vdd 0 himpreamp
+* ---- ADC load ------------------------------------------------------------------
 radc out adc 1k
 cadc adc 0 10p
 

@@ -3,42 +3,42 @@ chan_thd: channel THD at code 1, 10 mVpp input
 * chan_thd.sp    channel distortion at 1 kHz, code 1, 10 mVpp at the sensor
 * ------------------------------------------------------------------------------
 
-.include ../cells/himpreamp.spice
-.option gmin=1e-15 reltol=1e-4
+.include channel.spice
+.option gmin=1e-13
 
 * ---- supply ------------------------------------------------------------------
 vdd vdd 0 {vdd}
 
 * ---- sensors -------------------------------------------------------------------
-vsa sa 0 dc 0 sin(0 5m 1k)
-csa sa in_a 100p
-rsa sa in_a 100G
-vsb sb 0 dc 0
-csb sb in_b 100p
-rsb sb in_b 100G
+vsa src_a 0 dc 0 sin(0 5m 1k)
+vsb src_b 0 dc 0
 
-* ---- controls through 1 kOhm -------------------------------------------------
+* ---- controls -----------------------------------------------------------------
 vg0  g0d  0 {vdd}
 vg1  g1d  0 0
 vg2  g2d  0 0
 vg3  g3d  0 0
 vsel seld 0 0
 vset setd 0 0
-rg0  g0d  g0  1k
-rg1  g1d  g1  1k
-rg2  g2d  g2  1k
-rg3  g3d  g3  1k
-rsel seld sel 1k
-rset setd settle 1k
 
-* ---- channel and ADC load ----------------------------------------------------
-xdut in_a in_b out vmid sel g0 g1 g2 g3 settle vdd 0 himpreamp
+* ---- ADC load ------------------------------------------------------------------
 radc out adc 1k
 cadc adc 0 10p
 
 .control
-save out
+save out xdut.pre_a xdut.xpre_a.fb1 xdut.xpre_a.fb2 xdut.xpre_a.fb3 xdut.xpre_a.inn
 tran 1u 3m 1m 1u
+
+* peak across each feedback pseudo-resistor element of preamplifier A
+let across1 = v(xdut.pre_a) - v(xdut.xpre_a.fb1)
+let across2 = v(xdut.xpre_a.fb1) - v(xdut.xpre_a.fb2)
+let across3 = v(xdut.xpre_a.fb2) - v(xdut.xpre_a.fb3)
+let across4 = v(xdut.xpre_a.fb3) - v(xdut.xpre_a.inn)
+foreach element across1 across2 across3 across4
+  let peak = vecmax(abs($element))
+  echo "pr_peak_v = $&peak"
+end
+
 linearize out
 set wr_singlescale
 set wr_vecnames

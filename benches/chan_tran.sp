@@ -3,8 +3,8 @@ chan_tran: whole channel in a transient, ADC sampled, channel switched mid-run
 * chan_tran.sp    channel tones read at the ADC hold instants
 * ------------------------------------------------------------------------------
 
-.include ../cells/himpreamp.spice
-.option gmin=1e-15
+.include channel.spice
+.option gmin=1e-13
 
 * Code 4 and 2 mVpp put 0.8 Vpp at the ADC. Channel A is selected until 5 ms.
 .param tsample=31.25u ttrack=2u tswitch=5m
@@ -14,28 +14,15 @@ vdd vdd 0 {vdd}
 
 * ---- sensors, 1 kHz on A and 1.25 kHz on B ------------------------------------
 vsa src_a 0 dc 0 sin(0 1m 1k)
-csa src_a in_a 100p
-rsa src_a in_a 100G
 vsb src_b 0 dc 0 sin(0 1m 1.25k 0 0 63)
-csb src_b in_b 100p
-rsb src_b in_b 100G
 
-* ---- controls through 1 kOhm, 10 ns edges ------------------------------------
+* ---- controls, 10 ns edges ---------------------------------------------------
 vg0  g0d  0 0
 vg1  g1d  0 0
 vg2  g2d  0 {vdd}
 vg3  g3d  0 0
 vsel seld 0 pwl(0 0 {tswitch} 0 {tswitch+10n} {vdd})
 vset setd 0 0
-rg0  g0d  g0  1k
-rg1  g1d  g1  1k
-rg2  g2d  g2  1k
-rg3  g3d  g3  1k
-rsel seld sel 1k
-rset setd settle 1k
-
-* ---- channel ---------------------------------------------------------------------
-xdut in_a in_b out vmid sel g0 g1 g2 g3 settle vdd 0 himpreamp
 
 * ---- ADC: 10 pF behind a 1 kOhm switch, 2 us track at 32 kS/s ----------------
 vclk clk 0 pulse(0 {vdd} 0 10n 10n {ttrack} {tsample})

@@ -3,8 +3,8 @@ power_up: output after supply ramps and settle release
 * power_up.sp    10 us and 10 ms supply ramps, code 15
 * ------------------------------------------------------------------------------
 
-.include ../cells/himpreamp.spice
-.option gmin=1e-15
+.include channel.spice
+.option gmin=1e-13
 
 * settle is held from the ramp's start until 1 ms after its end; on=1 gives the steady op
 .param tramp=10u on=0
@@ -14,29 +14,18 @@ power_up: output after supply ramps and settle release
 vdd vdd 0 pwl(0 {vdd*on} {tramp} {vdd})
 
 * ---- quiet sensors ---------------------------------------------------------------
-vsa sa 0 0
-csa sa in_a 100p
-rsa sa in_a 100G
-vsb sb 0 0
-csb sb in_b 100p
-rsb sb in_b 100G
+vsa src_a 0 0
+vsb src_b 0 0
 
-* ---- controls through 1 kOhm, following the supply ---------------------------
+* ---- controls, following the supply -----------------------------------------
 vg0  g0d  0 pwl(0 {vdd*on} {tramp} {vdd})
 vg1  g1d  0 pwl(0 {vdd*on} {tramp} {vdd})
 vg2  g2d  0 pwl(0 {vdd*on} {tramp} {vdd})
 vg3  g3d  0 pwl(0 {vdd*on} {tramp} {vdd})
 vsel seld 0 0
 vset setd 0 pwl(0 0 {tramp} {vdd} {trelease} {vdd} {trelease+10n} 0)
-rg0  g0d  g0  1k
-rg1  g1d  g1  1k
-rg2  g2d  g2  1k
-rg3  g3d  g3  1k
-rsel seld sel 1k
-rset setd settle 1k
 
-* ---- channel and ADC load ----------------------------------------------------
-xdut in_a in_b out vmid sel g0 g1 g2 g3 settle vdd 0 himpreamp
+* ---- ADC load ------------------------------------------------------------------
 radc out adc 1k
 cadc adc 0 10p
 

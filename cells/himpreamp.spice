@@ -35,6 +35,8 @@ cw_pre_b  pre_b  vss 40f
 cw_col_a  col_a  vss 20f
 cw_col_b  col_b  vss 20f
 cw_vret   vret   vss 60f
+cw_sum    sum    vss 20f
+cw_out    out    vss 20f
 cw_vmid_f vmid_f vss 40f
 cw_vmid   vmid   vss 30f
 cw_ib_a   ib_a   vss 20f

@@ -1,0 +1,117 @@
+pre_pm: preamplifier OTA loop gain and phase margin in the channel
+* ------------------------------------------------------------------------------
+* pre_pm.sp    preamplifier OTA phase margin in its own loop
+* ------------------------------------------------------------------------------
+
+.include ../cells/himpreamp.spice
+.option gmin=1e-13
+
+* ---- preamplifier A with its loop opened ---------------------------------------
+* The netlist of pre_core with the OTA output (amp) parted from the feedback
+* network (fbk). It must follow cells/pre_core.spice.
+.subckt pre_core_open in amp fbk vmid settle ib vdd vss
+xota  inp  inn  amp  ib  vdd  vss  ota_pre
+XC1   in   inn  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=124
+XC2a  fbk  fb1  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4
+XC2b  fb1  fb2  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4
+XC2c  fb2  fb3  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4
+XC2d  fb3  inn  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4
+xfb1  fbk  fb1  vdd  vss  pseudo_res
+xfb2  fb1  fb2  vdd  vss  pseudo_res
+xfb3  fb2  fb3  vdd  vss  pseudo_res
+xfb4  fb3  inn  vdd  vss  pseudo_res
+xref1 vmid  ref1 vdd  vss  pseudo_res
+xref2 ref1  ref2 vdd  vss  pseudo_res
+xref3 ref2  ref3 vdd  vss  pseudo_res
+xref4 ref3  inp  vdd  vss  pseudo_res
+XCD   inp   vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=110
+XMSI  settle_b settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSIP settle_b settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMSFN fbk  settle   inn  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSFP fbk  settle_b inn  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSRN vmid settle   inp  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSRP vmid settle_b inp  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+cw_inn       inn       vss  20f
+cw_inp       inp       vss  20f
+cw_fb1       fb1       vss  5f
+cw_fb2       fb2       vss  5f
+cw_fb3       fb3       vss  5f
+cw_ref1      ref1      vss  5f
+cw_ref2      ref2      vss  5f
+cw_ref3      ref3      vss  5f
+cw_settle_b  settle_b  vss  5f
+.ends pre_core_open
+
+* ---- supply, quiet sensors and controls ----------------------------------------
+vdd    vdd    0  {vdd}
+vsa    src_a  0  0
+vsb    src_b  0  0
+csa    src_a  in_a  100p
+rsa    src_a  in_a  100G
+csb    src_b  in_b  100p
+rsb    src_b  in_b  100G
+vsel   sel_s  0  0
+vg3    g3_s   0  0
+vg2    g2_s   0  0
+vg1    g1_s   0  0
+vg0    g0_s   0  {vdd}
+vset   set_s  0  0
+rsel   sel_s  sel     1k
+rg3    g3_s   g3      1k
+rg2    g2_s   g2      1k
+rg1    g1_s   g1      1k
+rg0    g0_s   g0      1k
+rset   set_s  settle  1k
+
+* ---- the channel, with preamplifier A opened -----------------------------------
+xpre_a in_a pre_a fbk vmid settle ib_a vdd 0  pre_core_open
+xpre_b in_b pre_b vmid settle ib_b vdd 0  pre_core
+xlad_a pre_a col_a vret g0 g1 g2 g3 en_a vdd 0  vga_ladder
+xlad_b pre_b col_b vret g0 g1 g2 g3 en_b vdd 0  vga_ladder
+xmux   col_a col_b sum sel en_a en_b vdd 0      tgmux2
+xvga   sum out vmid_f ib_v vdd 0                vga
+xret   vmid_f vret vret ib_r vdd 0              ota_ret
+xbias  ib_a ib_b ib_v ib_r vdd 0                bias_bm
+xmid   vmid vmid_f settle vdd 0                 midrail
+
+* ---- loop break at the OTA output (Tian) --------------------------------------
+vinj   fbk    pre_a  dc 0 ac 0
+iinj   0      pre_a  dc 0 ac 0
+
+* ---- ADC load ------------------------------------------------------------------
+radc   out    adc  1k
+cadc   adc    0    10p
+
+* ---- wire load estimates, as in himpreamp -------------------------------------
+cw_pre_a  pre_a  0  40f
+cw_pre_b  pre_b  0  40f
+cw_col_a  col_a  0  20f
+cw_col_b  col_b  0  20f
+cw_vret   vret   0  60f
+cw_sum    sum    0  20f
+cw_out    out    0  20f
+cw_vmid_f vmid_f 0  40f
+cw_vmid   vmid   0  30f
+
+.control
+save pre_a fbk i(vinj)
+alter vinj acmag = 1
+alter iinj acmag = 0
+ac dec 20 1 1g
+set vplot = $curplot
+alter vinj acmag = 0
+alter iinj acmag = 1
+ac dec 20 1 1g
+let tv = -{$vplot}.v(pre_a)/{$vplot}.v(fbk)
+let ti = -(1 + i(vinj))/i(vinj)
+let loop = (tv*ti - 1)/(tv + ti + 2)
+let loop_db = db(loop)
+let loop_ph = cph(loop)*180/pi
+meas ac loop_gain_db find loop_db at=20
+meas ac f_cross_hz when loop_db=0 fall=1
+meas ac phase_cross_deg find loop_ph at=f_cross_hz
+let pm = 180 + phase_cross_deg
+echo "pm_deg = $&pm"
+.endc
+
+.end

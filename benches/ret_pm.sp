@@ -1,0 +1,105 @@
+ret_pm: return follower loop gain and phase margin, code 0 and code 15
+* ------------------------------------------------------------------------------
+* ret_pm.sp    return follower phase margin in its own loop
+* ------------------------------------------------------------------------------
+
+.include ../cells/himpreamp.spice
+.option gmin=1e-13
+
+* ---- supply, quiet sensors and controls ----------------------------------------
+vdd    vdd    0  {vdd}
+vsa    src_a  0  0
+vsb    src_b  0  0
+csa    src_a  in_a  100p
+rsa    src_a  in_a  100G
+csb    src_b  in_b  100p
+rsb    src_b  in_b  100G
+vsel   sel_s  0  0
+vg3    g3_s   0  0
+vg2    g2_s   0  0
+vg1    g1_s   0  0
+vg0    g0_s   0  0
+vset   set_s  0  0
+rsel   sel_s  sel     1k
+rg3    g3_s   g3      1k
+rg2    g2_s   g2      1k
+rg1    g1_s   g1      1k
+rg0    g0_s   g0      1k
+rset   set_s  settle  1k
+
+* ---- the channel, with the follower's loop opened -----------------------------
+* The netlist of himpreamp, with xret's inn brought out to the loop break.
+xpre_a in_a pre_a vmid settle ib_a vdd 0  pre_core
+xpre_b in_b pre_b vmid settle ib_b vdd 0  pre_core
+xlad_a pre_a col_a vret g0 g1 g2 g3 en_a vdd 0  vga_ladder
+xlad_b pre_b col_b vret g0 g1 g2 g3 en_b vdd 0  vga_ladder
+xmux   col_a col_b sum sel en_a en_b vdd 0      tgmux2
+xvga   sum out vmid_f ib_v vdd 0                vga
+xret   vmid_f ret_inn vret ib_r vdd 0           ota_ret
+xbias  ib_a ib_b ib_v ib_r vdd 0                bias_bm
+xmid   vmid vmid_f settle vdd 0                 midrail
+
+* ---- loop break between out and inn (Tian) ------------------------------------
+vinj   ret_inn vret  dc 0 ac 0
+iinj   0       vret  dc 0 ac 0
+
+* ---- ADC load ------------------------------------------------------------------
+radc   out    adc  1k
+cadc   adc    0    10p
+
+* ---- wire load estimates, as in himpreamp -------------------------------------
+cw_pre_a  pre_a  0  40f
+cw_pre_b  pre_b  0  40f
+cw_col_a  col_a  0  20f
+cw_col_b  col_b  0  20f
+cw_vret   vret   0  60f
+cw_sum    sum    0  20f
+cw_out    out    0  20f
+cw_vmid_f vmid_f 0  40f
+cw_vmid   vmid   0  30f
+
+.control
+save v(vret) v(ret_inn) i(vinj) v(vdd)
+op
+let high = v(vdd)
+set vhigh = "$&high"
+
+foreach channel 0 1
+  foreach code 0 15
+    if $channel = 1
+      alter vsel dc = $vhigh
+    end
+    if $code = 15
+      alter vg0 dc = $vhigh
+      alter vg1 dc = $vhigh
+      alter vg2 dc = $vhigh
+      alter vg3 dc = $vhigh
+    else
+      alter vg0 dc = 0
+      alter vg1 dc = 0
+      alter vg2 dc = 0
+      alter vg3 dc = 0
+    end
+    alter vinj acmag = 1
+    alter iinj acmag = 0
+    ac dec 20 1 1g
+    set vplot = $curplot
+    alter vinj acmag = 0
+    alter iinj acmag = 1
+    ac dec 20 1 1g
+    let tv = -{$vplot}.v(vret)/{$vplot}.v(ret_inn)
+    let ti = -(1 + i(vinj))/i(vinj)
+    let loop = (tv*ti - 1)/(tv + ti + 2)
+    let loop_db = db(loop)
+    let loop_ph = cph(loop)*180/pi
+    meas ac f_cross_hz when loop_db=0 fall=1
+    meas ac phase_cross_deg find loop_ph at=f_cross_hz
+    let pm = 180 + phase_cross_deg
+    let gain_lf = loop_db[0]
+    echo "pm_deg = $&pm"
+    echo "loop_gain_db = $&gain_lf"
+    end
+end
+.endc
+
+.end

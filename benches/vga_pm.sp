@@ -1,0 +1,109 @@
+vga_pm: VGA OTA loop gain and phase margin, code 1 and code 0
+* ------------------------------------------------------------------------------
+* vga_pm.sp    VGA OTA phase margin in its own loop
+* ------------------------------------------------------------------------------
+
+.include ../cells/himpreamp.spice
+.option gmin=1e-13
+
+* ---- supply, quiet sensors and controls ----------------------------------------
+vdd    vdd    0  {vdd}
+vsa    src_a  0  0
+vsb    src_b  0  0
+csa    src_a  in_a  100p
+rsa    src_a  in_a  100G
+csb    src_b  in_b  100p
+rsb    src_b  in_b  100G
+vsel   sel_s  0  0
+vg3    g3_s   0  0
+vg2    g2_s   0  0
+vg1    g1_s   0  0
+vg0    g0_s   0  {vdd}
+vset   set_s  0  0
+rsel   sel_s  sel     1k
+rg3    g3_s   g3      1k
+rg2    g2_s   g2      1k
+rg1    g1_s   g1      1k
+rg0    g0_s   g0      1k
+rset   set_s  settle  1k
+
+* ---- the channel, with the VGA rebuilt around its OTA ------------------------
+* The netlist of himpreamp, less its vga instance, whose feedback is repeated
+* here so that the loop can be opened at the OTA output.
+xpre_a in_a pre_a vmid settle ib_a vdd 0  pre_core
+xpre_b in_b pre_b vmid settle ib_b vdd 0  pre_core
+xlad_a pre_a col_a vret g0 g1 g2 g3 en_a vdd 0  vga_ladder
+xlad_b pre_b col_b vret g0 g1 g2 g3 en_b vdd 0  vga_ladder
+xmux   col_a col_b sum sel en_a en_b vdd 0      tgmux2
+xret   vmid_f vret vret ib_r vdd 0              ota_ret
+xbias  ib_a ib_b ib_v ib_r vdd 0                bias_bm
+xmid   vmid vmid_f settle vdd 0                 midrail
+xota   vmid_f sum ota_out ib_v vdd 0            ota_vga
+
+* ---- feedback, as in vga -------------------------------------------------------
+XRF0   sum   f1    0  sky130_fd_pr__res_high_po w=0.35 l=200
+XRF1   f1    f2    0  sky130_fd_pr__res_high_po w=0.35 l=200
+XRF2   f2    f3    0  sky130_fd_pr__res_high_po w=0.35 l=200
+XRF3   f3    f4    0  sky130_fd_pr__res_high_po w=0.35 l=200
+XRF4   f4    f5    0  sky130_fd_pr__res_high_po w=0.35 l=200
+XRF5   f5    f6    0  sky130_fd_pr__res_high_po w=0.35 l=200
+XRF6   f6    f7    0  sky130_fd_pr__res_high_po w=0.35 l=200
+XRF7   f7    f8    0  sky130_fd_pr__res_high_po w=0.35 l=200
+XRF8   f8    f9    0  sky130_fd_pr__res_high_po w=0.35 l=200
+XRF9   f9    f10   0  sky130_fd_pr__res_high_po w=0.35 l=200
+XRF10  f10   f11   0  sky130_fd_pr__res_high_po w=0.35 l=200
+XRF11  f11   f12   0  sky130_fd_pr__res_high_po w=0.35 l=200
+XRF12  f12   f13   0  sky130_fd_pr__res_high_po w=0.35 l=200
+XRF13  f13   f14   0  sky130_fd_pr__res_high_po w=0.35 l=200
+XRF14  f14   f15   0  sky130_fd_pr__res_high_po w=0.35 l=200
+XRF15  f15   out   0  sky130_fd_pr__res_high_po w=0.35 l=200
+XCF    sum   out      sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* ---- loop break at the OTA output (Tian) --------------------------------------
+vinj   out   ota_out  dc 0 ac 0
+iinj   0     ota_out  dc 0 ac 0
+
+* ---- ADC load ------------------------------------------------------------------
+radc   out   adc  1k
+cadc   adc   0    10p
+
+* ---- wire load estimates, as in himpreamp -------------------------------------
+cw_pre_a  pre_a  0  40f
+cw_pre_b  pre_b  0  40f
+cw_col_a  col_a  0  20f
+cw_col_b  col_b  0  20f
+cw_vret   vret   0  60f
+cw_sum    sum    0  20f
+cw_out    out    0  20f
+cw_vmid_f vmid_f 0  40f
+cw_vmid   vmid   0  30f
+
+.control
+save v(out) v(ota_out) i(vinj)
+
+foreach code 1 0
+  if $code = 0
+    alter vg0 dc = 0
+  end
+  alter vinj acmag = 1
+  alter iinj acmag = 0
+  ac dec 20 1 1g
+  set vplot = $curplot
+  alter vinj acmag = 0
+  alter iinj acmag = 1
+  ac dec 20 1 1g
+  let tv = -{$vplot}.v(ota_out)/{$vplot}.v(out)
+  let ti = -(1 + i(vinj))/i(vinj)
+  let loop = (tv*ti - 1)/(tv + ti + 2)
+  let loop_db = db(loop)
+  let loop_ph = cph(loop)*180/pi
+  meas ac f_cross_hz when loop_db=0 fall=1
+  meas ac phase_cross_deg find loop_ph at=f_cross_hz
+  let pm = 180 + phase_cross_deg
+  let gain_lf = loop_db[0]
+  echo "pm_deg = $&pm"
+  echo "loop_gain_db = $&gain_lf"
+end
+.endc
+
+.end

@@ -1,0 +1,55 @@
+* ------------------------------------------------------------------------------
+* midrail.spice    mid-rail divider and its filtered copy
+* ------------------------------------------------------------------------------
+
+.subckt midrail vmid vmid_f settle vdd vss
+
+* ---- divider, upper half ------------------------------------------------------
+XRU1  vdd  up1   vss  sky130_fd_pr__res_high_po w=0.35 l=50
+XRU2  up1  up2   vss  sky130_fd_pr__res_high_po w=0.35 l=50
+XRU3  up2  up3   vss  sky130_fd_pr__res_high_po w=0.35 l=50
+XRU4  up3  up4   vss  sky130_fd_pr__res_high_po w=0.35 l=50
+XRU5  up4  up5   vss  sky130_fd_pr__res_high_po w=0.35 l=50
+XRU6  up5  vmid  vss  sky130_fd_pr__res_high_po w=0.35 l=50
+
+* ---- divider, lower half ------------------------------------------------------
+XRL1  vmid lo1   vss  sky130_fd_pr__res_high_po w=0.35 l=50
+XRL2  lo1  lo2   vss  sky130_fd_pr__res_high_po w=0.35 l=50
+XRL3  lo2  lo3   vss  sky130_fd_pr__res_high_po w=0.35 l=50
+XRL4  lo3  lo4   vss  sky130_fd_pr__res_high_po w=0.35 l=50
+XRL5  lo4  lo5   vss  sky130_fd_pr__res_high_po w=0.35 l=50
+XRL6  lo5  vss   vss  sky130_fd_pr__res_high_po w=0.35 l=50
+
+* ---- filtered copy ------------------------------------------------------------
+* The path copies the preamplifier reference path element for element (four
+* pseudo_res, 110 MIM units, the same settle gate), so that vmid_f carries the
+* same well-leakage drop as the preamplifier inp.
+xflt1 vmid  flt1   vdd  vss  pseudo_res
+xflt2 flt1  flt2   vdd  vss  pseudo_res
+xflt3 flt2  flt3   vdd  vss  pseudo_res
+xflt4 flt3  vmid_f vdd  vss  pseudo_res
+XCD   vmid_f vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=110
+
+* ---- settle switch ------------------------------------------------------------
+XMSI  settle_b settle   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSIP settle_b settle   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMSN  vmid     settle   vmid_f vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSP  vmid     settle_b vmid_f vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ---- wire load estimates ------------------------------------------------------
+cw_up1       up1       vss  3f
+cw_up2       up2       vss  3f
+cw_up3       up3       vss  3f
+cw_up4       up4       vss  3f
+cw_up5       up5       vss  3f
+cw_lo1       lo1       vss  3f
+cw_lo2       lo2       vss  3f
+cw_lo3       lo3       vss  3f
+cw_lo4       lo4       vss  3f
+cw_lo5       lo5       vss  3f
+cw_flt1      flt1      vss  5f
+cw_flt2      flt2      vss  5f
+cw_flt3      flt3      vss  5f
+cw_settle_b  settle_b  vss  5f
+
+.ends midrail

@@ -1,0 +1,117 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst    failing cases of the plan and their fixes
+.. ------------------------------------------------------------------------------
+
+=======================
+himpreamp design review
+=======================
+
+1. Findings
+===========
+
+The plan was read before any design work by reviewers who had no part in it. They worked concrete cases by hand from the specification, the plan, the locked limits and the kit's model files, and ran no simulation. A second reading of the plan added S1 and S2. The table below gives each failing case with its severity, the fix taken into the design, and the bench or row that covers it. A row that is not met yet is in signoff/pending with its best figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 28 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A SKY130 transmission gate at mid-rail (0.81 V) at ss, 0 C and 1.62 V is tens of kOhm, and both halves are off over about 0.78 to 1.0 V. A mux in series with the input resistor, or bypass gates in a binary feedback string, carry the 1 Vpp swing through that band, giving 0.3% to 3% THD and up to +1 dB of gain error at code 1.
+     - Blocks chan_thd and chan_gain at ss_cold
+     - No closed switch carries the swing. Each preamplifier drives its own binary-weighted ladder whose legs are steered between the VGA's virtual ground and vret, both near Vmid. Gates are sized at ss_cold for at most 2.5 kOhm.
+     - switch_ron (project row sw_ron at every corner), chan_thd, chan_gain
+   * - R2
+     - A model fitted at code 1 and scaled by code read high by 21·Ron/(8R) because code 1 and code 8 both carried three bypass gates, and a slip in the middle segments could not move it.
+     - Blocks model_agree at ss_cold
+     - No gate is in series with the feedback. Each leg's gate error is fixed by its own leg. The model's correction is to be fitted on codes 1 to 7, and the model-moving fault is a slip in the MSB leg.
+     - The model and its fault are not built yet (signoff/pending)
+   * - R3
+     - The node between the sensor's 100 pF and C1 touches only capacitors, so every operating point is singular. A global rshunt of 1e12 pulls the pseudo-resistor nodes and inp to about 0.16 V.
+     - Blocks every preamplifier and channel row
+     - The sensor model carries its own 100 GOhm leakage across the 100 pF. No bench uses rshunt.
+     - Every bench's operating point at every corner
+   * - R4
+     - At ss_hot with the capacitors high, the MIM corner costs 0.23 dB and a loop error NG/A0 at 70 dB costs 0.32 dB, giving 39.45 dB before extraction. The input pair's gate-drain capacitance also feeds the first stage's signal into inp.
+     - Blocks pre_gain
+     - ota_pre has A0 of at least 80 dB at ss_hot with the ladder load, inp is decoupled by at least 20 pF, and C1 centres the gain at tt.
+     - pre_pm prints the loop gain at every corner, pre_ac
+   * - R5
+     - A NOR of g[3:0] named en was high only at code 0, so codes 1 to 15 were muted and code 0 passed.
+     - Blocks every channel row
+     - Code 0 sends every leg to vret, so the mute needs no enable. en means only that the ladder's channel is selected.
+     - chan_gain prints mute_db (project row chan_mute, at least 60 dB)
+   * - R6
+     - After power-up, inp and inn reach Vmid only through pseudo-resistors, which takes seconds in simulation and up to hours in silicon. Until then the nfet pair has no tail headroom and the output sits at a rail. Every bench that starts from an operating point hides this.
+     - Channel unusable after power-up
+     - Settle switches across the feedback and reference pseudo-resistors, driven by settle. Their leakage when open is checked against the low corner at ff_hot.
+     - power_up (project row powerup_settle), pre_ac at ff_hot
+   * - R7
+     - The well capacitances, not the device lengths, divide the swing along a plain pseudo-resistor stack, so the element at the output sees up to 0.47 V at 1 Vpp, conducts on the peaks and walks the output down until it clips. The kit's pfet model has no well capacitance.
+     - Blocks chan_thd in silicon at 1.62 V
+     - C2 is split into series capacitors, one across each stack element, and pseudo_res carries the estimated well capacitances.
+     - chan_thd prints the peak across each element (project row pr_swing, at most 0.15 V)
+   * - R8
+     - With a dead start-up the zero state is also a DC solution, so comparing the current after a ramp with the plain operating point could pass on leakage alone. A start-up that needs two thresholds in series cannot fire at ss_cold.
+     - Risks a false pass of bias_startup
+     - bias_start finds the on-state with .nodeset and prints the on-state current itself. The start-up fires at ss, 0 C and 1.62 V.
+     - bias_start at both supply ends (project row iref_level), the planted start-up fault
+   * - R9
+     - A code captured bit by bit can pass through 15 or 0 on a change from 7 to 8, and the control logic never acts in a transistor run.
+     - Risks the main function once the logic exists
+     - The control logic is to capture g[3:0] and sel in one register on the sample clock and to run inside chan_tran.
+     - Not built yet (signoff/pending)
+   * - R10
+     - At code 0 the VGA runs at a feedback factor near 1 into 10 pF with less margin than at gain 1, and no bench looked there.
+     - Risks ringing at mute
+     - ota_vga is designed stable at unity feedback into the ADC load, with Cf across Rf. vga_pm judges code 1 and code 0.
+     - vga_pm at every corner
+   * - R11
+     - The thermal-noise line assumed gamma 2/3, but the kit's noise model gives a weak-inversion nfet an excess factor near 1.8, so a gm1 of 70 uS gave 8 to 8.6 uVrms in all.
+     - Risks pre_noise
+     - gm1 of at least 240 uS at tt with about 1600 um² of gate per input device.
+     - pre_noise at every corner
+   * - R12
+     - .noise cannot see the pseudo-resistors' noise. At 70 C the reference path behind 2 pF of decoupling would add 2.4 to 2.9 uVrms at the source.
+     - Risks pre_noise in silicon
+     - At least 20 pF of decoupling on inp, and an estimate of the pseudo-resistor term beside .noise.
+     - pre_noise (the estimate is pending where it is not printed)
+   * - R13
+     - At 27 C and below gmin makes a simulated pseudo-resistor pair about 2 TOhm against about 80 TOhm in silicon, so the low corner follows gmin.
+     - Minor, misleads the datasheet
+     - gmin at 1e-15 lost the operating point at ss_cold, so every channel bench sets gmin to 1e-13. The simulated low corner at tt and below is then set by gmin, and the datasheet must say so. The binding low corner is at ff_hot, where the element is far below the gmin path.
+     - pre_ac at every corner. The check that f_low does not move with gmin is not run yet.
+   * - R14
+     - Unused legs shunted to VSS changed the preamplifier's DC load with code and channel by up to 5.4 uA, and at about 1.6 kOhm of output impedance a channel switch at code 15 stepped the ADC input by about 100 mV, decaying over seconds.
+     - Risks func at ss_cold
+     - Unused legs go to vret, a follower of vmid_f, so every leg carries the same current in both states.
+     - chan_step (project rows step_code and step_sel, at most 5 mV after 1 ms)
+   * - R15
+     - The split C2 raises the gain by about 0.14 dB, so with C1 at 128 units ff_hot lands at the upper limit before extraction.
+     - Risks pre_gain at ff_hot
+     - C1 is centred with the chain term and the loop error counted.
+     - pre_ac at ss_hot and ff_hot
+   * - R16
+     - With the VGA's reference on the bare divider the channel's supply rejection is about 41 dB at code 1.
+     - Minor
+     - The VGA and ota_ret take the filtered vmid_f.
+     - pre_psrr
+   * - S1
+     - The pseudo-resistor wells leak to the substrate, which the MOS model does not simulate. A preamplifier's reference and feedback paths drop alike, so its output returns near Vmid, but a VGA reference without a matching drop leaves the output low by (1 + code) times the drop, about 320 mV at code 15 for 20 mV.
+     - Risks clipping at 1.62 V
+     - Each pseudo_res element carries the kit's nearest junction model on its wells, and vmid_f is made by the same pseudo-resistor path and decoupling as the preamplifier's reference, so the VGA's reference drops alike.
+     - chan_gain prints out_offset_mv at every corner (project row offset_all)
+   * - S2
+     - The return follower ota_ret is a feedback amplifier with no phase-margin bench, and its load changes with code and channel. An underdamped follower shows in no 1 kHz row.
+     - Risks the specification's phase-margin row
+     - ota_ret gets an inn port, so its loop is closed at the top level and can be broken in a bench on the real cell.
+     - ret_pm at codes 0 and 15 (project row ret_pm, at least 55 degrees at every corner)
+
+2. Cases that held
+==================
+
+The reviewers also worked the following cases and found that the plan held: the output range of 0.31 V to 1.31 V at 1.62 V with an nfet pair, the preamplifier's phase margin, the high corner at ss, passive mismatch, overload at ten times the range, code and channel changes settling within a sample, the mute's feedthrough once fixed, the flicker budget, the capacitive noise penalty, slew and VGA settling, the area near 0.11 mm² for the channel, and the CPU time of the sign-off.
