@@ -141,4 +141,4 @@ Note that the pfet has about half the nfet's flicker per unit area in this model
 4. Runs
 =======
 
-The figures were made by the testbenches gmid_n and gmid_p under ``signoff sim`` at tt and ss_cold, on the schematic-level models. Each run writes its sweeps (gmid_n_l1.dat and so on) and spectra (noise_n_l1.dat and so on) into its own run folder, and benches/plot_gmid.py reads them from there and draws both figures.
+The figures were made by the testbenches gmid_n and gmid_p under ``signoff sim`` at tt and ss_cold, on the schematic-level models. Each run writes its sweeps (gmid_n_l1.dat and so on) and spectra (noise_n_l1.dat and so on) into its own run folder, and benches/plot_gmid.py reads them from there and draws both figures. doc/gmid.png and doc/flicker.png are generated files: ``make gmid`` makes them again.
