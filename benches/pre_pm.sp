@@ -92,9 +92,19 @@ cw_sum    sum    0  20f
 cw_out    out    0  20f
 cw_vmid_f vmid_f 0  40f
 cw_vmid   vmid   0  30f
+cw_ib_a   ib_a   0  20f
+cw_ib_b   ib_b   0  20f
+cw_ib_v   ib_v   0  20f
+cw_ib_r   ib_r   0  20f
+cw_en_a   en_a   0  30f
+cw_en_b   en_b   0  30f
 
+* Tian's method: a voltage and then a current injected at the break; loop.py
+* computes the loop gain and the margin from the two runs.
 .control
 save pre_a fbk i(vinj)
+set wr_singlescale
+set wr_vecnames
 alter vinj acmag = 1
 alter iinj acmag = 0
 ac dec 20 1 1g
@@ -102,16 +112,13 @@ set vplot = $curplot
 alter vinj acmag = 0
 alter iinj acmag = 1
 ac dec 20 1 1g
-let tv = -{$vplot}.v(pre_a)/{$vplot}.v(fbk)
-let ti = -(1 + i(vinj))/i(vinj)
-let loop = (tv*ti - 1)/(tv + ti + 2)
-let loop_db = db(loop)
-let loop_ph = cph(loop)*180/pi
-meas ac loop_gain_db find loop_db at=20
-meas ac f_cross_hz when loop_db=0 fall=1
-meas ac phase_cross_deg find loop_ph at=f_cross_hz
-let pm = 180 + phase_cross_deg
-echo "pm_deg = $&pm"
+let fb_re = real({$vplot}.v(fbk))
+let fb_im = imag({$vplot}.v(fbk))
+let amp_re = real({$vplot}.v(pre_a))
+let amp_im = imag({$vplot}.v(pre_a))
+let inj_re = real(i(vinj))
+let inj_im = imag(i(vinj))
+wrdata loop_a.csv fb_re fb_im amp_re amp_im inj_re inj_im
 .endc
 
 .end

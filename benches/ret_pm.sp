@@ -57,8 +57,18 @@ cw_sum    sum    0  20f
 cw_out    out    0  20f
 cw_vmid_f vmid_f 0  40f
 cw_vmid   vmid   0  30f
+cw_ib_a   ib_a   0  20f
+cw_ib_b   ib_b   0  20f
+cw_ib_v   ib_v   0  20f
+cw_ib_r   ib_r   0  20f
+cw_en_a   en_a   0  30f
+cw_en_b   en_b   0  30f
 
+* Tian's method: a voltage and then a current injected at the break; loop.py
+* computes the loop gain and the margin from the two runs.
 .control
+set wr_singlescale
+set wr_vecnames
 save v(vret) v(ret_inn) i(vinj) v(vdd)
 op
 let high = v(vdd)
@@ -87,17 +97,13 @@ foreach channel 0 1
     alter vinj acmag = 0
     alter iinj acmag = 1
     ac dec 20 1 1g
-    let tv = -{$vplot}.v(vret)/{$vplot}.v(ret_inn)
-    let ti = -(1 + i(vinj))/i(vinj)
-    let loop = (tv*ti - 1)/(tv + ti + 2)
-    let loop_db = db(loop)
-    let loop_ph = cph(loop)*180/pi
-    meas ac f_cross_hz when loop_db=0 fall=1
-    meas ac phase_cross_deg find loop_ph at=f_cross_hz
-    let pm = 180 + phase_cross_deg
-    let gain_lf = loop_db[0]
-    echo "pm_deg = $&pm"
-    echo "loop_gain_db = $&gain_lf"
+    let fb_re = real({$vplot}.v(ret_inn))
+    let fb_im = imag({$vplot}.v(ret_inn))
+    let amp_re = real({$vplot}.v(vret))
+    let amp_im = imag({$vplot}.v(vret))
+    let inj_re = real(i(vinj))
+    let inj_im = imag(i(vinj))
+    wrdata loop_sel{$channel}_code{$code}.csv fb_re fb_im amp_re amp_im inj_re inj_im
     end
 end
 .endc

@@ -11,7 +11,7 @@ class RecordError(Exception):
     pass
 
 
-def read_table(path):
+def read_table(path, scale="time"):
     """Columns of a file written by ngspice's wrdata with wr_singlescale and wr_vecnames, by name."""
     try:
         with open(path) as stream:
@@ -21,8 +21,8 @@ def read_table(path):
     if len(lines) < 3:
         raise RecordError(f"{path} holds no data")
     names = lines[0]
-    if len(set(names)) != len(names) or names[0] != "time":
-        raise RecordError(f"{path} has no header of vector names starting with time")
+    if len(set(names)) != len(names) or names[0] != scale:
+        raise RecordError(f"{path} has no header of vector names starting with {scale}")
     try:
         data = np.array([[float(word) for word in line] for line in lines[1:]])
     except ValueError:

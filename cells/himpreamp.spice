@@ -43,5 +43,7 @@ cw_ib_a   ib_a   vss 20f
 cw_ib_b   ib_b   vss 20f
 cw_ib_v   ib_v   vss 20f
 cw_ib_r   ib_r   vss 20f
+cw_en_a   en_a   vss 30f
+cw_en_b   en_b   vss 30f
 
 .ends himpreamp

@@ -5,7 +5,7 @@
 .subckt midrail vmid vmid_f settle vdd vss
 
 * ---- divider, upper half ------------------------------------------------------
-XRU1  vdd  up1   vss  sky130_fd_pr__res_high_po w=0.35 l=50
+XRU1  vdd  up1   vss  sky130_fd_pr__res_high_po w=0.35 l=50                                                       $ six 50 kOhm units a side, 3 uA
 XRU2  up1  up2   vss  sky130_fd_pr__res_high_po w=0.35 l=50
 XRU3  up2  up3   vss  sky130_fd_pr__res_high_po w=0.35 l=50
 XRU4  up3  up4   vss  sky130_fd_pr__res_high_po w=0.35 l=50
@@ -13,7 +13,7 @@ XRU5  up4  up5   vss  sky130_fd_pr__res_high_po w=0.35 l=50
 XRU6  up5  vmid  vss  sky130_fd_pr__res_high_po w=0.35 l=50
 
 * ---- divider, lower half ------------------------------------------------------
-XRL1  vmid lo1   vss  sky130_fd_pr__res_high_po w=0.35 l=50
+XRL1  vmid lo1   vss  sky130_fd_pr__res_high_po w=0.35 l=50                                                       $ six 50 kOhm units a side, 3 uA
 XRL2  lo1  lo2   vss  sky130_fd_pr__res_high_po w=0.35 l=50
 XRL3  lo2  lo3   vss  sky130_fd_pr__res_high_po w=0.35 l=50
 XRL4  lo3  lo4   vss  sky130_fd_pr__res_high_po w=0.35 l=50
@@ -28,13 +28,13 @@ xflt1 vmid  flt1   vdd  vss  pseudo_res
 xflt2 flt1  flt2   vdd  vss  pseudo_res
 xflt3 flt2  flt3   vdd  vss  pseudo_res
 xflt4 flt3  vmid_f vdd  vss  pseudo_res
-XCD   vmid_f vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=110
+XCD   vmid_f vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=110                                                     $ 22 pF, as the preamplifier reference
 
 * ---- settle switch ------------------------------------------------------------
-XMSI  settle_b settle   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMSIP settle_b settle   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMSN  vmid     settle   vmid_f vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMSP  vmid     settle_b vmid_f vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSI  settle_b settle   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum inverter
+XMSIP settle_b settle   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ minimum inverter
+XMSN  vmid     settle   vmid_f vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ as the preamplifier settle switch
+XMSP  vmid     settle_b vmid_f vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ as the preamplifier settle switch
 
 * ---- wire load estimates ------------------------------------------------------
 cw_up1       up1       vss  3f

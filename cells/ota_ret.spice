@@ -13,8 +13,8 @@ XM1   d1    inp   tail  vss  sky130_fd_pr__nfet_01v8  w=40 l=1   nf=4 ad=7.25 as
 XM2   out   inn   tail  vss  sky130_fd_pr__nfet_01v8  w=40 l=1   nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45  $ gm/ID 23, 4 uA
 
 * active load
-XM3   d1    d1    vdd   vdd  sky130_fd_pr__pfet_01v8  w=4  l=1   nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
-XM4   out   d1    vdd   vdd  sky130_fd_pr__pfet_01v8  w=4  l=1   nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XM3   d1    d1    vdd   vdd  sky130_fd_pr__pfet_01v8  w=4  l=1   nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58                           $ mirror load, Vsg under 1.1 V
+XM4   out   d1    vdd   vdd  sky130_fd_pr__pfet_01v8  w=4  l=1   nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58                           $ mirror load, Vsg under 1.1 V
 
 * wire load estimates
 cw_tail  tail  vss 5f

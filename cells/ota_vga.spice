@@ -14,8 +14,8 @@ XM1   d1    inn   tail  vss  sky130_fd_pr__nfet_01v8  w=40 l=1   nf=4 ad=7.25 as
 XM2   o1    inp   tail  vss  sky130_fd_pr__nfet_01v8  w=40 l=1   nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45  $ gm/ID 24, 2 uA
 
 * active load
-XM3   d1    d1    vdd   vdd  sky130_fd_pr__pfet_01v8  w=2  l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
-XM4   o1    d1    vdd   vdd  sky130_fd_pr__pfet_01v8  w=2  l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XM3   d1    d1    vdd   vdd  sky130_fd_pr__pfet_01v8  w=2  l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58                                  $ mirror load, small for bandwidth
+XM4   o1    d1    vdd   vdd  sky130_fd_pr__pfet_01v8  w=2  l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58                                  $ mirror load, small for bandwidth
 
 * output stage
 XM6   out   o1    vdd   vdd  sky130_fd_pr__pfet_01v8  w=24 l=0.5 nf=2 ad=5.22 as=5.22 pd=36.87 ps=36.87  $ 12x load density, gm 0.3 mS

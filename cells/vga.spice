@@ -9,7 +9,7 @@
 xota  vmid_f sum out ib vdd vss  ota_vga
 
 * feedback resistor, 16 units
-XRF0  sum   f1    vss  sky130_fd_pr__res_high_po w=0.35 l=200
+XRF0  sum   f1    vss  sky130_fd_pr__res_high_po w=0.35 l=200                           $ Rf, 16 units of 200 kOhm
 XRF1  f1    f2    vss  sky130_fd_pr__res_high_po w=0.35 l=200
 XRF2  f2    f3    vss  sky130_fd_pr__res_high_po w=0.35 l=200
 XRF3  f3    f4    vss  sky130_fd_pr__res_high_po w=0.35 l=200

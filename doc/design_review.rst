@@ -34,7 +34,7 @@ The plan was read before any design work by reviewers who had no part in it. The
      - The node between the sensor's 100 pF and C1 touches only capacitors, so every operating point is singular. A global rshunt of 1e12 pulls the pseudo-resistor nodes and inp to about 0.16 V.
      - Blocks every preamplifier and channel row
      - The sensor model carries its own 100 GOhm leakage across the 100 pF. No bench uses rshunt.
-     - Every bench's operating point at every corner
+     - Every bench's operating point at every corner. The run that doubles the leakage and checks pre_noise is not made yet.
    * - R4
      - At ss_hot with the capacitors high, the MIM corner costs 0.23 dB and a loop error NG/A0 at 70 dB costs 0.32 dB, giving 39.45 dB before extraction. The input pair's gate-drain capacitance also feeds the first stage's signal into inp.
      - Blocks pre_gain
@@ -74,7 +74,7 @@ The plan was read before any design work by reviewers who had no part in it. The
      - The thermal-noise line assumed gamma 2/3, but the kit's noise model gives a weak-inversion nfet an excess factor near 1.8, so a gm1 of 70 uS gave 8 to 8.6 uVrms in all.
      - Risks pre_noise
      - gm1 of at least 240 uS at tt with about 1600 um² of gate per input device.
-     - pre_noise at every corner
+     - pre_noise at every corner. The one-device noise deck of the plan is not written; the characterisation in doc/ covers flicker only.
    * - R12
      - .noise cannot see the pseudo-resistors' noise. At 70 C the reference path behind 2 pF of decoupling would add 2.4 to 2.9 uVrms at the source.
      - Risks pre_noise in silicon
@@ -94,22 +94,22 @@ The plan was read before any design work by reviewers who had no part in it. The
      - The split C2 raises the gain by about 0.14 dB, so with C1 at 128 units ff_hot lands at the upper limit before extraction.
      - Risks pre_gain at ff_hot
      - C1 is centred with the chain term and the loop error counted.
-     - pre_ac at ss_hot and ff_hot
+     - pre_ac at ss_hot and ff_hot. The run of the split C2 against a single C2 at tt is not made yet.
    * - R16
      - With the VGA's reference on the bare divider the channel's supply rejection is about 41 dB at code 1.
      - Minor
      - The VGA and ota_ret take the filtered vmid_f.
-     - pre_psrr
+     - pre_psrr prints the channel's rejection at codes 1 and 15 beside its own figure
    * - S1
      - The pseudo-resistor wells leak to the substrate, which the MOS model does not simulate. A preamplifier's reference and feedback paths drop alike, so its output returns near Vmid, but a VGA reference without a matching drop leaves the output low by (1 + code) times the drop, about 320 mV at code 15 for 20 mV.
      - Risks clipping at 1.62 V
-     - Each pseudo_res element carries the kit's nearest junction model on its wells, and vmid_f is made by the same pseudo-resistor path and decoupling as the preamplifier's reference, so the VGA's reference drops alike.
-     - chan_gain prints out_offset_mv at every corner (project row offset_all)
+     - Open. vmid_f is made by the same pseudo-resistor path and decoupling as the preamplifier's reference, so the two drop alike. With the kit's nearest junction model on each well the reference path dropped 66 mV at tt and collapsed at ss_hot, because the element carries less than its well leaks, so the junctions are left out of pseudo_res and the element needs a bias that sets its conductance (signoff/pending, well_leakage). The source and drain junctions that the model does carry already leave the output 53 mV low at ss_cold and 66 mV low at ss_hot at code 15.
+     - chan_gain prints out_offset_mv at every corner (project row offset_all, at most 50 mV, missed at ss_cold and ss_hot)
    * - S2
      - The return follower ota_ret is a feedback amplifier with no phase-margin bench, and its load changes with code and channel. An underdamped follower shows in no 1 kHz row.
      - Risks the specification's phase-margin row
      - ota_ret gets an inn port, so its loop is closed at the top level and can be broken in a bench on the real cell.
-     - ret_pm at codes 0 and 15 (project row ret_pm, at least 55 degrees at every corner)
+     - ret_pm at codes 0 and 15, both channels (project row ret_pm, at least 55 degrees at every corner, met with 88 degrees or more)
 
 2. Cases that held
 ==================

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 
+import loop  # noqa: E402
 import thd  # noqa: E402
 import tone  # noqa: E402
 import waves  # noqa: E402
@@ -183,6 +184,104 @@ class Tone(unittest.TestCase):
         done = run("tone.py", CASES / "garbled_record.csv")
         self.assertNotEqual(done.returncode, 0)
         self.assertNotIn("tone_err_db", done.stdout)
+
+
+
+# ---- loop gain and phase margin ----------------------------------------------
+
+def two_pole(frequency, gain, first, second):
+    return gain / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
+
+
+def tian_record(frequency, forward, output_ohm, load_farad):
+    """The two injections of a loop whose amplifier has an output resistance and drives a capacitive network."""
+    ratio = 2j * math.pi * frequency * load_farad * output_ohm
+    feedback = 1 / (1 + forward + ratio)
+    current = -(output_ohm / (1 + forward + ratio)) * 2j * math.pi * frequency * load_farad
+    return {"frequency": frequency, "fb_re": feedback.real, "fb_im": feedback.imag,
+            "amp_re": (feedback - 1).real, "amp_im": (feedback - 1).imag,
+            "inj_re": current.real, "inj_im": current.imag}
+
+
+def exact_margin(frequency_of, low=1.0, high=1e9):
+    """Bisection on |T| = 1, apart from the code under test."""
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(frequency_of(middle)) > 1:
+            low = middle
+        else:
+            high = middle
+    crossing = math.sqrt(low * high)
+    return 180 + math.degrees(np.angle(frequency_of(crossing))), crossing
+
+
+class Loop(unittest.TestCase):
+    frequency = np.logspace(0, 9, 1801)
+
+    def check(self, gain, first, second, output_ohm, load_farad):
+        forward = two_pole(self.frequency, gain, first, second)
+        table = tian_record(self.frequency, forward, output_ohm, load_farad)
+        found, crossing, low = loop.margin(self.frequency, loop.return_ratio(table))
+
+        def true_loop(value):
+            return two_pole(value, gain, first, second) / (1 + 2j * math.pi * value * load_farad * output_ohm)
+
+        expected, expected_crossing = exact_margin(true_loop)
+        self.assertAlmostEqual(found, expected, delta=0.2)
+        self.assertAlmostEqual(crossing / expected_crossing, 1, delta=0.005)
+        self.assertAlmostEqual(low, 20 * math.log10(abs(true_loop(1.0))), delta=0.01)
+        return found, table
+
+    def test_one_dominant_pole(self):
+        found, _ = self.check(1e4, 100, 1e8, 1e3, 1e-12)
+        self.assertGreater(found, 80)
+
+    def test_two_poles_near_crossing(self):
+        found, _ = self.check(1e3, 1e3, 5e5, 1e3, 1e-12)
+        self.assertLess(found, 60)
+
+    def test_output_resistance_counts(self):
+        # A heavy output pole: the voltage ratio alone would read the margin wrong.
+        found, table = self.check(1e3, 1e3, 1e9, 2e5, 5e-12)
+        alone = -(table["amp_re"] + 1j * table["amp_im"]) / (table["fb_re"] + 1j * table["fb_im"])
+        wrong, _, _ = loop.margin(self.frequency, alone)
+        self.assertGreater(abs(found - wrong), 5)
+
+    def test_gain_at_chosen_frequency(self):
+        forward = two_pole(self.frequency, 3162.3, 10, 1e9)
+        table = tian_record(self.frequency, forward, 1e3, 1e-12)
+        _, _, low = loop.margin(self.frequency, loop.return_ratio(table), at=1000)
+        self.assertAlmostEqual(low, 20 * math.log10(abs(two_pole(1000, 3162.3, 10, 1e9))), delta=0.02)
+
+    def test_records_print_in_order(self):
+        first = tian_record(self.frequency, two_pole(self.frequency, 1e4, 100, 1e8), 1e3, 1e-12)
+        second = tian_record(self.frequency, two_pole(self.frequency, 1e3, 1e3, 2e6), 1e3, 1e-12)
+        with tempfile.TemporaryDirectory() as folder:
+            for order in ((first, second), (second, first)):
+                paths = []
+                for index, table in enumerate(order):
+                    paths.append(Path(folder) / f"loop{index}.csv")
+                    write(paths[-1], table)
+                done = run("loop.py", *paths)
+                self.assertEqual(done.returncode, 0, done.stderr)
+                margins = figures(done.stdout)["pm_deg"]
+                self.assertEqual(len(margins), 2)
+                self.assertEqual(margins[0] > margins[1], order[0] is first)
+
+    def test_no_crossing_fails(self):
+        table = tian_record(self.frequency, two_pole(self.frequency, 0.5, 100, 1e8), 1e3, 1e-12)
+        with self.assertRaises(waves.RecordError):
+            loop.margin(self.frequency, loop.return_ratio(table))
+
+    def test_missing_file_fails(self):
+        done = run("loop.py", CASES / "no_such_record.csv")
+        self.assertNotEqual(done.returncode, 0)
+        self.assertNotIn("pm_deg", done.stdout)
+
+    def test_garbled_file_fails(self):
+        done = run("loop.py", CASES / "garbled_record.csv")
+        self.assertNotEqual(done.returncode, 0)
+        self.assertNotIn("pm_deg", done.stdout)
 
 
 if __name__ == "__main__":
