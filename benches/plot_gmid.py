@@ -51,43 +51,47 @@ def read_columns(path):
 
 
 # ---- figures -------------------------------------------------------------------
-def plot_gmid(runs, target):
+def plot_panels(runs, kind, draw, target):
+    """One panel a device. draw(axis, data, style, colour, label) plots one run."""
     figure, axes = plt.subplots(1, 2, figsize=(8, 5), dpi=100, sharey=True)
     for axis, device in zip(axes, DEVICES):
-        for (kind, dev, length, corner), path in sorted(runs.items()):
-            if kind != "gmid" or dev != device:
-                continue
-            data = read_columns(path)
-            density, gmid = data[:, 1], data[:, 2]
-            keep = (density > 1e-12) & (gmid > 0)
-            axis.semilogx(density[keep], gmid[keep], STYLES.get(corner, ":"),
-                          color=COLOURS[length], label=f"L = {LENGTHS[length]} um, {corner}")
-        axis.set_title(DEVICES[device])
-        axis.set_xlabel("ID / (W/L)  [A]")
-        axis.set_xlim(1e-11, 1e-4)
+        for (found, dev, length, corner), path in sorted(runs.items()):
+            if found == kind and dev == device:
+                draw(axis, read_columns(path), STYLES.get(corner, ":"), COLOURS[length],
+                     f"L = {LENGTHS[length]} um, {corner}")
+        axis.set_title(DEVICES[device] + (", 100 nA/sq" if kind == "noise" else ""))
         axis.grid(True, which="both", alpha=0.3)
         axis.legend(fontsize=7)
+    return figure, axes
+
+
+def draw_gmid(axis, data, style, colour, label):
+    density, gmid = data[:, 1], data[:, 2]
+    keep = (density > 1e-12) & (gmid > 0)
+    axis.semilogx(density[keep], gmid[keep], style, color=colour, label=label)
+    axis.set_xlabel("ID / (W/L)  [A]")
+    axis.set_xlim(1e-11, 1e-4)
+
+
+def draw_flicker(axis, data, style, colour, label):
+    axis.loglog(data[:, 0], data[:, 1] * 1e9, style, color=colour, label=label)
+    axis.set_xlabel("frequency  [Hz]")
+
+
+def plot_gmid(runs, target):
+    figure, axes = plot_panels(runs, "gmid", draw_gmid, target)
     axes[0].set_ylabel("gm / ID  [1/V]")
     axes[0].set_ylim(0, 35)
-    figure.tight_layout()
-    figure.savefig(target)
-    plt.close(figure)
+    save(figure, target)
 
 
 def plot_flicker(runs, target):
-    figure, axes = plt.subplots(1, 2, figsize=(8, 5), dpi=100, sharey=True)
-    for axis, device in zip(axes, DEVICES):
-        for (kind, dev, length, corner), path in sorted(runs.items()):
-            if kind != "noise" or dev != device:
-                continue
-            data = read_columns(path)
-            axis.loglog(data[:, 0], data[:, 1] * 1e9, STYLES.get(corner, ":"),
-                        color=COLOURS[length], label=f"L = {LENGTHS[length]} um, {corner}")
-        axis.set_title(f"{DEVICES[device]}, 100 nA/sq")
-        axis.set_xlabel("frequency  [Hz]")
-        axis.grid(True, which="both", alpha=0.3)
-        axis.legend(fontsize=7)
+    figure, axes = plot_panels(runs, "noise", draw_flicker, target)
     axes[0].set_ylabel("sqrt(Svg) * sqrt(W*L)  [nV*um/sqrt(Hz)]")
+    save(figure, target)
+
+
+def save(figure, target):
     figure.tight_layout()
     figure.savefig(target)
     plt.close(figure)
