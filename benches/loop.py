@@ -63,9 +63,7 @@ def main():
     found = []
     try:
         for record in args.records:
-            table = read_table(record, scale="frequency")
-            if missing := [name for name in COLUMNS if name not in table]:
-                raise RecordError(f"{record} lacks the columns {', '.join(missing)}")
+            table = read_table(record, scale="frequency", needed=COLUMNS)
             found.append(margin(table["frequency"], return_ratio(table), args.at))
     except RecordError as error:
         print(f"loop.py: error: {error}", file=sys.stderr)

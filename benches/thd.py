@@ -31,9 +31,7 @@ def main():
     parser.add_argument("--column", default="out")
     args = parser.parse_args()
     try:
-        table = read_table(args.record)
-        if args.column not in table:
-            raise RecordError(f"{args.record} has no column {args.column}")
+        table = read_table(args.record, needed=("time", args.column))
         value, frequency = thd_pct(table["time"], table[args.column])
     except RecordError as error:
         print(f"thd.py: error: {error}", file=sys.stderr)

@@ -51,9 +51,7 @@ def main():
     parser.add_argument("--least", type=int, default=64, help="samples a segment needs")
     args = parser.parse_args()
     try:
-        table = read_table(args.record)
-        if missing := [name for name in COLUMNS if name not in table]:
-            raise RecordError(f"{args.record} lacks the columns {', '.join(missing)}")
+        table = read_table(args.record, needed=COLUMNS)
         found = tone_errors(table, args.skip, args.least)
     except RecordError as error:
         print(f"tone.py: error: {error}", file=sys.stderr)

@@ -11,7 +11,7 @@ class RecordError(Exception):
     pass
 
 
-def read_table(path, scale="time"):
+def read_table(path, scale="time", needed=()):
     """Columns of a file written by ngspice's wrdata with wr_singlescale and wr_vecnames, by name."""
     try:
         with open(path) as stream:
@@ -31,6 +31,8 @@ def read_table(path, scale="time"):
         raise RecordError(f"{path} has rows of another width than its header")
     if not np.all(np.isfinite(data)):
         raise RecordError(f"{path} holds a value that is not finite")
+    if missing := [name for name in needed if name not in names]:
+        raise RecordError(f"{path} lacks the columns {', '.join(missing)}")
     return {name: data[:, column] for column, name in enumerate(names)}
 
 
