@@ -11,7 +11,7 @@ JOBS     ?= $(shell nproc)
 BENCHES  := pre_ac pre_noise pre_psrr pre_pm vga_pm chan_gain chan_thd chan_thd15 \
             chan_power bias_start chan_tran
 
-.PHONY: all main build unit test signoff gmid plots clean
+.PHONY: all setup main build unit test signoff gmid clean
 
 # ---- main job: every locked bench at tt ----------------------------------------
 all: main
@@ -20,13 +20,16 @@ main: build
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/signoff/main-tt ; \
 	status=$$? ; cat build/signoff/main-tt/spec/table.md ; exit $$status
 
-# ---- views -----------------------------------------------------------------------
+# ---- set-up and views ------------------------------------------------------------
+setup:
+	bash .ci/setup
+
 # Every view is a hand-written netlist so far; build checks that each configuration reads.
-build:
+build: setup
 	@for config in $(CONFIGS); do signoff validate $$config || exit 1; done
 
 # ---- tests and sign-off ------------------------------------------------------
-unit:
+unit: setup
 	$(PYTHON) tests/run.py
 
 signoff: build

@@ -67,7 +67,7 @@ Two commands do all the set-up and the work on a machine with the tools below:
 | `make` | Runs every bench of the specification's transistor rows at tt and prints the table of rows |
 | `make test` | Runs the project's own tests, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
-`make gmid` reruns the device characterisation behind doc/characterisation.rst. CI runs .ci/run, which installs what it uses and calls `make test`.
+Both first run .ci/setup, which installs the Debian and Python packages that the project uses (make, patch, rsync, NumPy) where they are missing and stops if ngspice, `signoff` or the PDK is absent. `make gmid` reruns the device characterisation behind doc/characterisation.rst and needs matplotlib besides. CI runs .ci/run, which calls .ci/setup and `make test`.
 
 ## 3. Tools
 
