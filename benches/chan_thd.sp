@@ -26,14 +26,14 @@ radc out adc 1k
 cadc adc 0 10p
 
 .control
-save out xdut.pre_a xdut.xpre_a.fb1 xdut.xpre_a.fb2 xdut.xpre_a.fb3 xdut.xpre_a.inn
+save out xdut.pre_a xdut.xpre_a.xnet.fb1 xdut.xpre_a.xnet.fb2 xdut.xpre_a.xnet.fb3 xdut.xpre_a.inn
 tran 1u 3m 1m 1u
 
 * peak across each feedback pseudo-resistor element of preamplifier A
-let across1 = v(xdut.pre_a) - v(xdut.xpre_a.fb1)
-let across2 = v(xdut.xpre_a.fb1) - v(xdut.xpre_a.fb2)
-let across3 = v(xdut.xpre_a.fb2) - v(xdut.xpre_a.fb3)
-let across4 = v(xdut.xpre_a.fb3) - v(xdut.xpre_a.inn)
+let across1 = v(xdut.pre_a) - v(xdut.xpre_a.xnet.fb1)
+let across2 = v(xdut.xpre_a.xnet.fb1) - v(xdut.xpre_a.xnet.fb2)
+let across3 = v(xdut.xpre_a.xnet.fb2) - v(xdut.xpre_a.xnet.fb3)
+let across4 = v(xdut.xpre_a.xnet.fb3) - v(xdut.xpre_a.inn)
 foreach element across1 across2 across3 across4
   let peak = vecmax(abs($element))
   echo "pr_peak_v = $&peak"

@@ -6,42 +6,6 @@ pre_pm: preamplifier OTA loop gain and phase margin in the channel
 .include ../cells/himpreamp.spice
 .option gmin=1e-13
 
-* ---- preamplifier A with its loop opened ---------------------------------------
-* The netlist of pre_core with the OTA output (amp) parted from the feedback
-* network (fbk). It must follow cells/pre_core.spice.
-.subckt pre_core_open in amp fbk vmid settle ib vdd vss
-xota  inp  inn  amp  ib  vdd  vss  ota_pre
-XC1   in   inn  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=124
-XC2a  fbk  fb1  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4
-XC2b  fb1  fb2  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4
-XC2c  fb2  fb3  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4
-XC2d  fb3  inn  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4
-xfb1  fbk  fb1  vdd  vss  pseudo_res
-xfb2  fb1  fb2  vdd  vss  pseudo_res
-xfb3  fb2  fb3  vdd  vss  pseudo_res
-xfb4  fb3  inn  vdd  vss  pseudo_res
-xref1 vmid  ref1 vdd  vss  pseudo_res
-xref2 ref1  ref2 vdd  vss  pseudo_res
-xref3 ref2  ref3 vdd  vss  pseudo_res
-xref4 ref3  inp  vdd  vss  pseudo_res
-XCD   inp   vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=110
-XMSI  settle_b settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMSIP settle_b settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMSFN fbk  settle   inn  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMSFP fbk  settle_b inn  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMSRN vmid settle   inp  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMSRP vmid settle_b inp  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-cw_inn       inn       vss  20f
-cw_inp       inp       vss  20f
-cw_fb1       fb1       vss  5f
-cw_fb2       fb2       vss  5f
-cw_fb3       fb3       vss  5f
-cw_ref1      ref1      vss  5f
-cw_ref2      ref2      vss  5f
-cw_ref3      ref3      vss  5f
-cw_settle_b  settle_b  vss  5f
-.ends pre_core_open
-
 * ---- supply, quiet sensors and controls ----------------------------------------
 vdd    vdd    0  {vdd}
 vsa    src_a  0  0
@@ -64,7 +28,11 @@ rg0    g0_s   g0      1k
 rset   set_s  settle  1k
 
 * ---- the channel, with preamplifier A opened -----------------------------------
-xpre_a in_a pre_a fbk vmid settle ib_a vdd 0  pre_core_open
+* pre_core A taken apart into its OTA and its network, as in cells/pre_core.spice
+xota_a inp_a inn_a pre_a ib_a vdd 0             ota_pre
+xnet_a in_a inn_a inp_a fbk vmid settle vdd 0   pre_network
+cw_inn_a  inn_a  0  20f
+cw_inp_a  inp_a  0  20f
 xpre_b in_b pre_b vmid settle ib_b vdd 0  pre_core
 xlad_a pre_a col_a vret g0 g1 g2 g3 en_a vdd 0  vga_ladder
 xlad_b pre_b col_b vret g0 g1 g2 g3 en_b vdd 0  vga_ladder

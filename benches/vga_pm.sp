@@ -28,8 +28,8 @@ rg0    g0_s   g0      1k
 rset   set_s  settle  1k
 
 * ---- the channel, with the VGA rebuilt around its OTA ------------------------
-* The netlist of himpreamp, less its vga instance, whose feedback is repeated
-* here so that the loop can be opened at the OTA output.
+* The netlist of himpreamp, with vga taken apart into its OTA and its feedback
+* so that the loop can be opened at the OTA output.
 xpre_a in_a pre_a vmid settle ib_a vdd 0  pre_core
 xpre_b in_b pre_b vmid settle ib_b vdd 0  pre_core
 xlad_a pre_a col_a vret g0 g1 g2 g3 en_a vdd 0  vga_ladder
@@ -40,24 +40,8 @@ xbias  ib_a ib_b ib_v ib_r vdd 0                bias_bm
 xmid   vmid vmid_f settle vdd 0                 midrail
 xota   vmid_f sum ota_out ib_v vdd 0            ota_vga
 
-* ---- feedback, as in vga -------------------------------------------------------
-XRF0   sum   f1    0  sky130_fd_pr__res_high_po w=0.35 l=200
-XRF1   f1    f2    0  sky130_fd_pr__res_high_po w=0.35 l=200
-XRF2   f2    f3    0  sky130_fd_pr__res_high_po w=0.35 l=200
-XRF3   f3    f4    0  sky130_fd_pr__res_high_po w=0.35 l=200
-XRF4   f4    f5    0  sky130_fd_pr__res_high_po w=0.35 l=200
-XRF5   f5    f6    0  sky130_fd_pr__res_high_po w=0.35 l=200
-XRF6   f6    f7    0  sky130_fd_pr__res_high_po w=0.35 l=200
-XRF7   f7    f8    0  sky130_fd_pr__res_high_po w=0.35 l=200
-XRF8   f8    f9    0  sky130_fd_pr__res_high_po w=0.35 l=200
-XRF9   f9    f10   0  sky130_fd_pr__res_high_po w=0.35 l=200
-XRF10  f10   f11   0  sky130_fd_pr__res_high_po w=0.35 l=200
-XRF11  f11   f12   0  sky130_fd_pr__res_high_po w=0.35 l=200
-XRF12  f12   f13   0  sky130_fd_pr__res_high_po w=0.35 l=200
-XRF13  f13   f14   0  sky130_fd_pr__res_high_po w=0.35 l=200
-XRF14  f14   f15   0  sky130_fd_pr__res_high_po w=0.35 l=200
-XRF15  f15   out   0  sky130_fd_pr__res_high_po w=0.35 l=200
-XCF    sum   out      sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* ---- feedback of vga --------------------------------------------------------------
+xfb    sum out 0                                vga_feedback
 
 * ---- loop break at the OTA output (Tian) --------------------------------------
 vinj   out   ota_out  dc 0 ac 0

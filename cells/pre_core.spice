@@ -2,10 +2,9 @@
 * pre_core.spice    capacitive-feedback preamplifier core
 * ------------------------------------------------------------------------------
 
-.subckt pre_core in out vmid settle ib vdd vss
-
-* ---- amplifier ----------------------------------------------------------------
-xota  inp  inn  out  ib  vdd  vss  ota_pre
+* The feedback and reference network is a subcircuit of its own, so that the
+* phase-margin bench can open the loop at the OTA output on this very netlist.
+.subckt pre_network in inn inp out vmid settle vdd vss
 
 * ---- input capacitor ----------------------------------------------------------
 XC1   in   inn  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=124                                                  $ 24.8 pF against the 100 pF sensor
@@ -40,8 +39,6 @@ XMSRN vmid settle   inp  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122
 XMSRP vmid settle_b inp  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ as the feedback switch
 
 * ---- wire load estimates ------------------------------------------------------
-cw_inn       inn       vss  20f
-cw_inp       inp       vss  20f
 cw_fb1       fb1       vss  5f
 cw_fb2       fb2       vss  5f
 cw_fb3       fb3       vss  5f
@@ -49,5 +46,17 @@ cw_ref1      ref1      vss  5f
 cw_ref2      ref2      vss  5f
 cw_ref3      ref3      vss  5f
 cw_settle_b  settle_b  vss  5f
+
+.ends pre_network
+
+.subckt pre_core in out vmid settle ib vdd vss
+
+* ---- amplifier and network --------------------------------------------------------
+xota  inp  inn  out  ib  vdd  vss          ota_pre
+xnet  in   inn  inp  out vmid settle vdd vss  pre_network
+
+* ---- wire load estimates ------------------------------------------------------
+cw_inn       inn       vss  20f
+cw_inp       inp       vss  20f
 
 .ends pre_core

@@ -4,9 +4,9 @@
 
 .include ota_vga.spice
 
-.subckt vga sum out vmid_f ib vdd vss
-
-xota  vmid_f sum out ib vdd vss  ota_vga
+* The feedback is a subcircuit of its own, so that the phase-margin bench can
+* open the loop at the OTA output on this very netlist.
+.subckt vga_feedback sum out vss
 
 * feedback resistor, 16 units
 XRF0  sum   f1    vss  sky130_fd_pr__res_high_po w=0.35 l=200                           $ Rf, 16 units of 200 kOhm
@@ -45,5 +45,12 @@ cw_f12  f12  vss 1f
 cw_f13  f13  vss 1f
 cw_f14  f14  vss 1f
 cw_f15  f15  vss 1f
+
+.ends vga_feedback
+
+.subckt vga sum out vmid_f ib vdd vss
+
+xota  vmid_f sum out ib vdd vss  ota_vga
+xfb   sum out vss                vga_feedback
 
 .ends vga

@@ -47,3 +47,8 @@ With the kit's nearest junction model (the deep n-well diode, sky130_fd_pr__mode
 =============================================
 
 The power-up bench holds settle for 1 ms after the supply ramp. When the switches open, their charge moves the preamplifier output by about 3.6 mV, and the pseudo-resistors take far longer than 10 ms to recover, so at code 15 the channel output is 66 mV to 181 mV away from its operating point 10 ms later at tt (up to 241 mV at ss_cold in run 3). A first attempt with 0.15 um switches cut the late error at tt to 10 mV but doubled the first step. The row stays open (signoff/pending). Charge cancellation between the two switches (the reference decoupling matched to the capacitance at inn) or a staged release is the next step.
+
+9. Phase-margin benches on copies of the netlists
+=================================================
+
+pre_pm and vga_pm first rebuilt the preamplifier network and the VGA feedback from copied lines, so that the loop could be opened at the OTA output. The copy of the VGA feedback had lost the wire loads of the resistor string, and vga_pm read 77.9 degrees at tt where the cell gives 78.1 degrees. A copy would also have gone on measuring an old design after any change to the cell. The network of pre_core (pre_network) and the feedback of vga (vga_feedback) are now subcircuits of their own cells, and the benches open the loop between the cell's own OTA and its own network.
