@@ -6,7 +6,7 @@
 himpreamp design failures
 ========================
 
-Each note gives a failure met while the first cut was designed, its cause and its fix. Every figure comes from a single-bench run of ``signoff sim`` on the schematic netlists at the corner named, made while the block was designed, unless it names run 3 (the whole sign-off run of README section 1).
+Each note gives a failure met while the first cut was designed, its cause and its fix. Every figure comes from a single-bench run of ``signoff sim`` on the schematic netlists at the corner named, made while the block was designed, unless it names run 4 (the whole sign-off run of README section 1).
 
 1. Pseudo-resistor with its wells on the outer terminals
 ========================================================
@@ -46,7 +46,7 @@ With the kit's nearest junction model (the deep n-well diode, sky130_fd_pr__mode
 8. Output step after the settle switches open
 =============================================
 
-The power-up bench holds settle for 1 ms after the supply ramp. When the switches open, their charge moves the preamplifier output by about 3.6 mV, and the pseudo-resistors take far longer than 10 ms to recover, so at code 15 the channel output is 66 mV to 181 mV away from its operating point 10 ms later at tt (up to 241 mV at ss_cold in run 3). A first attempt with 0.15 um switches cut the late error at tt to 10 mV but doubled the first step. The row stays open (signoff/pending). Charge cancellation between the two switches (the reference decoupling matched to the capacitance at inn) or a staged release is the next step.
+The power-up bench holds settle for 1 ms after the supply ramp. When the switches open, their charge moves the preamplifier output by about 3.6 mV, and the pseudo-resistors take far longer than 10 ms to recover, so at code 15 the channel output is 66 mV to 181 mV away from its operating point 10 ms later at tt (up to 241 mV at ss_cold in run 4). A first attempt with 0.15 um switches cut the late error at tt to 10 mV but doubled the first step. The row stays open (signoff/pending). Charge cancellation between the two switches (the reference decoupling matched to the capacitance at inn) or a staged release is the next step.
 
 9. Phase-margin benches on copies of the netlists
 =================================================

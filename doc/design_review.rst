@@ -9,7 +9,7 @@ himpreamp design review
 1. Findings
 ===========
 
-The plan was read before any design work by reviewers who had no part in it. They worked concrete cases by hand from the specification, the plan, the locked limits and the kit's model files, and ran no simulation. A second reading of the plan added S1 and S2. Figures in this table come from run 3, the whole sign-off run of the README, on the schematic netlists, unless they say otherwise. The table below gives each failing case with its severity, the fix taken into the design, and the bench or row that covers it. A row that is not met yet is in signoff/pending with its best figure.
+The plan was read before any design work by reviewers who had no part in it. They worked concrete cases by hand from the specification, the plan, the locked limits and the kit's model files, and ran no simulation. A second reading of the plan added S1 and S2. Figures in this table come from run 4, the whole sign-off run of the README, on the schematic netlists, unless they say otherwise. The table below gives each failing case with its severity, the fix taken into the design, and the bench or row that covers it. A row that is not met yet is in signoff/pending with its best figure.
 
 .. list-table::
    :header-rows: 1
@@ -103,7 +103,7 @@ The plan was read before any design work by reviewers who had no part in it. The
    * - S1
      - The pseudo-resistor wells leak to the substrate, which the MOS model does not simulate. A preamplifier's reference and feedback paths drop alike, so its output returns near Vmid, but a VGA reference without a matching drop leaves the output low by (1 + code) times the drop, about 320 mV at code 15 for 20 mV.
      - Risks clipping at 1.62 V
-     - Open. vmid_f is made by the same pseudo-resistor path and decoupling as the preamplifier's reference, so the two drop alike. With the kit's nearest junction model on each well the reference path dropped 66 mV at tt and collapsed at ss_hot, because the element carries less than its well leaks, so the junctions are left out of pseudo_res and the element needs a bias that sets its conductance (signoff/pending, well_leakage). The source and drain junctions that the model does carry already leave the output 53 mV low at ss_cold and 66 mV low at ss_hot at code 15 (run 3, schematic). The 66 mV drop at tt is from a single-bench run with the junction model added to a copy of the cell.
+     - Open. vmid_f is made by the same pseudo-resistor path and decoupling as the preamplifier's reference, so the two drop alike. With the kit's nearest junction model on each well the reference path dropped 66 mV at tt and collapsed at ss_hot, because the element carries less than its well leaks, so the junctions are left out of pseudo_res and the element needs a bias that sets its conductance (signoff/pending, well_leakage). The source and drain junctions that the model does carry already leave the output 53 mV low at ss_cold and 66 mV low at ss_hot at code 15 (run 4, schematic). The 66 mV drop at tt is from a single-bench run with the junction model added to a copy of the cell.
      - chan_gain prints out_offset_mv at every corner (project row offset_all, at most 50 mV, missed at ss_cold and ss_hot)
    * - S2
      - The return follower ota_ret is a feedback amplifier with no phase-margin bench, and its load changes with code and channel. An underdamped follower shows in no 1 kHz row.

@@ -16,26 +16,26 @@ Two techniques set the design apart. The input capacitor C1 (124 MIM units of 0.
 
 The table gives each figure with the run and the netlist that made it. Every figure comes from the schematic netlists in cells/ (hand-written SPICE with estimated wire loads and junction areas), simulated by `signoff sim signoff/himpreamp.toml BENCH --corner CORNER --samples 0` on the benches in benches/. Nothing is drawn yet, so no figure comes from an extracted layout, and there is no behavioural model yet. The full sign-off (`make test`) runs every row at every corner and the mismatch run, and its last line is the verdict.
 
-Run 3 is one whole sign-off, `signoff run signoff/himpreamp.toml -j 8` (the sign-off step of `make test`), on the netlists of commit 173b05e, at the four corners of the locked limits (tt, ss_cold, ss_hot, ff_hot) and with 25 fixed-seed mismatch samples at tt. It ended SIGNOFF OPEN: every item that failed is on signoff/pending. The table gives each row's worst figure from that run.
+Run 4 is one whole sign-off, `signoff run signoff/himpreamp.toml -j 8` (the sign-off step of `make test`), on the netlists of commit acc2c14, at the four corners of the locked limits (tt, ss_cold, ss_hot, ff_hot) and with 25 fixed-seed mismatch samples at tt. It ended SIGNOFF OPEN: every item that failed is on signoff/pending. The table gives each row's worst figure from that run.
 
 | Row | Limit | Worst figure | Where | Status | Run | Netlist |
 |---|---|---|---|---|---|---|
-| Preamplifier mid-band gain at 1 kHz, from the sensor source, each preamplifier | at least 39.5, at most 40.5 dB | 40.396 dB | ff_hot | met | run 3 | schematic |
-| Preamplifier low -3 dB corner, each preamplifier | at most 20 Hz | 9.3761 Hz | ff_hot | met | run 3 | schematic |
-| Preamplifier high -3 dB corner, each preamplifier | at least 20000 Hz | 37632 Hz | ss_cold | met | run 3 | schematic |
-| Preamplifier input-referred noise, 20 Hz to 20 kHz, from .noise, each preamplifier | at most 10 uVrms | 8.1285 uVrms | ff_hot | met | run 3 | schematic |
-| Preamplifier PSRR at 1 kHz, input-referred | at least 60 dB | 59.236 dB | ss_cold | missed (stretch) | run 3 | schematic |
-| Channel gain error against 40 dB + 20log10(code), codes 1 to 15, each channel | at least -0.7, at most 0.7 dB | -0.45292 dB | ss_cold | met | run 3 | schematic |
-| Channel gain error, codes 1 to 15, each channel, every mismatch sample | at least -0.7, at most 0.7 dB | -0.1636 dB | tt sample 5 | met | run 3 | schematic |
-| Channel output offset from the mid-rail at code 15, channel A, untrimmed: mean -3 and +3 sigma | no limit mV | -357.9 mV | tt, 3sigma of 25 samples | measured (stretch) | run 3 | schematic |
-| Channel THD at 1 kHz, 10 mVpp sensor input, code 1 | at most 0.5 % | 0.098786 % | ff_hot | met | run 3 | schematic |
-| Channel THD at 1 kHz, 1 Vpp output, code 15 | at most 0.5 % | 0.022147 % | ff_hot | met (stretch) | run 3 | schematic |
-| Channel supply power, both preamplifiers, mux, VGA, reference and mid-rail | at most 500 uW | 273.5 uW | tt | met | run 3 | schematic |
-| Main function in a transient: the selected channel's tone at the ADC load, against its coded gain, each channel | at least -0.7, at most 0.7 dB | -0.12549 dB | tt | met | run 3 | schematic |
-| Main function in a transient at every corner, each channel | at least -0.7, at most 0.7 dB | -0.41175 dB | ss_cold | met | run 3 | schematic |
-| Preamplifier OTA phase margin in its own loop, each preamplifier | at least 55 deg | 90.737 deg | tt | met | run 3 | schematic |
-| VGA OTA phase margin in its own loop at gain 1, with the ADC load | at least 55 deg | 75.829 deg | ff_hot | met | run 3 | schematic |
-| Reference current after slow and fast supply ramps, against its on-state operating point | at least -10, at most 10 % | -0.070913 % | tt vdd=1.62 | met | run 3 | schematic |
+| Preamplifier mid-band gain at 1 kHz, from the sensor source, each preamplifier | at least 39.5, at most 40.5 dB | 40.396 dB | ff_hot | met | run 4 | schematic |
+| Preamplifier low -3 dB corner, each preamplifier | at most 20 Hz | 9.3761 Hz | ff_hot | met | run 4 | schematic |
+| Preamplifier high -3 dB corner, each preamplifier | at least 20000 Hz | 37632 Hz | ss_cold | met | run 4 | schematic |
+| Preamplifier input-referred noise, 20 Hz to 20 kHz, from .noise, each preamplifier | at most 10 uVrms | 8.1285 uVrms | ff_hot | met | run 4 | schematic |
+| Preamplifier PSRR at 1 kHz, input-referred | at least 60 dB | 59.236 dB | ss_cold | missed (stretch) | run 4 | schematic |
+| Channel gain error against 40 dB + 20log10(code), codes 1 to 15, each channel | at least -0.7, at most 0.7 dB | -0.45292 dB | ss_cold | met | run 4 | schematic |
+| Channel gain error, codes 1 to 15, each channel, every mismatch sample | at least -0.7, at most 0.7 dB | -0.1636 dB | tt sample 5 | met | run 4 | schematic |
+| Channel output offset from the mid-rail at code 15, channel A, untrimmed: mean -3 and +3 sigma | no limit mV | -357.9 mV | tt, 3sigma of 25 samples | measured (stretch) | run 4 | schematic |
+| Channel THD at 1 kHz, 10 mVpp sensor input, code 1 | at most 0.5 % | 0.098786 % | ff_hot | met | run 4 | schematic |
+| Channel THD at 1 kHz, 1 Vpp output, code 15 | at most 0.5 % | 0.022147 % | ff_hot | met (stretch) | run 4 | schematic |
+| Channel supply power, both preamplifiers, mux, VGA, reference and mid-rail | at most 500 uW | 273.5 uW | tt | met | run 4 | schematic |
+| Main function in a transient: the selected channel's tone at the ADC load, against its coded gain, each channel | at least -0.7, at most 0.7 dB | -0.12549 dB | tt | met | run 4 | schematic |
+| Main function in a transient at every corner, each channel | at least -0.7, at most 0.7 dB | -0.41175 dB | ss_cold | met | run 4 | schematic |
+| Preamplifier OTA phase margin in its own loop, each preamplifier | at least 55 deg | 90.737 deg | tt | met | run 4 | schematic |
+| VGA OTA phase margin in its own loop at gain 1, with the ADC load | at least 55 deg | 76.06 deg | ff_hot | met | run 4 | schematic |
+| Reference current after slow and fast supply ramps, against its on-state operating point | at least -10, at most 10 % | -0.070913 % | tt vdd=1.62 | met | run 4 | schematic |
 | Model channel gain at code 8 less the transistors', same corner | at least -0.3, at most 0.3 dB | none | - | not measured | not run (not built) | none |
 | Failed checks of the control logic's self-checking bench | at most 0 | none | - | not measured | not run (not built) | none |
 | Outputs unknown after reset | at most 0 | none | - | not measured | not run (not built) | none |
@@ -43,18 +43,18 @@ Run 3 is one whole sign-off, `signoff run signoff/himpreamp.toml -j 8` (the sign
 | Worst setup slack at the slow and the fast corner, 5% derate | at least 0 ns | none | - | not measured | not run (not built) | none |
 | Worst hold slack at the slow and the fast corner, 5% derate | at least 0 ns | none | - | not measured | not run (not built) | none |
 | Drawn preamplifier core, bounding box | no limit um2 | none | - | not measured (stretch) | not run (not built) | none |
-| Each ladder and multiplexer gate's resistance with both ends at Vmid | at most 2500 Ohm | 2013.7 Ohm | ss_cold | met | run 3 | schematic |
-| Output DC 1 ms after a code step from 0 to 15, against its operating point | at least -5, at most 5 mV | -1.9009 mV | ss_cold | met | run 3 | schematic |
-| Output DC 1 ms after a channel switch at code 15, against its operating point | at least -5, at most 5 mV | -8.9718 mV | ss_cold | missed | run 3 | schematic |
-| Peak voltage across each feedback pseudo-resistor element at 1 Vpp | at most 0.15 V | 0.14218 V | ff_hot | met | run 3 | schematic |
-| Reference output current, at least half its designed 2 uA | at least 1 uA | 1.6489 uA | ss_cold vdd=1.62 | met | run 3 | schematic |
-| Code 0 below code 1 at 1 kHz | at least 60 dB | 76.161 dB | ff_hot | met | run 3 | schematic |
-| Separation between channels at 1 kHz, code 15 | at least 60 dB | 75.323 dB | ff_hot | met | run 3 | schematic |
-| Output offset from the mid-rail at code 15, channel A, every corner | at least -50, at most 50 mV | -65.583 mV | ss_hot | missed | run 3 | schematic |
-| Output 10 ms after settle is released, after 10 us and 10 ms supply ramps, against its operating point | at least -10, at most 10 mV | -241.27 mV | ss_cold vdd=1.98 | missed | run 3 | schematic |
-| Return follower phase margin in its own loop, codes 0 and 15 | at least 55 deg | 88.043 deg | ff_hot | met | run 3 | schematic |
+| Each ladder and multiplexer gate's resistance with both ends at Vmid | at most 2500 Ohm | 2013.7 Ohm | ss_cold | met | run 4 | schematic |
+| Output DC 1 ms after a code step from 0 to 15, against its operating point | at least -5, at most 5 mV | -1.9009 mV | ss_cold | met | run 4 | schematic |
+| Output DC 1 ms after a channel switch at code 15, against its operating point | at least -5, at most 5 mV | -8.9718 mV | ss_cold | missed | run 4 | schematic |
+| Peak voltage across each feedback pseudo-resistor element at 1 Vpp | at most 0.15 V | 0.14218 V | ff_hot | met | run 4 | schematic |
+| Reference output current, at least half its designed 2 uA | at least 1 uA | 1.6489 uA | ss_cold vdd=1.62 | met | run 4 | schematic |
+| Code 0 below code 1 at 1 kHz | at least 60 dB | 76.161 dB | ff_hot | met | run 4 | schematic |
+| Separation between channels at 1 kHz, code 15 | at least 60 dB | 75.323 dB | ff_hot | met | run 4 | schematic |
+| Output offset from the mid-rail at code 15, channel A, every corner | at least -50, at most 50 mV | -65.583 mV | ss_hot | missed | run 4 | schematic |
+| Output 10 ms after settle is released, after 10 us and 10 ms supply ramps, against its operating point | at least -10, at most 10 mV | -241.27 mV | ss_cold vdd=1.98 | missed | run 4 | schematic |
+| Return follower phase margin in its own loop, codes 0 and 15 | at least 55 deg | 88.043 deg | ff_hot | met | run 4 | schematic |
 
-The untrimmed output offset at code 15 spans -358 mV to +308 mV (mean minus and plus three sigma over the 25 samples of run 3), which would clip a 1 Vpp output at 1.62 V. It is a stretch row, reported and not judged, and together with the pseudo-resistor rows below it is the largest open problem of the first cut.
+The untrimmed output offset at code 15 spans -358 mV to +308 mV (mean minus and plus three sigma over the 25 samples of run 4), which would clip a 1 Vpp output at 1.62 V. It is a stretch row, reported and not judged, and together with the pseudo-resistor rows below it is the largest open problem of the first cut.
 
 Rows not met, and parts not yet built, are listed in signoff/pending with their best figures and reasons.
 
