@@ -11,7 +11,11 @@ JOBS     ?= $(shell nproc)
 BENCHES  := pre_ac pre_noise pre_psrr pre_pm vga_pm chan_gain chan_thd chan_thd15 \
             chan_power bias_start chan_tran
 
-.PHONY: all setup main build unit test signoff gmid clean
+# each block's shortest bench, and the crossed corners that CI does not run
+CROSS_BENCHES := pre_ac pre_pm vga_pm ret_pm switch_ron bias_start chan_gain well_leak
+CROSS_CORNERS := ss_cold_hv,ss_cold_plow,ff_cold_lv,ff_hot_lv,ff_hot_phigh,fs_cold
+
+.PHONY: all setup main build unit test signoff gmid crossings clean
 
 # ---- main job: every locked bench at tt ----------------------------------------
 all: main
@@ -47,6 +51,12 @@ gmid: build
 	  signoff sim $(CONFIG) gmid_n gmid_p --corner $$corner -j 2 --out build/signoff/gmid-$$corner || exit 1 ; \
 	done
 	$(PYTHON) benches/plot_gmid.py build/signoff/gmid-tt build/signoff/gmid-ss_cold
+
+# ---- crossed corners, outside CI -------------------------------------------------
+crossings: build
+	signoff sim benches/crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) --samples 0 -j $(JOBS) \
+	  --out build/signoff/crossings ; \
+	status=$$? ; cat build/signoff/crossings/spec/table.md ; exit $$status
 
 clean:
 	rm -rf build
