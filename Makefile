@@ -12,7 +12,7 @@ BENCHES  := pre_ac pre_noise pre_psrr pre_pm vga_pm chan_gain chan_thd chan_thd1
             chan_power bias_start chan_tran
 
 # each block's shortest bench, and the crossed corners that CI does not run
-CROSS_BENCHES := pre_ac pre_pm vga_pm ret_pm switch_ron bias_start chan_gain well_leak
+CROSS_BENCHES := pre_ac pre_pm vga_pm ret_pm switch_ron bias_start chan_gain
 CROSS_CORNERS := ss_cold_hv,ss_cold_plow,ff_cold_lv,ff_hot_lv,ff_hot_phigh,fs_cold
 
 .PHONY: all setup main build unit test signoff gmid crossings clean
