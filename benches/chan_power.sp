@@ -25,8 +25,24 @@ vset setd 0 0
 radc out adc 1k
 cadc adc 0 10p
 
-.tran 2u 2m
-.meas tran supply_ua avg par('-1e6*i(vdd)') from=1m to=2m
-.meas tran power_uw param='supply_ua*vdd'
+.control
+save xdut.pre_a xdut.pre_b xdut.vmid_f vmid vdd i(vdd)
+
+* operating point against vmid
+op
+let op_pre_a = 1000*(v(xdut.pre_a) - v(vmid))
+let op_pre_b = 1000*(v(xdut.pre_b) - v(vmid))
+let op_vmid_f = 1000*(v(xdut.vmid_f) - v(vmid))
+echo "op_dev_mv = $&op_pre_a"
+echo "op_dev_mv = $&op_pre_b"
+echo "op_dev_mv = $&op_vmid_f"
+
+* mean supply power over the second millisecond
+tran 2u 2m
+let supply_ua = -1e6*i(vdd)
+meas tran supply_mean avg supply_ua from=1m to=2m
+let power_uw = supply_mean*v(vdd)[0]
+echo "power_uw = $&power_uw"
+.endc
 
 .end

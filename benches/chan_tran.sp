@@ -14,7 +14,7 @@ vdd vdd 0 {vdd}
 
 * ---- sensors, 1 kHz on A and 1.25 kHz on B ------------------------------------
 vsa src_a 0 dc 0 sin(0 1m 1k)
-vsb src_b 0 dc 0 sin(0 1m 1.25k 0 0 63)
+vsb src_b 0 dc 0 sin(0 1m 1.25k)
 
 * ---- controls, 10 ns edges ---------------------------------------------------
 vg0  g0d  0 0
@@ -31,9 +31,30 @@ cadc held 0 10p
 .model adcswitch sw vt={vdd/2} vh=0.05 ron=1k roff=1e12
 
 .control
-save held src_a src_b sel g0 g1 g2 g3 vdd
+save held src_a src_b sel g0 g1 g2 g3 vdd xdut.pre_a xdut.pre_b xdut.vmid_f vmid
+
+* operating point against vmid
+op
+let op_pre_a = 1000*(v(xdut.pre_a) - v(vmid))
+let op_pre_b = 1000*(v(xdut.pre_b) - v(vmid))
+let op_vmid_f = 1000*(v(xdut.vmid_f) - v(vmid))
+echo "op_dev_mv = $&op_pre_a"
+echo "op_dev_mv = $&op_pre_b"
+echo "op_dev_mv = $&op_vmid_f"
+
 * the record starts 1 us into the first hold, so linearize lands on hold instants
 tran 31.25u 10m 3u 1u
+
+* output DC over each channel's last two periods, against vmid
+meas tran held_a avg v(held) from=3m to=5m
+meas tran vmid_a avg v(vmid) from=3m to=5m
+meas tran held_b avg v(held) from=8.4m to=10m
+meas tran vmid_b avg v(vmid) from=8.4m to=10m
+let dc_a = 1000*(held_a - vmid_a)
+let dc_b = 1000*(held_b - vmid_b)
+echo "dc_err_mv = $&dc_a"
+echo "dc_err_mv = $&dc_b"
+
 linearize held src_a src_b sel g0 g1 g2 g3 vdd
 set wr_singlescale
 set wr_vecnames

@@ -25,7 +25,16 @@ cadc adc 0   10p
 * Gains from the source and from the supply, each referred to the source. The
 * channel figures are printed beside the preamplifier's and judged by no row.
 .control
-save xdut.pre_a out
+save xdut.pre_a out xdut.pre_b xdut.vmid_f vmid
+
+* operating point against vmid
+op
+let op_pre_a = 1000*(v(xdut.pre_a) - v(vmid))
+let op_pre_b = 1000*(v(xdut.pre_b) - v(vmid))
+let op_vmid_f = 1000*(v(xdut.vmid_f) - v(vmid))
+echo "op_dev_mv = $&op_pre_a"
+echo "op_dev_mv = $&op_pre_b"
+echo "op_dev_mv = $&op_vmid_f"
 foreach code 1 15
   alterparam b1 = 0
   alterparam b2 = 0
