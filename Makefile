@@ -5,13 +5,14 @@
 CONFIG   := signoff/himpreamp.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON   ?= python3
+PYTHON_EXE ?= python3
 JOBS     ?= $(shell nproc)
 
 # benches of the locked transistor rows
 BENCHES  := pre_ac pre_noise pre_psrr pre_pm vga_pm chan_gain chan_thd chan_thd15 \
             chan_power bias_start chan_tran
 
-.PHONY: all setup main build unit test signoff gmid clean
+.PHONY: all setup main build layout snapshot unit test signoff gmid clean
 
 # ---- main job: every locked bench at tt ----------------------------------------
 all: main
@@ -24,9 +25,28 @@ main: build
 setup:
 	bash .ci/setup
 
-# Every view is a hand-written netlist so far; build checks that each configuration reads.
-build: setup
+# Every view but the drawn core is a hand-written netlist; build checks that each configuration reads.
+build: setup layout
 	@for config in $(CONFIGS); do signoff validate $$config || exit 1; done
+
+# ---- drawn preamplifier core -------------------------------------------------------
+layout: build/gds/pre_core.gds build/lvs/pre_core.spice
+
+build/gds/pre_core.gds: layout/pre_core.py
+	mkdir -p $(@D)
+	$(PYTHON_EXE) layout/pre_core.py $@
+
+snapshot: doc/pre_core_layout.png
+
+doc/pre_core_layout.png: build/gds/pre_core.gds layout/snapshot.py
+	$(PYTHON_EXE) layout/snapshot.py $< $@
+
+# Magic extracts no well diode, so the n-well junctions of pseudo_res are dropped
+# from the drawn core's LVS source. The estimated wire loads go too, because the
+# drawn core takes its wiring from extraction and LVS refuses ideal elements.
+build/lvs/pre_core.spice: cells/ota_pre.spice cells/pseudo_res.spice cells/pre_core.spice
+	mkdir -p $(@D)
+	sed -e '/diode_ps2nw/d' -e '/^cw_/d' $^ > $@
 
 # ---- tests and sign-off ------------------------------------------------------
 unit: setup

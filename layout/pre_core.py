@@ -1,0 +1,745 @@
+# ------------------------------------------------------------------------------
+# pre_core.py    draws the preamplifier core in SKY130
+# ------------------------------------------------------------------------------
+
+import sys
+
+import klayout.db as db
+
+# ---- layers (GDS number, datatype) --------------------------------------------
+LAYER = {
+    "nwell":   (64, 20),
+    "diff":    (65, 20),
+    "tap":     (65, 44),
+    "poly":    (66, 20),
+    "polyres": (66, 13),
+    "licon":   (66, 44),
+    "li":      (67, 20),
+    "mcon":    (67, 44),
+    "met1":    (68, 20),
+    "via1":    (68, 44),
+    "met2":    (69, 20),
+    "via2":    (69, 44),
+    "met3":    (70, 20),
+    "via3":    (70, 44),
+    "met4":    (71, 20),
+    "via4":    (71, 44),
+    "met5":    (72, 20),
+    "rpm":     (86, 20),
+    "capm":    (89, 44),
+    "nsdm":    (93, 44),
+    "psdm":    (94, 20),
+    "npc":     (95, 20),
+}
+TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
+
+# ---- cuts: size, spacing, enclosure below, enclosure above (um) --------------
+CUT = {
+    "licon": (0.17, 0.17, 0.08, 0.08),
+    "mcon":  (0.17, 0.19, 0.00, 0.06),
+    "via1":  (0.15, 0.17, 0.085, 0.085),
+    "via2":  (0.20, 0.20, 0.085, 0.085),
+    "via3":  (0.20, 0.20, 0.09, 0.09),
+    "via4":  (0.80, 0.80, 0.19, 0.31),
+}
+STACK = ["li", "met1", "met2", "met3", "met4", "met5"]
+VIA_ABOVE = {"li": "mcon", "met1": "via1", "met2": "via2", "met3": "via3", "met4": "via4"}
+
+# ---- device rules (um) -----------------------------------------------------------
+STRIP      = 0.36    # source or drain strip between two gates
+ENDCAP     = 0.13    # poly past the diffusion
+PAD_GAP    = 0.17    # diffusion edge to a widened gate pad
+PAD        = 0.33    # gate pad height
+IMPLANT    = 0.125   # nsdm or psdm around diffusion
+WELL       = 0.18    # nwell around p diffusion and n tap
+EDGE       = 0.10    # diffusion edge to its first contact
+
+# ---- capacitor unit (um) ---------------------------------------------------------
+PITCH      = 12.5    # unit to unit
+CAP        = 10.0    # capm side, one cap_mim_m3_1 of w=10 l=10
+CAP_AT     = 1.25    # capm corner inside the unit
+PLATE      = (0.5, 0.95, 11.55, 11.55)   # met3 bottom plate inside the unit
+TOP        = (1.45, 1.45, 11.05, 11.05)  # met4 over capm
+
+# ---- channel ---------------------------------------------------------------------
+TRACK      = 0.8     # signal track width, met2
+RAIL       = 2.0     # vdd and vss track width
+TRACK_GAP  = 0.8
+RISER      = 0.6     # met3 riser width
+RISER_GAP  = 1.0     # least centre spacing of two risers
+
+
+def grid(value):
+    return int(round(value * 200)) * 5
+
+
+class Canvas:
+    """One cell, drawn in um, with its pins for the channel."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.pins = []
+
+    def rect(self, layer, x1, y1, x2, y2):
+        box = db.Box(grid(min(x1, x2)), grid(min(y1, y2)), grid(max(x1, x2)), grid(max(y1, y2)))
+        self.cell.shapes(self.layout.layer(*LAYER[layer])).insert(box)
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.layout.layer(*TEXT[layer])).insert(db.Text(text, db.Trans(grid(x), grid(y))))
+
+    def cuts(self, cut, x1, y1, x2, y2):
+        """A centred array of cuts that fits inside the box. Returns the array's bounds."""
+        size, space = (grid(value) for value in CUT[cut][:2])
+        x1, y1, x2, y2 = grid(x1), grid(y1), grid(x2), grid(y2)
+        columns = max(1, (x2 - x1 + space) // (size + space))
+        rows = max(1, (y2 - y1 + space) // (size + space))
+        left = grid((x1 + x2 - columns * size - (columns - 1) * space) / 2000)
+        bottom = grid((y1 + y2 - rows * size - (rows - 1) * space) / 2000)
+        shapes = self.cell.shapes(self.layout.layer(*LAYER[cut]))
+        for column in range(columns):
+            for row in range(rows):
+                x = left + column * (size + space)
+                y = bottom + row * (size + space)
+                shapes.insert(db.Box(x, y, x + size, y + size))
+        right = left + columns * size + (columns - 1) * space
+        top = bottom + rows * size + (rows - 1) * space
+        return left / 1000, bottom / 1000, right / 1000, top / 1000
+
+    def via(self, lower, upper, x1, y1, x2, y2):
+        """Cuts and landing pads from metal lower up to metal upper, over the box."""
+        for below, above in zip(STACK[STACK.index(lower):STACK.index(upper)], STACK[STACK.index(lower) + 1:STACK.index(upper) + 1]):
+            cut = VIA_ABOVE[below]
+            low, high = CUT[cut][2:]
+            a, b, c, d = self.cuts(cut, x1, y1, x2, y2)
+            if above == "met5":
+                high = max(high, 0.8 - (c - a) / 2)
+            self.rect(below, a - low, b - low, c + low, d + low)
+            self.rect(above, a - high, b - high, c + high, d + high)
+
+    def pin(self, net, x, y, layer):
+        """A point on layer that the channel reaches with a met3 riser."""
+        self.pins.append((net, grid(x) / 1000, grid(y) / 1000, layer))
+
+
+# ==============================================================================
+# Devices
+# ==============================================================================
+
+def strip_contacts(canvas, x, y1, y2, metal=True):
+    """licon, li, mcon and met1 down a source or drain strip centred on x."""
+    span = y2 - y1 - 2 * EDGE
+    count = max(1, int((span + 0.17) // 0.34))
+    bottom = (y1 + y2 - count * 0.17 - (count - 1) * 0.17) / 2
+    for row in range(count):
+        canvas.rect("licon", x - 0.085, bottom + row * 0.34, x + 0.085, bottom + row * 0.34 + 0.17)
+    top = bottom + count * 0.34 - 0.17
+    canvas.rect("li", x - 0.085, bottom - 0.08, x + 0.085, top + 0.08)
+    if metal:
+        canvas.cuts("mcon", x - 0.085, bottom, x + 0.085, top)
+        canvas.rect("met1", x - 0.145, bottom - 0.06, x + 0.145, top + 0.06)
+    return bottom - 0.08, top + 0.08
+
+
+def mos(canvas, kind, x, y, w, l, gates, strips, sides):
+    """Fingers from (x, y) left to right. gates[k] sits between strips[k] and strips[k + 1],
+    and sides[k] says where its pad is ("top", "bottom"). Returns strip centres and pads."""
+    count = len(gates)
+    pitch = l + STRIP
+    width = count * pitch + STRIP
+    canvas.rect("diff", x, y, x + width, y + w)
+    canvas.rect("nsdm" if kind == "n" else "psdm", x - IMPLANT, y - IMPLANT, x + width + IMPLANT, y + w + IMPLANT)
+
+    centres = [x + STRIP / 2 + index * pitch for index in range(count + 1)]
+    for centre in centres:
+        strip_contacts(canvas, centre, y, y + w)
+
+    pads = []
+    for index, side in enumerate(sides):
+        left = x + STRIP + index * pitch
+        middle = left + l / 2
+        half = max(l, PAD) / 2
+        canvas.rect("poly", left, y - ENDCAP, left + l, y + w + ENDCAP)
+        if side == "top":
+            low, high = y + w + PAD_GAP, y + w + PAD_GAP + PAD
+            canvas.rect("poly", left, y + w, left + l, low)
+        else:
+            low, high = y - PAD_GAP - PAD, y - PAD_GAP
+            canvas.rect("poly", left, high, left + l, y)
+        canvas.rect("poly", middle - half, low, middle + half, high)
+        canvas.cuts("licon", middle - half + 0.08, low + 0.08, middle + half - 0.08, high - 0.08)
+        canvas.rect("npc", middle - half - 0.02, low - 0.02, middle + half + 0.02, high + 0.02)
+        canvas.rect("li", middle - half, low, middle + half, high)
+        pads.append((middle - half, low, middle + half, high))
+    return centres, pads
+
+
+def gate_bar(canvas, pads, metal=True):
+    """li, and met1 over it, joining gate pads that lie in one row."""
+    x1 = min(pad[0] for pad in pads)
+    x2 = max(pad[2] for pad in pads)
+    y1, y2 = pads[0][1], pads[0][3]
+    canvas.rect("li", x1, y1, x2, y2)
+    canvas.rect("npc", x1 - 0.02, y1 - 0.02, x2 + 0.02, y2 + 0.02)
+    if metal:
+        canvas.cuts("mcon", x1 + 0.06, y1 + 0.06, x2 - 0.06, y2 - 0.06)
+        canvas.rect("met1", x1, y1 + 0.02, x2, y2 - 0.02)
+    return x1, y1, x2, y2
+
+
+def bus(canvas, centres, strips, net, y, height=0.8, reach=(0, 0)):
+    """A met2 bus at y across every strip of net, with via1 down to each."""
+    chosen = [centre for centre, name in zip(centres, strips) if name == net]
+    for centre in chosen:
+        canvas.cuts("via1", centre - 0.075, y - height / 2 + 0.085, centre + 0.075, y + height / 2 - 0.085)
+        canvas.rect("met1", centre - 0.145, y - height / 2, centre + 0.145, y + height / 2)
+    canvas.rect("met2", min(chosen) - 0.3 - reach[0], y - height / 2, max(chosen) + 0.3 + reach[1], y + height / 2)
+    return min(chosen), max(chosen)
+
+
+def tap_ring(canvas, kind, x1, y1, x2, y2, width=0.6):
+    """A closed ring of substrate (p) or well (n) tap, contacted up to met1."""
+    implant = "psdm" if kind == "p" else "nsdm"
+    sides = [(x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2), (x1, y1, x1 + width, y2), (x2 - width, y1, x2, y2)]
+    for side in sides:
+        canvas.rect("tap", *side)
+        canvas.rect(implant, side[0] - IMPLANT, side[1] - IMPLANT, side[2] + IMPLANT, side[3] + IMPLANT)
+    for number, (a, b, c, d) in enumerate(sides):
+        inset = 0.215
+        canvas.rect("li", a + 0.13, b + 0.13, c - 0.13, d - 0.13)
+        canvas.rect("met1", a + 0.1, b + 0.1, c - 0.1, d - 0.1)
+        if number >= 2:
+            b, d = b + width + 0.3, d - width - 0.3
+        canvas.cuts("licon", a + inset, b + inset, c - inset, d - inset)
+        canvas.cuts("mcon", a + inset, b + inset, c - inset, d - inset)
+
+
+def tap_bar(canvas, kind, x1, y1, x2, y2):
+    """A straight tap, contacted up to met1."""
+    implant = "psdm" if kind == "p" else "nsdm"
+    canvas.rect("tap", x1, y1, x2, y2)
+    canvas.rect(implant, x1 - IMPLANT, y1 - IMPLANT, x2 + IMPLANT, y2 + IMPLANT)
+    canvas.cuts("licon", x1 + 0.215, y1 + 0.215, x2 - 0.215, y2 - 0.215)
+    canvas.rect("li", x1 + 0.13, y1 + 0.13, x2 - 0.13, y2 - 0.13)
+    canvas.cuts("mcon", x1 + 0.215, y1 + 0.215, x2 - 0.215, y2 - 0.215)
+    canvas.rect("met1", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1)
+
+
+def met1_pin(canvas, net, x, y):
+    """A via stack from met1 up to met3 at (x, y), reached by the channel."""
+    canvas.rect("met1", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    canvas.via("met1", "met3", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    canvas.pin(net, x, y, "met3")
+
+
+def met2_pin(canvas, net, x, y):
+    canvas.via("met2", "met3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    canvas.pin(net, x, y, "met3")
+
+
+def resistor(canvas, x, y, length):
+    """res_high_po of w=0.35 standing on (x, y), heads of 2.08 um with 0.19 x 2 um contacts.
+    Returns the centres of the lower and upper head."""
+    head = 2.08
+    top = y + 2 * head + length
+    canvas.rect("poly", x, y, x + 0.35, top)
+    canvas.rect("polyres", x, y + head, x + 0.35, y + head + length)
+    canvas.rect("rpm", x - 0.46, y - 0.2, x + 0.81, top + 0.2)
+    canvas.rect("psdm", x - 0.11, y - 0.11, x + 0.46, top + 0.11)
+    canvas.rect("npc", x - 0.095, y - 0.095, x + 0.445, top + 0.095)
+    for base in (y, top - head):
+        canvas.rect("licon", x + 0.08, base + 0.08, x + 0.27, base + 2.08)
+        canvas.rect("li", x, base, x + 0.35, base + 2.16 if base == y else base + head)
+        canvas.cuts("mcon", x + 0.09, base + 0.15, x + 0.26, base + 2.0)
+        canvas.rect("met1", x + 0.03, base + 0.05, x + 0.32, base + 2.1)
+    return (x + 0.175, y + 1.0), (x + 0.175, top - 1.0)
+
+
+# ==============================================================================
+# Blocks
+# ==============================================================================
+
+def input_pair(layout, units, w, l):
+    """XM1 (inn, d1) and XM2 (inp, d2) as pairs of fingers, ABBA by row and mirrored
+    between two rows, with a tied dummy at each end of each row."""
+    canvas = Canvas(layout, "input_pair")
+    pattern = [("A", "B", "B", "A")[index % 4] for index in range(units)]
+    rows = [pattern, ["B" if unit == "A" else "A" for unit in pattern]]
+    net = {"A": ("inn", "d1"), "B": ("inp", "d2")}
+    pitch = l + STRIP
+    # a substrate tap runs between the rows, so that no channel lies over 15 um from one
+    row_gap = 2 * (PAD_GAP + PAD) + 1.3
+    buses = {"tail": 3.0, "d1": w / 2, "d2": w - 3.0}
+
+    for number, row in enumerate(rows):
+        y = number * (w + row_gap)
+        gates, strips, sides = ["tail"], ["tail", "tail"], ["bottom" if number == 0 else "top"]
+        for unit in row:
+            gate, drain = net[unit]
+            inner = (unit == "A") == (number == 0)
+            gates += [gate, gate]
+            strips += [drain, "tail"]
+            sides += ["top" if inner else "bottom"] * 2
+        gates.append("tail")
+        strips.append("tail")
+        sides.append(sides[0])
+        centres, pads = mos(canvas, "n", 0, y, w, l, gates, strips, sides)
+
+        # dummies tied to the outer tail strips
+        for index, strip in ((0, 0), (len(gates) - 1, len(strips) - 1)):
+            x1, y1, x2, y2 = pads[index]
+            edge = y + w / 2
+            canvas.rect("li", centres[strip] - 0.085, min(edge, y1), centres[strip] + 0.085, max(edge, y2))
+            canvas.rect("li", min(x1, centres[strip] - 0.085), y1, max(x2, centres[strip] + 0.085), y2)
+
+        # gate bars, inputs outside and inn between the rows
+        for gate in ("inn", "inp"):
+            chosen = [pad for pad, name in zip(pads, gates) if name == gate]
+            bar = gate_bar(canvas, chosen)
+            if gate == "inp":
+                met1_pin(canvas, "inp", PAIR_PINS["inp"][number], (bar[1] + bar[3]) / 2)
+            else:
+                inner_bar = bar
+
+        # drain and tail buses
+        for name, level in buses.items():
+            bus(canvas, centres, strips, name, y + level, height=1.0, reach=(2.0, 2.0))
+            met2_pin(canvas, name, PAIR_PINS[name][number], y + level)
+
+    # inn bars of both rows as one met1 plate over the middle tap
+    width = (len(rows[0]) * 2 + 2) * pitch + STRIP
+    height = 2 * w + row_gap
+    canvas.rect("met1", inner_bar[0], w + PAD_GAP + 0.02, inner_bar[2], w + row_gap - PAD_GAP - 0.02)
+    met1_pin(canvas, "inn", PAIR_PINS["inn"][0], w + row_gap / 2)
+
+    tap_ring(canvas, "p", -1.6, -1.6, width + 1.6, height + 1.6)
+    middle = (w + 0.9, w + 1.4)
+    canvas.rect("tap", -1.6, middle[0], width + 1.6, middle[1])
+    canvas.rect("psdm", -1.6, middle[0] - IMPLANT, width + 1.6, middle[1] + IMPLANT)
+    canvas.cuts("licon", -0.8, middle[0] + 0.12, width + 0.8, middle[1] - 0.12)
+    canvas.rect("li", -1.47, middle[0] + 0.08, width + 1.47, middle[1] - 0.08)
+    met1_pin(canvas, "vss", -1.3, height + 1.3)
+    return canvas
+
+
+def nfet_islands(layout, devices, l, kind="n", gate_net=None):
+    """Devices side by side, each its own diffusion of fingers sharing source strips.
+    devices: (name, drain, gate, source, finger width, fingers)."""
+    canvas = Canvas(layout, "mirror_" + kind)
+    x = 0.0
+    pitch = l + STRIP
+    for name, drain, gate, source, width, fingers in devices:
+        strips = [source if index % 2 == 0 else drain for index in range(fingers + 1)]
+        centres, pads = mos(canvas, kind, x, 0, width, l, [gate] * fingers, strips, ["top"] * fingers)
+        bar = gate_bar(canvas, pads)
+        low, high = bus(canvas, centres, strips, source, 1.0, reach=(0.6, 0.6))
+        met2_pin(canvas, source, low - 0.8, 1.0)
+        if drain != source:
+            low, high = bus(canvas, centres, strips, drain, width - 1.0, reach=(0.6, 0.6))
+            met2_pin(canvas, drain, high + 0.8, width - 1.0)
+        met1_pin(canvas, gate, (bar[0] + bar[2]) / 2, (bar[1] + bar[3]) / 2)
+        x += fingers * pitch + STRIP + 3.0
+    right = x - 3.0
+    top = max(device[4] for device in devices) + PAD_GAP + PAD
+    tap_ring(canvas, "p", -1.6, -1.6, right + 1.6, top + 1.6)
+    met1_pin(canvas, "vss", right + 1.3, top + 1.3)
+    return canvas, right
+
+
+def pmos_block(layout, mirror, second):
+    """Mirror load XM3/XM4 interdigitated, and the second stage XM6, in one vdd well.
+    mirror and second: (finger width, finger pairs or fingers, l)."""
+    canvas = Canvas(layout, "pmos")
+    width, units, l = mirror
+    pitch = l + STRIP
+    pattern = [("A", "B", "B", "A")[index % 4] for index in range(units)]
+    strips = ["vdd"]
+    for unit in pattern:
+        strips += ["d1" if unit == "A" else "d2", "vdd"]
+    fingers = len(strips) - 1
+    centres, pads = mos(canvas, "p", 0, 0, width, l, ["d1"] * fingers, strips, ["top"] * fingers)
+    bar = gate_bar(canvas, pads)
+    low, high = bus(canvas, centres, strips, "vdd", 1.0, reach=(0.6, 0.6))
+    met2_pin(canvas, "vdd", low - 0.8, 1.0)
+    low, high = bus(canvas, centres, strips, "d1", width / 2, reach=(0.6, 0.6))
+    met2_pin(canvas, "d1", low - 0.8, width / 2)
+    low, high = bus(canvas, centres, strips, "d2", width - 1.0, reach=(0.6, 0.6))
+    met2_pin(canvas, "d2", high + 0.8, width - 1.0)
+    met1_pin(canvas, "d1", (bar[0] + bar[2]) / 2, (bar[1] + bar[3]) / 2)
+    right = fingers * pitch + STRIP
+
+    x = right + 3.0
+    width6, fingers6, l = second
+    pitch = l + STRIP
+    strips = ["vdd" if index % 2 == 0 else "out" for index in range(fingers6 + 1)]
+    centres, pads = mos(canvas, "p", x, 0, width6, l, ["d2"] * fingers6, strips, ["top"] * fingers6)
+    bar = gate_bar(canvas, pads)
+    low, high = bus(canvas, centres, strips, "vdd", 1.0, reach=(0.6, 0.6))
+    met2_pin(canvas, "vdd", high + 0.8, 1.0)
+    low, high = bus(canvas, centres, strips, "out", width6 - 1.0, reach=(0.6, 0.6))
+    met2_pin(canvas, "out", low - 0.8, width6 - 1.0)
+    met1_pin(canvas, "d2", (bar[0] + bar[2]) / 2 + 3.0, (bar[1] + bar[3]) / 2)
+    right = x + fingers6 * pitch + STRIP
+
+    top = max(width, width6) + PAD_GAP + PAD
+    canvas.rect("nwell", -1.6 - WELL - 0.4, -1.6 - WELL - 0.4, right + 1.6 + WELL + 0.4, top + 1.6 + WELL + 0.4)
+    tap_ring(canvas, "n", -2.0, -2.0, right + 2.0, top + 2.0)
+    met1_pin(canvas, "vdd", -1.7, top + 1.7)
+    return canvas, right
+
+
+def element(canvas, x, y, a, b, mid):
+    """One pseudo_res element: two pfets of w=0.42 l=0.27 sharing the drain strip mid,
+    each gate on its outer strip, and an n tap on mid in the element's own well."""
+    w, l = 0.42, 0.27
+    centres, pads = mos(canvas, "p", x, y, w, l, [a, b], [a, mid, b], ["top", "top"])
+    pad_a, pad_b = pads
+    canvas.rect("npc", pad_a[0] - 0.02, pad_a[1] - 0.02, pad_b[2] + 0.02, pad_b[3] + 0.02)
+    canvas.rect("li", centres[0] - 0.085, y, centres[0] + 0.085, pad_a[3])
+    canvas.rect("li", centres[0] - 0.085, pad_a[1], pad_a[2], pad_a[3])
+    canvas.rect("li", centres[2] - 0.085, y, centres[2] + 0.085, pad_b[3])
+    canvas.rect("li", pad_b[0], pad_b[1], centres[2] + 0.085, pad_b[3])
+
+    # n tap on mid under the diffusion
+    tap = (centres[1] - 0.3, y - 0.27 - 0.2 - 0.41, centres[1] + 0.3, y - 0.27 - 0.2)
+    canvas.rect("tap", *tap)
+    canvas.rect("nsdm", tap[0] - IMPLANT, tap[1] - IMPLANT, tap[2] + IMPLANT, tap[3] + IMPLANT)
+    middle = (tap[1] + tap[3]) / 2
+    canvas.rect("licon", centres[1] - 0.085, middle - 0.085, centres[1] + 0.085, middle + 0.085)
+    canvas.rect("li", centres[1] - 0.085, middle - 0.165, centres[1] + 0.085, y + 0.1)
+    canvas.rect("nwell", x - WELL - 0.1, tap[1] - WELL - 0.1, x + 2 * STRIP + 2 * l + STRIP + WELL + 0.1, pad_a[3] + 0.2)
+
+    # met1 on each outer terminal, over the gate pads
+    ends = []
+    for pad, centre in ((pad_a, centres[0]), (pad_b, centres[2])):
+        x1 = min(pad[0], centre - 0.085)
+        x2 = max(pad[2], centre + 0.085)
+        mx = centre
+        canvas.rect("mcon", mx - 0.085, pad[1] + 0.08, mx + 0.085, pad[1] + 0.25)
+        canvas.rect("met1", mx - 0.15, pad[1] + 0.02, mx + 0.15, pad[1] + 0.31)
+        ends.append((mx, pad[1] + 0.165))
+    return ends
+
+
+def pseudo_block(layout, chains):
+    """Element chains in one row, each element in its own well, each junction on met1.
+    chains: lists of nets from one end to the other."""
+    canvas = Canvas(layout, "pseudo_res")
+    spacing = 4.0
+    x = 0.0
+    for nets, pinned in chains:
+        previous = None
+        for index in range(len(nets) - 1):
+            a_end, b_end = element(canvas, x, 0, nets[index], nets[index + 1], f"mid{index}")
+            if previous is None:
+                met1_pin(canvas, nets[0], a_end[0] - 1.0, a_end[1])
+                canvas.rect("met1", a_end[0] - 1.2, a_end[1] - 0.145, a_end[0], a_end[1] + 0.145)
+            else:
+                canvas.rect("met1", previous[0], previous[1] - 0.145, a_end[0], a_end[1] + 0.145)
+                if nets[index] in pinned:
+                    met1_pin(canvas, nets[index], (previous[0] + a_end[0]) / 2, a_end[1])
+            previous = b_end
+            x += spacing
+        met1_pin(canvas, nets[-1], previous[0] + 1.0, previous[1])
+        canvas.rect("met1", previous[0], previous[1] - 0.145, previous[0] + 1.2, previous[1] + 0.145)
+        x += 1.0
+    return canvas, x
+
+
+def switch_block(layout, devices):
+    """Single-finger switches and the settle inverter, n devices over a substrate tap and
+    p devices in a vdd well. devices: (name, kind, w, l, drain, gate, source)."""
+    canvas = Canvas(layout, "switches")
+    spacing = 4.2
+    x = 3.0
+    for kind in ("n", "p"):
+        start = x
+        for name, device_kind, w, l, drain, gate, source in devices:
+            if device_kind != kind:
+                continue
+            centres, pads = mos(canvas, kind, x, 0, w, l, [gate], [source, drain], ["top"])
+            mid = w / 2
+            for centre, net, step in ((centres[0], source, -1.1), (centres[1], drain, 1.1)):
+                canvas.rect("met1", min(centre, centre + step), mid - 0.15, max(centre, centre + step), mid + 0.15)
+                met1_pin(canvas, net, centre + step, mid)
+            bar = gate_bar(canvas, pads)
+            canvas.rect("met1", bar[0], bar[1] + 0.02, bar[2], bar[3] - 0.02)
+            met1_pin(canvas, gate, (bar[0] + bar[2]) / 2, bar[3] + 0.5)
+            canvas.rect("met1", (bar[0] + bar[2]) / 2 - 0.15, bar[1] + 0.02, (bar[0] + bar[2]) / 2 + 0.15, bar[3] + 0.5)
+            x += spacing
+        if kind == "n":
+            tap_bar(canvas, "p", start - 3.0, -2.0, x - 2.0, -1.4)
+            met1_pin(canvas, "vss", start - 2.5, -1.7)
+        else:
+            canvas.rect("nwell", start - 3.4, -2.5, x - 1.2, 2.2)
+            tap_bar(canvas, "n", start - 3.0, -2.1, x - 1.6, -1.5)
+            met1_pin(canvas, "vdd", start - 2.5, -1.8)
+        x += 3.0
+    return canvas, x
+
+
+def resistor_block(layout, low_net, high_net, length):
+    canvas = Canvas(layout, "nulling")
+    low, high = resistor(canvas, 0, 0, length)
+    met1_pin(canvas, high_net, high[0], high[1])
+    canvas.rect("met1", low[0] - 0.125, low[1] - 0.3, low[0] + 1.6, low[1] + 0.3)
+    met1_pin(canvas, low_net, low[0] + 1.4, low[1])
+    return canvas
+
+
+# ==============================================================================
+# Capacitor arrays
+# ==============================================================================
+
+def cap_array(layout, name, roles, nets, links=(), exits=(), plates=(), dummy_net="vss"):
+    """Units of cap_mim_m3_1 w=10 l=10 on a 12.5 um pitch. roles[row][column] names each unit,
+    nets[role] = (top, bottom); "dummy" units have both plates on dummy_net. links lists
+    units whose bottom plate meets the top plate of the unit on their left. exits lists
+    (net, row, column) top plates taken down on met5, and plates (net, row, column) bottom
+    plates, which rise through the unit's left margin and leave on met5 above the gap."""
+    canvas = Canvas(layout, name)
+    rows, columns = len(roles), len(roles[0])
+    nets = dict(nets, dummy=(dummy_net, dummy_net))
+    top = {(r, c): nets[roles[r][c]][0] for r in range(rows) for c in range(columns)}
+    bottom = {(r, c): nets[roles[r][c]][1] for r in range(rows) for c in range(columns)}
+
+    for (row, column), top_net in top.items():
+        x, y = column * PITCH, row * PITCH
+        canvas.rect("capm", x + CAP_AT, y + CAP_AT, x + CAP_AT + CAP, y + CAP_AT + CAP)
+        canvas.rect("met3", x + PLATE[0], y + PLATE[1], x + PLATE[2], y + PLATE[3])
+        canvas.rect("met4", x + TOP[0], y + TOP[1], x + TOP[2], y + TOP[3])
+        for i in range(4):
+            for j in range(4):
+                cx, cy = x + 2.5 + 2.5 * i, y + 2.5 + 2.5 * j
+                canvas.rect("via3", cx - 0.1, cy - 0.1, cx + 0.1, cy + 0.1)
+
+        # bridges to the right and upper neighbours of the same net
+        if column + 1 < columns:
+            if bottom[row, column + 1] == bottom[row, column]:
+                canvas.rect("met3", x + PLATE[2], y + 2.0, x + PITCH + PLATE[0], y + 5.0)
+            if top[row, column + 1] == top_net:
+                canvas.rect("met4", x + TOP[2], y + 7.5, x + PITCH + TOP[0], y + 10.5)
+        if row + 1 < rows:
+            if bottom[row + 1, column] == bottom[row, column]:
+                canvas.rect("met3", x + 2.0, y + PLATE[3], x + 5.0, y + PITCH + PLATE[1])
+            if top[row + 1, column] == top_net:
+                canvas.rect("met4", x + 7.5, y + TOP[3], x + 10.5, y + PITCH + TOP[1])
+
+        # a dummy joins its own plates in its left margin
+        if roles[row][column] == "dummy":
+            canvas.cuts("via3", x + 0.7, y + 3.0, x + 0.9, y + 9.0)
+            canvas.rect("met4", x + 0.61, y + 3.0 - 0.09, x + TOP[0], y + 9.0 + 0.09)
+
+    # links of the series capacitor chain
+    for row, column in links:
+        x, y = column * PITCH, row * PITCH
+        canvas.cuts("via3", x + 0.7, y + 3.0, x + 0.9, y + 9.0)
+        canvas.rect("met4", x - PITCH + TOP[2], y + 3.0 - 0.09, x + 0.99, y + 9.0 + 0.09)
+
+    # bottom plates up through the left margin, then down on met5 over the gap
+    for net, row, column in plates:
+        x, y = column * PITCH, row * PITCH
+        canvas.cuts("via3", x + 0.7, y + 3.0, x + 0.9, y + 5.5)
+        canvas.rect("met4", x - 0.6, y + 2.91, x + 0.99, y + 5.59)
+        canvas.via("met4", "met5", x - 0.4, y + 3.85, x + 0.4, y + 4.65)
+        canvas.rect("met5", x - 0.8, -3.5, x + 0.8, y + 5.0)
+        canvas.via("met3", "met5", x - 0.4, -3.4, x + 0.4, -2.6)
+        canvas.pin(net, x, -3.0, "met3")
+
+    # top plates down on met5
+    for net, row, column in exits:
+        x, y = column * PITCH + 6.25, row * PITCH + 6.25
+        canvas.via("met4", "met5", x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+        canvas.rect("met5", x - 0.8, -3.5, x + 0.8, y + 0.8)
+        canvas.via("met3", "met5", x - 0.4, -3.4, x + 0.4, -2.6)
+        canvas.pin(net, x, -3.0, "met3")
+
+    # dummy ring to the channel
+    canvas.rect("met3", 1 * PITCH + 3.0, -3.0, 1 * PITCH + 5.0, PLATE[1] + 0.5)
+    canvas.pin(dummy_net, 1 * PITCH + 4.0, -3.0, "met3")
+    return canvas, columns * PITCH, rows * PITCH
+
+
+def ringed(inner_rows, inner_columns, role_at):
+    """Roles of an array with one ring of dummies around the inner units."""
+    roles = [["dummy"] * (inner_columns + 2) for _ in range(inner_rows + 2)]
+    for row in range(inner_rows):
+        for column in range(inner_columns):
+            roles[row + 1][column + 1] = role_at(row, column)
+    return roles
+
+
+# ==============================================================================
+# Core
+# ==============================================================================
+
+# OTA sizes: (name, drain, gate, source, finger width, fingers), l in um
+PAIR_UNITS  = 8                 # finger pairs of each input device, 16 fingers of 20/5
+PAIR_W      = 20.0
+PAIR_L      = 5.0
+PAIR_PINS   = {"tail": (30, 35), "d1": (40, 45), "d2": (50, 55), "inn": (60,), "inp": (65, 70)}
+NMOS_L      = 4.0
+NMOS = [
+    ("XMB", "ib",   "ib", "vss", 8.0,  1),
+    ("XMT", "tail", "ib", "vss", 22.0, 4),
+    ("XM7", "out",  "ib", "vss", 20.0, 6),
+]
+PMOS_MIRROR = (10.0, 6, 1.0)    # finger width, finger pairs of XM3 and XM4 together, l
+PMOS_SECOND = (10.0, 32, 1.0)   # XM6: finger width, fingers, l
+RZ_L        = 2.0
+
+SWITCHES = [
+    ("XMSI",  "n", 0.42, 0.15, "settle_b", "settle",   "vss"),
+    ("XMSFN", "n", 0.42, 0.5,  "out",      "settle",   "inn"),
+    ("XMSRN", "n", 0.42, 0.5,  "vmid",     "settle",   "inp"),
+    ("XMSIP", "p", 0.84, 0.15, "settle_b", "settle",   "vdd"),
+    ("XMSFP", "p", 0.42, 0.5,  "out",      "settle_b", "inn"),
+    ("XMSRP", "p", 0.42, 0.5,  "vmid",     "settle_b", "inp"),
+]
+PSEUDO_AT   = 245.0             # under the C2 columns, to keep fb1 to fb3 short
+CHAINS = [
+    (["inn", "fb3", "fb2", "fb1", "out"], {"fb1", "fb2", "fb3"}),
+    (["vmid", "ref1", "ref2", "ref3", "inp"], set()),
+]
+
+# capacitor arrays, inner rows and columns
+C1_UNITS    = 124
+C2_UNITS    = 4                 # units in each of the four series segments
+CD_SHAPE    = (10, 11)
+CC_SHAPE    = (5, 6)
+C1_SHAPE    = (10, 14)
+
+# channel tracks from the bottom up; out and inn are kept at opposite ends
+TRACKS = ["out", "vdd", "z", "d2", "d1", "tail", "ib", "settle", "settle_b", "vmid",
+          "ref1", "ref2", "ref3", "fb1", "fb2", "fb3", "vss", "inp", "inn"]
+PORTS = ["out", "vmid", "settle", "ib", "vdd", "vss"]
+
+
+def feedback_array(layout):
+    """C1 with the four C2 segments as a block of columns in its centre. From the left
+    the columns hold segments d, c, b, a, so that each link runs to the left."""
+    rows, columns = C1_SHAPE
+    first_row = (rows - C2_UNITS) // 2
+    first_column = (columns - 4) // 2
+    segments = "dcba"
+    spare = rows * columns - 4 * C2_UNITS - C1_UNITS
+    if spare < 0:
+        raise SystemExit(f"C1 of {C1_UNITS} units does not fit in {rows} x {columns}")
+
+    def role_at(row, column):
+        inside = first_row <= row < first_row + C2_UNITS and first_column <= column < first_column + 4
+        if inside:
+            return "c2" + segments[column - first_column]
+        corner = (row in (0, rows - 1)) and (column in (0, columns - 1))
+        return "dummy" if corner and spare >= 4 else "c1"
+
+    roles = ringed(rows, columns, role_at)
+    nets = {"c1": ("in", "inn"), "c2a": ("out", "fb1"), "c2b": ("fb1", "fb2"), "c2c": ("fb2", "fb3"), "c2d": ("fb3", "inn")}
+    links = [(row + 1, first_column + 1 + index) for row in range(first_row, first_row + C2_UNITS) for index in range(1, 4)]
+    bottom_row = first_row + 1
+    exits = [(nets["c2" + segment][0], bottom_row, first_column + 1 + index) for index, segment in enumerate(segments)]
+    canvas, width, height = cap_array(layout, "c1_c2", roles, nets, links=links, exits=exits, plates=[("inn", 1, 1)])
+
+    # the in port, on met5 over a C1 unit of the top inner row
+    x, y = 3 * PITCH + 6.25, rows * PITCH + 6.25
+    canvas.via("met4", "met5", x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+    canvas.rect("met5", x - 1.5, y - 1.5, x + 1.5, y + 1.5)
+    canvas.port = ("in", x, y)
+    return canvas, width, height
+
+
+def draw(path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = Canvas(layout, "pre_core")
+    placed = []
+
+    # ---- channel tracks ---------------------------------------------------------------
+    levels, y = {}, 0.0
+    for net in TRACKS:
+        width = RAIL if net in ("vdd", "vss") else TRACK
+        levels[net] = (y + width / 2, width)
+        y += width + TRACK_GAP
+    channel_top = y
+
+    def reach(pin):
+        level = levels[pin[0]][0]
+        return min(pin[2], level) - 0.5, max(pin[2], level) + 0.5
+
+    def clash(pins):
+        for first in pins:
+            for second in placed:
+                low, high = reach(first)
+                other_low, other_high = reach(second)
+                if first[0] != second[0] and abs(first[1] - second[1]) < RISER_GAP and low < other_high and other_low < high:
+                    return f"risers of {first[0]} and {second[0]} at x = {first[1]:.2f} and {second[1]:.2f}"
+        return None
+
+    def place(canvas, x, y):
+        top.cell.insert(db.CellInstArray(canvas.cell.cell_index(), db.Trans(grid(x), grid(y))))
+        placed.extend((net, px + x, py + y, layer) for net, px, py, layer in canvas.pins)
+
+    # ---- capacitor arrays above the channel ------------------------------------------
+    cd_rows, cd_columns = CD_SHAPE
+    cd = cap_array(layout, "cd", ringed(cd_rows, cd_columns, lambda r, c: "cd"), {"cd": ("inp", "vss")},
+                   exits=[("inp", 1, cd_columns // 2 + 1)])
+    feedback = feedback_array(layout)
+    cc_rows, cc_columns = CC_SHAPE
+    cc = cap_array(layout, "cc", ringed(cc_rows, cc_columns, lambda r, c: "cc"), {"cc": ("z", "out")},
+                   exits=[("z", 1, 2)], plates=[("out", 1, 4)])
+    x = 0.0
+    for canvas, width, height in (cd, feedback, cc):
+        place(canvas, x, channel_top + 6.0)
+        if hasattr(canvas, "port"):
+            net, px, py = canvas.port
+            top.label("met5", net, px + x, py + channel_top + 6.0)
+        x += width + 6.0
+
+    # ---- devices below the channel ------------------------------------------------------
+    # A block steps right in 0.5 um until none of its risers meets another net's.
+    blocks = [
+        input_pair(layout, PAIR_UNITS, PAIR_W, PAIR_L),
+        nfet_islands(layout, NMOS, NMOS_L)[0],
+        switch_block(layout, SWITCHES)[0],
+        pseudo_block(layout, CHAINS)[0],
+        pmos_block(layout, PMOS_MIRROR, PMOS_SECOND)[0],
+        resistor_block(layout, "d2", "z", RZ_L),
+    ]
+    x = 0.0
+    for canvas in blocks:
+        box = canvas.cell.dbbox()
+        if canvas.cell.name == "pseudo_res":
+            x = max(x, PSEUDO_AT)
+        for step in range(40):
+            dx, dy = x + 0.5 * step - box.left, -4.0 - box.top
+            problem = clash([(net, px + dx, py + dy, layer) for net, px, py, layer in canvas.pins])
+            if not problem:
+                break
+        else:
+            raise SystemExit(f"{canvas.cell.name} can't be placed: {problem}")
+        place(canvas, dx, dy)
+        x = dx + box.right + 4.0
+
+    # ---- risers and tracks -------------------------------------------------------------
+    spans = {}
+    for net, x, y, layer in placed:
+        level, width = levels[net]
+        top.rect("met3", x - RISER / 2, min(y, level), x + RISER / 2, max(y, level))
+        top.via("met2", "met3", x - 0.1, level - width / 2 + 0.1, x + 0.1, level + width / 2 - 0.1)
+        low, high = spans.get(net, (x, x))
+        spans[net] = (min(low, x), max(high, x))
+    for net, (low, high) in spans.items():
+        level, width = levels[net]
+        if net in PORTS:
+            low = min(low, -2.0)
+        top.rect("met2", low - 0.5, level - width / 2, high + 0.5, level + width / 2)
+        if net in PORTS:
+            top.label("met2", net, low - 0.5 + 0.3, level)
+
+    layout.write(path)
+    box = top.cell.dbbox()
+    print(f"pre_core: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
+
+
+if __name__ == "__main__":
+    draw(sys.argv[1] if len(sys.argv) > 1 else "build/gds/pre_core.gds")
