@@ -3,6 +3,11 @@ core_ac: drawn preamplifier core alone, gain at 1 kHz from the sensor source
 * core_ac.sp    drawn preamplifier core alone, gain at 1 kHz
 * ------------------------------------------------------------------------------
 
+.include ../cells/vga_ladder.spice
+.include ../cells/ota_ret.spice
+.include ../cells/bias_bm.spice
+.include ../cells/midrail.spice
+.include ../cells/pseudo_res.spice
 .option gmin=1e-13
 
 * ---- supply, sensor and controls -----------------------------------------------
