@@ -9,6 +9,7 @@ import klayout.db as db
 # ---- layers (GDS number, datatype) --------------------------------------------
 LAYER = {
     "nwell":   (64, 20),
+    "dnwell":  (64, 18),
     "diff":    (65, 20),
     "tap":     (65, 44),
     "poly":    (66, 20),
@@ -388,9 +389,11 @@ def pmos_block(layout, mirror, second):
     return canvas, right
 
 
-def element(canvas, x, y, a, b, mid):
+def element(canvas, x, y, a, b, mid, well_switch=False):
     """One pseudo_res element: two pfets of w=0.42 l=0.27 sharing the drain strip mid,
-    each gate on its outer strip, and an n tap on mid in the element's own well."""
+    each gate on its outer strip, and an n tap on mid in the element's own well. With
+    well_switch, an nfet of w=0.42 l=0.5 below the well joins mid to the vmid bus, gated
+    from the rn bus (pseudo_res_set)."""
     w, l = 0.42, 0.27
     centres, pads = mos(canvas, "p", x, y, w, l, [a, b], [a, mid, b], ["top", "top"])
     pad_a, pad_b = pads
@@ -418,19 +421,33 @@ def element(canvas, x, y, a, b, mid):
         canvas.rect("mcon", mx - 0.085, pad[1] + 0.08, mx + 0.085, pad[1] + 0.25)
         canvas.rect("met1", mx - 0.15, pad[1] + 0.02, mx + 0.15, pad[1] + 0.31)
         ends.append((mx, pad[1] + 0.165))
+
+    if well_switch:
+        bottom = tap[1] - WELL - 0.1 - 0.4 - 0.42
+        left = centres[1] - STRIP / 2
+        switch_centres, switch_pads = mos(canvas, "n", left, bottom, 0.42, 0.5, ["rn"], [mid, "vmid"], ["bottom"])
+        canvas.rect("li", centres[1] - 0.085, bottom + 0.1, centres[1] + 0.085, middle)
+        pad = switch_pads[0]
+        gate = (pad[0] + pad[2]) / 2
+        canvas.rect("mcon", gate - 0.085, pad[1] + 0.08, gate + 0.085, pad[1] + 0.25)
+        canvas.rect("met1", gate - 0.15, WELL_BUSES["rn"] - 0.3, gate + 0.15, pad[3] - 0.02)
+        canvas.cuts("via1", gate - 0.075, WELL_BUSES["rn"] - 0.2, gate + 0.075, WELL_BUSES["rn"] + 0.2)
+        drain = switch_centres[1] + 0.145
+        canvas.rect("met1", drain - 0.145, WELL_BUSES["vmid"] - 0.3, drain + 0.145, bottom + 0.3)
+        canvas.cuts("via1", drain - 0.075, WELL_BUSES["vmid"] - 0.2, drain + 0.075, WELL_BUSES["vmid"] + 0.2)
     return ends
 
 
-def pseudo_block(layout, chains):
-    """Element chains in one row, each element in its own well, each junction on met1.
-    chains: lists of nets from one end to the other."""
-    canvas = Canvas(layout, "pseudo_res")
+def pseudo_block(layout, name, nets, pinned, well_switch=False):
+    """An element chain in one row, each element in its own well, each junction on met1.
+    nets run from one end of the chain to the other."""
+    canvas = Canvas(layout, name)
     spacing = 4.0
     x = 0.0
-    for nets, pinned in chains:
+    for chain in [nets]:
         previous = None
         for index in range(len(nets) - 1):
-            a_end, b_end = element(canvas, x, 0, nets[index], nets[index + 1], f"mid{index}")
+            a_end, b_end = element(canvas, x, 0, nets[index], nets[index + 1], f"mid{index}", well_switch)
             if previous is None:
                 met1_pin(canvas, nets[0], a_end[0] - 1.0, a_end[1])
                 canvas.rect("met1", a_end[0] - 1.2, a_end[1] - 0.145, a_end[0], a_end[1] + 0.145)
@@ -442,39 +459,75 @@ def pseudo_block(layout, chains):
             x += spacing
         met1_pin(canvas, nets[-1], previous[0] + 1.0, previous[1])
         canvas.rect("met1", previous[0], previous[1] - 0.145, previous[0] + 1.2, previous[1] + 0.145)
-        x += 1.0
+
+    # well switch buses, and a substrate tap for their nfets
+    if well_switch:
+        for net, level in WELL_BUSES.items():
+            canvas.rect("met2", -3.2, level - 0.3, x - 0.3, level + 0.3)
+        met2_pin(canvas, "rn", -3.0, WELL_BUSES["rn"])
+        met2_pin(canvas, "vmid", x - 0.5, WELL_BUSES["vmid"])
+        tap_bar(canvas, "p", -4.8, WELL_BUSES["vmid"] - 1.4, x - 2.0, WELL_BUSES["vmid"] - 0.8)
+        met1_pin(canvas, "vss", -4.4, WELL_BUSES["vmid"] - 1.1)
     return canvas, x
 
 
+def single(canvas, x, kind, w, l, drain, gate, source):
+    """One finger, its source pin to the left, drain pin to the right, gate pin above."""
+    centres, pads = mos(canvas, kind, x, 0, w, l, [gate], [source, drain], ["top"])
+    mid = w / 2
+    for centre, net, step in ((centres[0], source, -1.1), (centres[1], drain, 1.1)):
+        canvas.rect("met1", min(centre, centre + step), mid - 0.15, max(centre, centre + step), mid + 0.15)
+        met1_pin(canvas, net, centre + step, mid)
+    bar = gate_bar(canvas, pads)
+    middle = (bar[0] + bar[2]) / 2
+    canvas.rect("met1", middle - 0.15, bar[1] + 0.02, middle + 0.15, bar[3] + 0.5)
+    met1_pin(canvas, gate, middle, bar[3] + 0.5)
+    return x + l + 2 * STRIP + 3.1
+
+
 def switch_block(layout, devices):
-    """Single-finger switches and the settle inverter, n devices over a substrate tap and
-    p devices in a vdd well. devices: (name, kind, w, l, drain, gate, source)."""
+    """Single-finger switches, the settle inverter and the release ramp. Devices are grouped
+    by kind and body: n on the substrate, p in a well on its body net, and n with any other
+    body in an isolated p-well (a hole in the n-well ring of one deep n-well).
+    devices: (name, kind, w, l, drain, gate, source, body)."""
     canvas = Canvas(layout, "switches")
-    spacing = 4.2
-    x = 3.0
-    for kind in ("n", "p"):
+    groups = {}
+    for device in devices:
+        groups.setdefault((device[1], device[7]), []).append(device)
+    order = sorted(groups, key=lambda key: (key[0] == "n" and key[1] != "vss", key[0] == "p", key[1] != "vdd", key))
+    x, holes = 3.0, []
+    for kind, body in order:
+        members = groups[kind, body]
+        isolated = kind == "n" and body != "vss"
+        if isolated and not holes:
+            x += 6.0
         start = x
-        for name, device_kind, w, l, drain, gate, source in devices:
-            if device_kind != kind:
-                continue
-            centres, pads = mos(canvas, kind, x, 0, w, l, [gate], [source, drain], ["top"])
-            mid = w / 2
-            for centre, net, step in ((centres[0], source, -1.1), (centres[1], drain, 1.1)):
-                canvas.rect("met1", min(centre, centre + step), mid - 0.15, max(centre, centre + step), mid + 0.15)
-                met1_pin(canvas, net, centre + step, mid)
-            bar = gate_bar(canvas, pads)
-            canvas.rect("met1", bar[0], bar[1] + 0.02, bar[2], bar[3] - 0.02)
-            met1_pin(canvas, gate, (bar[0] + bar[2]) / 2, bar[3] + 0.5)
-            canvas.rect("met1", (bar[0] + bar[2]) / 2 - 0.15, bar[1] + 0.02, (bar[0] + bar[2]) / 2 + 0.15, bar[3] + 0.5)
-            x += spacing
+        for name, _, w, l, drain, gate, source, _ in members:
+            x = single(canvas, x, kind, w, l, drain, gate, source)
+        height = max(member[2] for member in members) + 1.2
         if kind == "n":
             tap_bar(canvas, "p", start - 3.0, -2.0, x - 2.0, -1.4)
-            met1_pin(canvas, "vss", start - 2.5, -1.7)
+            met1_pin(canvas, body, start - 2.5, -1.7)
+            if isolated:
+                holes.append((start - 3.4, -2.5, x - 1.2, height))
         else:
-            canvas.rect("nwell", start - 3.4, -2.5, x - 1.2, 2.2)
+            canvas.rect("nwell", start - 3.4, -2.5, x - 1.2, height)
             tap_bar(canvas, "n", start - 3.0, -2.1, x - 1.6, -1.5)
-            met1_pin(canvas, "vdd", start - 2.5, -1.8)
-        x += 3.0
+            met1_pin(canvas, body, start - 2.5, -1.8)
+        x += 4.0
+
+    # deep n-well under the isolated p-wells, its n-well ring tied to vdd
+    if holes:
+        deep = (holes[0][0] - 1.03, min(hole[1] for hole in holes) - 1.03,
+                holes[-1][2] + 1.03, max(hole[3] for hole in holes) + 1.03)
+        canvas.rect("dnwell", *deep)
+        ring = db.Region(db.Box(grid(deep[0] - 0.4), grid(deep[1] - 0.4), grid(deep[2] + 0.4), grid(deep[3] + 0.4)))
+        for hole in holes:
+            ring -= db.Region(db.Box(*(grid(value) for value in hole)))
+        canvas.cell.shapes(layout.layer(*LAYER["nwell"])).insert(ring)
+        tap_bar(canvas, "n", deep[0] + 0.2, deep[1] - 0.2, deep[2] - 1.0, deep[1] + 0.45)
+        met1_pin(canvas, "vdd", deep[0] + 0.5, deep[1] + 0.125)
+        x = deep[2] + 6.0
     return canvas, x
 
 
@@ -588,31 +641,91 @@ PMOS_MIRROR = (10.0, 6, 1.0)    # finger width, finger pairs of XM3 and XM4 toge
 PMOS_SECOND = (10.0, 32, 1.0)   # XM6: finger width, fingers, l
 RZ_L        = 2.0
 
+# switches: (name, kind, w, l, drain, gate, source, body)
 SWITCHES = [
-    ("XMSI",  "n", 0.42, 0.15, "settle_b", "settle",   "vss"),
-    ("XMSFN", "n", 0.42, 0.5,  "out",      "settle",   "inn"),
-    ("XMSRN", "n", 0.42, 0.5,  "vmid",     "settle",   "inp"),
-    ("XMSIP", "p", 0.84, 0.15, "settle_b", "settle",   "vdd"),
-    ("XMSFP", "p", 0.42, 0.5,  "out",      "settle_b", "inn"),
-    ("XMSRP", "p", 0.42, 0.5,  "vmid",     "settle_b", "inp"),
+    ("XMSI",  "n", 0.42, 0.15, "settle_b", "settle",   "vss",  "vss"),
+    ("XMSFN", "n", 0.42, 0.5,  "out",      "settle",   "inn",  "vss"),
+    ("XMSRN", "n", 0.42, 0.5,  "vmid",     "settle",   "inp",  "vss"),
+    ("XMSIP", "p", 0.84, 0.15, "settle_b", "settle",   "vdd",  "vdd"),
+    ("XMSFP", "p", 0.42, 0.5,  "out",      "settle_b", "inn",  "vdd"),
+    ("XMSRP", "p", 0.42, 0.5,  "vmid",     "settle_b", "inp",  "vdd"),
 ]
-PSEUDO_AT   = 245.0             # under the C2 columns, to keep fb1 to fb3 short
-CHAINS = [
-    (["inn", "fb3", "fb2", "fb1", "out"], {"fb1", "fb2", "fb3"}),
-    (["vmid", "ref1", "ref2", "ref3", "inp"], set()),
-]
+# pseudo_res chains, placed under the exits of their capacitor segments
+FEEDBACK_CHAIN  = (["inn", "fb3", "fb2", "fb1", "out"], {"fb1", "fb2", "fb3"})
+REFERENCE_CHAIN = (["vmid", "ref1", "ref2", "ref3", "inp"], set())
+CHAIN_AT        = {"pseudo_fb": 245.0}
+WELL_SWITCH     = False         # pseudo_res_set: an nfet sets each well to vmid in settle
+WELL_BUSES      = {"rn": -3.0, "vmid": -4.0}
 
 # capacitor arrays, inner rows and columns
 C1_UNITS    = 124
 C2_UNITS    = 4                 # units in each of the four series segments
+CD_UNITS    = 110
 CD_SHAPE    = (10, 11)
+REF_UNITS   = 0                 # units in each reference chain segment
+RAMP_UNITS  = {}                # ramp capacitors beside CC, units by net
 CC_SHAPE    = (5, 6)
 C1_SHAPE    = (10, 14)
 
 # channel tracks from the bottom up; out and inn are kept at opposite ends
-TRACKS = ["out", "vdd", "z", "d2", "d1", "tail", "ib", "settle", "settle_b", "vmid",
-          "ref1", "ref2", "ref3", "fb1", "fb2", "fb3", "vss", "inp", "inn"]
+TRACKS = ["out", "vdd", "z", "d2", "d1", "tail", "ib", "settle", "settle_b", "rs", "rt",
+          "qs", "qt", "vbp", "rn", "rp", "x", "vmid", "ref1", "ref2", "ref3", "fb1", "fb2", "fb3",
+          "vss", "inp", "inn"]
 PORTS = ["out", "vmid", "settle", "ib", "vdd", "vss"]
+
+
+def chain_block(first_row, first_column, prefix, count):
+    """Roles of four series segments as columns d, c, b, a from the left, each of count
+    units, so that every link from a bottom plate runs to the top plate on its left."""
+    def role_at(row, column):
+        if first_row <= row < first_row + count and first_column <= column < first_column + 4:
+            return prefix + "dcba"[column - first_column]
+        return None
+    return role_at
+
+
+def decoupling_array(layout):
+    """CD, with the reference chain capacitors (if any) as a block of columns near its
+    left edge, after one column of CD that the last segment links to."""
+    rows, columns = CD_SHAPE
+    first_row = (rows - REF_UNITS) // 2
+    chain = chain_block(first_row, 1, "cr", REF_UNITS) if REF_UNITS else (lambda row, column: None)
+    spare = rows * columns - CD_UNITS - 4 * REF_UNITS
+    if spare < 0:
+        raise SystemExit(f"CD of {CD_UNITS} units does not fit in {rows} x {columns}")
+
+    def role_at(row, column):
+        corner = (row in (0, rows - 1)) and (column in (0, columns - 1))
+        return chain(row, column) or ("dummy" if corner and spare >= 4 else "cd")
+
+    roles = ringed(rows, columns, role_at)
+    nets = {"cd": ("inp", "vss"), "cra": ("vmid", "ref1"), "crb": ("ref1", "ref2"),
+            "crc": ("ref2", "ref3"), "crd": ("ref3", "inp")}
+    exits = [("inp", 1, columns - 2)]
+    links = []
+    if REF_UNITS:
+        links = [(row + 1, 2 + index) for row in range(first_row, first_row + REF_UNITS) for index in range(4)]
+        exits += [(nets["cr" + segment][0], first_row + 1, 2 + index) for index, segment in enumerate("dcba")]
+    return cap_array(layout, "cd", roles, nets, links=links, exits=exits)
+
+
+def compensation_array(layout):
+    """CC, and beside it each ramp capacitor in two columns of its own."""
+    rows, columns = CC_SHAPE
+    ramps = list(RAMP_UNITS)
+
+    def role_at(row, column):
+        if column < columns:
+            return "cc"
+        net = ramps[(column - columns) // 2]
+        half = -(-RAMP_UNITS[net] // 2)
+        filled = half if (column - columns) % 2 == 0 else RAMP_UNITS[net] - half
+        return net if row < filled else "dummy"
+
+    roles = ringed(rows, columns + 2 * len(ramps), role_at)
+    nets = {"cc": ("z", "out")} | {net: (net, "vss") for net in ramps}
+    exits = [("z", 1, 2)] + [(net, 1, columns + 2 + 2 * index) for index, net in enumerate(ramps)]
+    return cap_array(layout, "cc", roles, nets, exits=exits, plates=[("out", 1, 4)])
 
 
 def feedback_array(layout):
@@ -626,12 +739,11 @@ def feedback_array(layout):
     if spare < 0:
         raise SystemExit(f"C1 of {C1_UNITS} units does not fit in {rows} x {columns}")
 
+    chain = chain_block(first_row, first_column, "c2", C2_UNITS)
+
     def role_at(row, column):
-        inside = first_row <= row < first_row + C2_UNITS and first_column <= column < first_column + 4
-        if inside:
-            return "c2" + segments[column - first_column]
         corner = (row in (0, rows - 1)) and (column in (0, columns - 1))
-        return "dummy" if corner and spare >= 4 else "c1"
+        return chain(row, column) or ("dummy" if corner and spare >= 4 else "c1")
 
     roles = ringed(rows, columns, role_at)
     nets = {"c1": ("in", "inn"), "c2a": ("out", "fb1"), "c2b": ("fb1", "fb2"), "c2c": ("fb2", "fb3"), "c2d": ("fb3", "inn")}
@@ -654,12 +766,27 @@ def draw(path):
     top = Canvas(layout, "pre_core")
     placed = []
 
-    # ---- channel tracks ---------------------------------------------------------------
+    arrays = [decoupling_array(layout), feedback_array(layout), compensation_array(layout)]
+    blocks = [
+        input_pair(layout, PAIR_UNITS, PAIR_W, PAIR_L),
+        nfet_islands(layout, NMOS, NMOS_L)[0],
+        pseudo_block(layout, "pseudo_ref", *REFERENCE_CHAIN, WELL_SWITCH)[0],
+        switch_block(layout, SWITCHES)[0],
+        pseudo_block(layout, "pseudo_fb", *FEEDBACK_CHAIN, WELL_SWITCH)[0],
+        pmos_block(layout, PMOS_MIRROR, PMOS_SECOND)[0],
+        resistor_block(layout, "d2", "z", RZ_L),
+    ]
+
+    # ---- channel tracks, for the nets that have pins ------------------------------------
+    used = {pin[0] for canvas in [array[0] for array in arrays] + blocks for pin in canvas.pins}
+    if used - set(TRACKS):
+        raise SystemExit(f"no track for {sorted(used - set(TRACKS))}")
     levels, y = {}, 0.0
     for net in TRACKS:
-        width = RAIL if net in ("vdd", "vss") else TRACK
-        levels[net] = (y + width / 2, width)
-        y += width + TRACK_GAP
+        if net in used:
+            width = RAIL if net in ("vdd", "vss") else TRACK
+            levels[net] = (y + width / 2, width)
+            y += width + TRACK_GAP
     channel_top = y
 
     def reach(pin):
@@ -671,7 +798,8 @@ def draw(path):
             for second in placed:
                 low, high = reach(first)
                 other_low, other_high = reach(second)
-                if first[0] != second[0] and abs(first[1] - second[1]) < RISER_GAP and low < other_high and other_low < high:
+                apart = abs(first[1] - second[1])
+                if (first[0] != second[0] or apart > 0.001) and apart < RISER_GAP and low < other_high and other_low < high:
                     return f"risers of {first[0]} and {second[0]} at x = {first[1]:.2f} and {second[1]:.2f}"
         return None
 
@@ -680,15 +808,8 @@ def draw(path):
         placed.extend((net, px + x, py + y, layer) for net, px, py, layer in canvas.pins)
 
     # ---- capacitor arrays above the channel ------------------------------------------
-    cd_rows, cd_columns = CD_SHAPE
-    cd = cap_array(layout, "cd", ringed(cd_rows, cd_columns, lambda r, c: "cd"), {"cd": ("inp", "vss")},
-                   exits=[("inp", 1, cd_columns // 2 + 1)])
-    feedback = feedback_array(layout)
-    cc_rows, cc_columns = CC_SHAPE
-    cc = cap_array(layout, "cc", ringed(cc_rows, cc_columns, lambda r, c: "cc"), {"cc": ("z", "out")},
-                   exits=[("z", 1, 2)], plates=[("out", 1, 4)])
     x = 0.0
-    for canvas, width, height in (cd, feedback, cc):
+    for canvas, width, height in arrays:
         place(canvas, x, channel_top + 6.0)
         if hasattr(canvas, "port"):
             net, px, py = canvas.port
@@ -697,19 +818,10 @@ def draw(path):
 
     # ---- devices below the channel ------------------------------------------------------
     # A block steps right in 0.5 um until none of its risers meets another net's.
-    blocks = [
-        input_pair(layout, PAIR_UNITS, PAIR_W, PAIR_L),
-        nfet_islands(layout, NMOS, NMOS_L)[0],
-        switch_block(layout, SWITCHES)[0],
-        pseudo_block(layout, CHAINS)[0],
-        pmos_block(layout, PMOS_MIRROR, PMOS_SECOND)[0],
-        resistor_block(layout, "d2", "z", RZ_L),
-    ]
     x = 0.0
     for canvas in blocks:
         box = canvas.cell.dbbox()
-        if canvas.cell.name == "pseudo_res":
-            x = max(x, PSEUDO_AT)
+        x = max(x, CHAIN_AT.get(canvas.cell.name, x))
         for step in range(40):
             dx, dy = x + 0.5 * step - box.left, -4.0 - box.top
             problem = clash([(net, px + dx, py + dy, layer) for net, px, py, layer in canvas.pins])
@@ -721,6 +833,12 @@ def draw(path):
         x = dx + box.right + 4.0
 
     # ---- risers and tracks -------------------------------------------------------------
+    for index, pin in enumerate(placed):
+        others, placed[:] = placed[:], placed[:index] + placed[index + 1:]
+        problem = clash([pin])
+        placed[:] = others
+        if problem:
+            raise SystemExit(problem)
     spans = {}
     for net, x, y, layer in placed:
         level, width = levels[net]
