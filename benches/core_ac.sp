@@ -41,7 +41,13 @@ xmid  vmid vmid_f settle vdd 0                         midrail
 .nodeset v(vmid_f)={vdd/2} v(out)={vdd/2} v(vret)={vdd/2}
 
 .control
-save out
+save out vmid
+
+* operating point, against vmid
+op
+let core_dc = (v(out) - v(vmid)) * 1000
+echo "out_dc_mv = $&core_dc"
+
 ac dec 20 100 10k
 let gdb = db(v(out))
 meas ac gain_db find gdb at=1k
