@@ -323,15 +323,15 @@ def input_pair(layout, units, w, l):
     return canvas
 
 
-def nfet_islands(layout, devices, l, kind="n", gate_net=None):
+def nfet_islands(layout, devices, l):
     """Devices side by side, each its own diffusion of fingers sharing source strips.
     devices: (name, drain, gate, source, finger width, fingers)."""
-    canvas = Canvas(layout, "mirror_" + kind)
+    canvas = Canvas(layout, "mirror_n")
     x = 0.0
     pitch = l + STRIP
     for name, drain, gate, source, width, fingers in devices:
         strips = [source if index % 2 == 0 else drain for index in range(fingers + 1)]
-        centres, pads = mos(canvas, kind, x, 0, width, l, [gate] * fingers, strips, ["top"] * fingers)
+        centres, pads = mos(canvas, "n", x, 0, width, l, [gate] * fingers, strips, ["top"] * fingers)
         bar = gate_bar(canvas, pads)
         low, high = bus(canvas, centres, strips, source, 1.0, reach=(0.6, 0.6))
         met2_pin(canvas, source, low - 0.8, 1.0)
@@ -415,12 +415,9 @@ def element(canvas, x, y, a, b, mid, well_switch=False):
     # met1 on each outer terminal, over the gate pads
     ends = []
     for pad, centre in ((pad_a, centres[0]), (pad_b, centres[2])):
-        x1 = min(pad[0], centre - 0.085)
-        x2 = max(pad[2], centre + 0.085)
-        mx = centre
-        canvas.rect("mcon", mx - 0.085, pad[1] + 0.08, mx + 0.085, pad[1] + 0.25)
-        canvas.rect("met1", mx - 0.15, pad[1] + 0.02, mx + 0.15, pad[1] + 0.31)
-        ends.append((mx, pad[1] + 0.165))
+        canvas.rect("mcon", centre - 0.085, pad[1] + 0.08, centre + 0.085, pad[1] + 0.25)
+        canvas.rect("met1", centre - 0.15, pad[1] + 0.02, centre + 0.15, pad[1] + 0.31)
+        ends.append((centre, pad[1] + 0.165))
 
     if well_switch:
         bottom = tap[1] - WELL - 0.1 - 0.4 - 0.42
@@ -443,22 +440,20 @@ def pseudo_block(layout, name, nets, pinned, well_switch=False):
     nets run from one end of the chain to the other."""
     canvas = Canvas(layout, name)
     spacing = 4.0
-    x = 0.0
-    for chain in [nets]:
-        previous = None
-        for index in range(len(nets) - 1):
-            a_end, b_end = element(canvas, x, 0, nets[index], nets[index + 1], f"mid{index}", well_switch)
-            if previous is None:
-                met1_pin(canvas, nets[0], a_end[0] - 1.0, a_end[1])
-                canvas.rect("met1", a_end[0] - 1.2, a_end[1] - 0.145, a_end[0], a_end[1] + 0.145)
-            else:
-                canvas.rect("met1", previous[0], previous[1] - 0.145, a_end[0], a_end[1] + 0.145)
-                if nets[index] in pinned:
-                    met1_pin(canvas, nets[index], (previous[0] + a_end[0]) / 2, a_end[1])
-            previous = b_end
-            x += spacing
-        met1_pin(canvas, nets[-1], previous[0] + 1.0, previous[1])
-        canvas.rect("met1", previous[0], previous[1] - 0.145, previous[0] + 1.2, previous[1] + 0.145)
+    x, previous = 0.0, None
+    for index in range(len(nets) - 1):
+        a_end, b_end = element(canvas, x, 0, nets[index], nets[index + 1], f"mid{index}", well_switch)
+        if previous is None:
+            met1_pin(canvas, nets[0], a_end[0] - 1.0, a_end[1])
+            canvas.rect("met1", a_end[0] - 1.2, a_end[1] - 0.145, a_end[0], a_end[1] + 0.145)
+        else:
+            canvas.rect("met1", previous[0], previous[1] - 0.145, a_end[0], a_end[1] + 0.145)
+            if nets[index] in pinned:
+                met1_pin(canvas, nets[index], (previous[0] + a_end[0]) / 2, a_end[1])
+        previous = b_end
+        x += spacing
+    met1_pin(canvas, nets[-1], previous[0] + 1.0, previous[1])
+    canvas.rect("met1", previous[0], previous[1] - 0.145, previous[0] + 1.2, previous[1] + 0.145)
 
     # well switch buses, and a substrate tap for their nfets
     if well_switch:
