@@ -669,6 +669,14 @@ TRACKS = ["out", "vdd", "z", "d2", "d1", "tail", "ib", "settle", "settle_b", "rs
 PORTS = ["out", "vmid", "settle", "ib", "vdd", "vss"]
 
 
+def spare_corners(rows, columns, spare):
+    """Inner positions left over by the unit counts, taken as dummies from opposite corners."""
+    corners = [(0, 0), (rows - 1, columns - 1), (0, columns - 1), (rows - 1, 0)]
+    if spare > len(corners):
+        raise SystemExit(f"{spare} spare units in {rows} x {columns}: reshape the array")
+    return corners[:spare]
+
+
 def chain_block(first_row, first_column, prefix, count):
     """Roles of four series segments as columns d, c, b, a from the left, each of count
     units, so that every link from a bottom plate runs to the top plate on its left."""
@@ -689,9 +697,10 @@ def decoupling_array(layout):
     if spare < 0:
         raise SystemExit(f"CD of {CD_UNITS} units does not fit in {rows} x {columns}")
 
+    spares = spare_corners(rows, columns, spare)
+
     def role_at(row, column):
-        corner = (row in (0, rows - 1)) and (column in (0, columns - 1))
-        return chain(row, column) or ("dummy" if corner and spare >= 4 else "cd")
+        return chain(row, column) or ("dummy" if (row, column) in spares else "cd")
 
     roles = ringed(rows, columns, role_at)
     nets = {"cd": ("inp", "vss"), "cra": ("vmid", "ref1"), "crb": ("ref1", "ref2"),
@@ -736,16 +745,17 @@ def feedback_array(layout):
 
     chain = chain_block(first_row, first_column, "c2", C2_UNITS)
 
+    spares = spare_corners(rows, columns, spare)
+
     def role_at(row, column):
-        corner = (row in (0, rows - 1)) and (column in (0, columns - 1))
-        return chain(row, column) or ("dummy" if corner and spare >= 4 else "c1")
+        return chain(row, column) or ("dummy" if (row, column) in spares else "c1")
 
     roles = ringed(rows, columns, role_at)
     nets = {"c1": ("in", "inn"), "c2a": ("out", "fb1"), "c2b": ("fb1", "fb2"), "c2c": ("fb2", "fb3"), "c2d": ("fb3", "inn")}
     links = [(row + 1, first_column + 1 + index) for row in range(first_row, first_row + C2_UNITS) for index in range(1, 4)]
     bottom_row = first_row + 1
     exits = [(nets["c2" + segment][0], bottom_row, first_column + 1 + index) for index, segment in enumerate(segments)]
-    canvas, width, height = cap_array(layout, "c1_c2", roles, nets, links=links, exits=exits, plates=[("inn", 1, 1)])
+    canvas, width, height = cap_array(layout, "c1_c2", roles, nets, links=links, exits=exits, plates=[("inn", 1, 2)])
 
     # the in port, on met5 over a C1 unit of the top inner row
     x, y = 3 * PITCH + 6.25, rows * PITCH + 6.25
