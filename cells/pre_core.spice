@@ -7,15 +7,15 @@
 .subckt pre_network in inn inp out vmid settle vdd vss
 
 * ---- input capacitor ----------------------------------------------------------
-XC1   in   inn  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=124                                                  $ 24.8 pF against the 100 pF sensor
+XC1   in   inn  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=124 mult=124                                                  $ 24.8 pF against the 100 pF sensor
 
 * ---- feedback stack -----------------------------------------------------------
 * C2 is split into four series segments, each across its own pseudo-resistor,
 * to hold every element under 0.15 V at a 1 Vpp output.
-XC2a  out  fb1  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4                                                    $ 0.8 pF segment, four in series
-XC2b  fb1  fb2  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4
-XC2c  fb2  fb3  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4
-XC2d  fb3  inn  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4
+XC2a  out  fb1  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4 mult=4                                                    $ 0.8 pF segment, four in series
+XC2b  fb1  fb2  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4 mult=4
+XC2c  fb2  fb3  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4 mult=4
+XC2d  fb3  inn  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4 mult=4
 xfb1  out  fb1  vdd  vss  pseudo_res
 xfb2  fb1  fb2  vdd  vss  pseudo_res
 xfb3  fb2  fb3  vdd  vss  pseudo_res
@@ -28,7 +28,7 @@ xref1 vmid  ref1 vdd  vss  pseudo_res
 xref2 ref1  ref2 vdd  vss  pseudo_res
 xref3 ref2  ref3 vdd  vss  pseudo_res
 xref4 ref3  inp  vdd  vss  pseudo_res
-XCD   inp   vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=110                                                 $ 22 pF, holds inp against Cgd feedback
+XCD   inp   vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=110 mult=110                                                 $ 22 pF, holds inp against Cgd feedback
 
 * ---- settle switches ----------------------------------------------------------
 XMSI  settle_b settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum inverter
