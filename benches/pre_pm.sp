@@ -30,7 +30,7 @@ rset   set_s  settle  1k
 * ---- the channel, with preamplifier A opened -----------------------------------
 * pre_core A taken apart into its OTA and its network, as in cells/pre_core.spice
 xota_a inp_a inn_a pre_a ib_a vdd 0             ota_pre
-xnet_a in_a inn_a inp_a fbk vmid settle vdd 0   pre_network
+xnet_a in_a inn_a inp_a fbk vmid settle ib_a vdd 0  pre_network
 cw_inn_a  inn_a  0  20f
 cw_inp_a  inp_a  0  20f
 xpre_b in_b pre_b vmid settle ib_b vdd 0  pre_core

@@ -21,10 +21,10 @@ XM4  d2    d1    vdd   vdd  sky130_fd_pr__pfet_01v8 w=40  l=4 nf=1  ad=11.6 as=1
 * M6 keeps the short L for a high second pole, so its threshold sits below the
 * long loads'. Sixteen units put d2 at d1 within the offset below 0.3 mV at every
 * corner.
-XM6  out   d2    vdd   vdd  sky130_fd_pr__pfet_01v8 w=10  l=1 nf=1  ad=2.9  as=2.9  pd=20.58 ps=20.58 m=16 mult=16                            $ 30 uA, Vsg matched to the long loads
+XM6  out   d2    vdd   vdd  sky130_fd_pr__pfet_01v8 w=10  l=1 nf=1  ad=2.9  as=2.9  pd=20.58 ps=20.58 m=13 mult=13                            $ 30 uA, Vsg matched to the long loads
 
 * ---- compensation -------------------------------------------------------------
-XRZ  d2    z     vss        sky130_fd_pr__res_high_po w=0.35 l=2                                                                              $ about 1.5/gm6
+XRZ  d2    z     vss        sky130_fd_pr__res_high_po w=0.35 l=45                                                                              $ zero near 1 MHz, lead for the settle loop
 XCC  z     out              sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=30 mult=30                                                                 $ 6 pF, 60 deg at unity gain
 
 * ---- wire load estimates ------------------------------------------------------

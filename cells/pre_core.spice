@@ -3,40 +3,74 @@
 * ------------------------------------------------------------------------------
 
 * The feedback and reference network is a subcircuit of its own, so that the
-* phase-margin bench can open the loop at the OTA output on this very netlist.
-.subckt pre_network in inn inp out vmid settle vdd vss
+* phase-margin benches can open the loop at the OTA output on this very netlist.
+.subckt pre_network in inn inp out vmid settle ib vdd vss
 
 * ---- input capacitor ----------------------------------------------------------
-XC1   in   inn  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=124 mult=124                                                  $ 24.8 pF against the 100 pF sensor
+XC1   in   inn  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=124 mult=124                                       $ 24.8 pF against the 100 pF sensor
 
 * ---- feedback stack -----------------------------------------------------------
 * C2 is split into four series segments, each across its own pseudo-resistor,
 * to hold every element under 0.15 V at a 1 Vpp output.
-XC2a  out  fb1  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4 mult=4                                                    $ 0.8 pF segment, four in series
-XC2b  fb1  fb2  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4 mult=4
-XC2c  fb2  fb3  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4 mult=4
-XC2d  fb3  inn  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4 mult=4
+XC2a  out  fb1  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4 mult=4                                           $ 0.8 pF segment, four in series
+XC2b  fb1  fb2  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4 mult=4                                           $ 0.8 pF segment
+XC2c  fb2  fb3  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4 mult=4                                           $ 0.8 pF segment
+XC2d  fb3  inn  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4 mult=4                                           $ 0.8 pF segment
 xfb1  out  fb1  vdd  vss  pseudo_res
 xfb2  fb1  fb2  vdd  vss  pseudo_res
 xfb3  fb2  fb3  vdd  vss  pseudo_res
 xfb4  fb3  inn  vdd  vss  pseudo_res
 
 * ---- reference path -----------------------------------------------------------
-* Four elements, as in the feedback stack, so that leakage drops at inp and inn
-* match and the output stays near vmid.
+* A copy of the feedback stack, segments included, so that leakage drops and
+* the slow recovery after settle match at inp and inn and the output stays near
+* vmid. The segments hold the inner nodes at vmid while settle holds both ends.
+* CD matches the capacitance at inn (C1 in series with the sensor, and C2), so
+* that equal charge on inp and inn leaves the output where it was.
+XCRa  vmid ref1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4 mult=4                                           $ as XC2a
+XCRb  ref1 ref2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4 mult=4                                           $ as XC2b
+XCRc  ref2 ref3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4 mult=4                                           $ as XC2c
+XCRd  ref3 inp  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4 mult=4                                           $ as XC2d
 xref1 vmid  ref1 vdd  vss  pseudo_res
 xref2 ref1  ref2 vdd  vss  pseudo_res
 xref3 ref2  ref3 vdd  vss  pseudo_res
 xref4 ref3  inp  vdd  vss  pseudo_res
-XCD   inp   vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=110 mult=110                                                 $ 22 pF, holds inp against Cgd feedback
+XCD   inp   vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=100 mult=100                                      $ 20 pF, as seen at inn
 
-* ---- settle switches ----------------------------------------------------------
-XMSI  settle_b settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum inverter
-XMSIP settle_b settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ minimum inverter
-XMSFN out  settle   inn  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ small charge, leakage under the element
-XMSFP out  settle_b inn  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ small charge, leakage under the element
-XMSRN vmid settle   inp  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ as the feedback switch
-XMSRP vmid settle_b inp  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ as the feedback switch
+* ---- settle release ramp ------------------------------------------------------
+* settle closes every switch at once. On release, rn falls and rp rises over
+* about 150 us on currents mirrored from ib, so that the loop takes up the
+* switches' channel charge while they still conduct.
+XMI1  settle_b settle   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ inverter
+XMI2  settle_b settle   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ inverter
+XMRU  rn       settle_b vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ fast rise on assert
+XMRE  rn       settle_b rs   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ release enable
+XMRS1 rs       ib       rt   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8    nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ two in series, about ib/80
+XMRS2 rt       ib       vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8    nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ two in series, about ib/80
+XCRN  rn       vss      sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=8 mult=8                                   $ 1.6 pF, sets the ramp
+XMQD  rp       settle   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ fast fall on assert
+XMQE  rp       settle   qs   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ release enable
+XMQS  qs       vbp      vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4    nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ mirrors XMQB
+XMQB  vbp      vbp      vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4    nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ diode of the rising ramp
+XMQN1 vbp      ib       qt   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8    nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XMRS1
+XMQN2 qt       ib       vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8    nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XMRS2
+XCRP  rp       vss      sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=8 mult=8                                   $ 1.6 pF, sets the ramp
+
+* ---- output to inn, T-switch --------------------------------------------------
+* S1 sees the output swing, so its bodies stay on the rails. S2 has its bodies on
+* x, which XSX holds at vmid while settle is low, so no junction on inn is biased.
+* S2's nfet sits in an isolated p-well on deep n-well.
+XS1N  out  rn  x    vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58        $ body effect at vmid, charge lands on out and x
+XS1P  out  rp  x    vdd  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58        $ conducts near vmid at ff only
+XS2N  x    rn  inn  x    sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ no body effect, isolated p-well on x
+XS2P  x    rp  inn  x    sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ cancels XS2N's overlap charge
+XSX   vmid rp  x    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42       $ holds x, on after S2 is off
+
+* ---- reference switch ---------------------------------------------------------
+* Both bodies on vmid, the nfet in an isolated p-well on deep n-well, so no
+* junction on inp is biased. Sized as S2 for equal charge on inp and inn.
+XSIN  vmid rn  inp  vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ as XS2N
+XSIP  vmid rp  inp  vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ as XS2P
 
 * ---- wire load estimates ------------------------------------------------------
 cw_fb1       fb1       vss  5f
@@ -45,15 +79,18 @@ cw_fb3       fb3       vss  5f
 cw_ref1      ref1      vss  5f
 cw_ref2      ref2      vss  5f
 cw_ref3      ref3      vss  5f
+cw_x         x         vss  5f
 cw_settle_b  settle_b  vss  5f
+cw_rn        rn        vss  20f
+cw_rp        rp        vss  20f
 
 .ends pre_network
 
 .subckt pre_core in out vmid settle ib vdd vss
 
-* ---- amplifier and network --------------------------------------------------------
-xota  inp  inn  out  ib  vdd  vss          ota_pre
-xnet  in   inn  inp  out vmid settle vdd vss  pre_network
+* ---- amplifier and network ----------------------------------------------------
+xota  inp  inn  out  ib  vdd  vss                 ota_pre
+xnet  in   inn  inp  out vmid settle ib vdd vss   pre_network
 
 * ---- wire load estimates ------------------------------------------------------
 cw_inn       inn       vss  20f

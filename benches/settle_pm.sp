@@ -1,0 +1,92 @@
+settle_pm: preamplifier OTA loop gain and phase margin with settle closed
+* ------------------------------------------------------------------------------
+* settle_pm.sp    preamplifier OTA margin through the closed settle switch
+* ------------------------------------------------------------------------------
+
+.include ../cells/himpreamp.spice
+.option gmin=1e-13
+
+* ---- supply, quiet sensors and controls ----------------------------------------
+vdd    vdd    0  {vdd}
+vsa    src_a  0  0
+vsb    src_b  0  0
+csa    src_a  in_a  100p
+rsa    src_a  in_a  100G
+csb    src_b  in_b  100p
+rsb    src_b  in_b  100G
+vsel   sel_s  0  0
+vg3    g3_s   0  0
+vg2    g2_s   0  0
+vg1    g1_s   0  0
+vg0    g0_s   0  {vdd}
+vset   set_s  0  {vdd}
+rsel   sel_s  sel     1k
+rg3    g3_s   g3      1k
+rg2    g2_s   g2      1k
+rg1    g1_s   g1      1k
+rg0    g0_s   g0      1k
+rset   set_s  settle  1k
+
+* ---- the channel, with preamplifier A opened -----------------------------------
+* pre_core A taken apart into its OTA and its network, as in cells/pre_core.spice
+xota_a inp_a inn_a pre_a ib_a vdd 0             ota_pre
+xnet_a in_a inn_a inp_a fbk vmid settle ib_a vdd 0  pre_network
+cw_inn_a  inn_a  0  20f
+cw_inp_a  inp_a  0  20f
+xpre_b in_b pre_b vmid settle ib_b vdd 0  pre_core
+xlad_a pre_a col_a vret g0 g1 g2 g3 en_a vdd 0  vga_ladder
+xlad_b pre_b col_b vret g0 g1 g2 g3 en_b vdd 0  vga_ladder
+xmux   col_a col_b sum sel en_a en_b vdd 0      tgmux2
+xvga   sum out vmid_f ib_v vdd 0                vga
+xret   vmid_f vret vret ib_r vdd 0              ota_ret
+xbias  ib_a ib_b ib_v ib_r vdd 0                bias_bm
+xmid   vmid vmid_f settle vdd 0                 midrail
+
+* ---- loop break at the OTA output (Tian) --------------------------------------
+vinj   fbk    pre_a  dc 0 ac 0
+iinj   0      pre_a  dc 0 ac 0
+
+* ---- ADC load ------------------------------------------------------------------
+radc   out    adc  1k
+cadc   adc    0    10p
+
+* ---- wire load estimates, as in himpreamp -------------------------------------
+cw_pre_a  pre_a  0  40f
+cw_pre_b  pre_b  0  40f
+cw_col_a  col_a  0  20f
+cw_col_b  col_b  0  20f
+cw_vret   vret   0  60f
+cw_sum    sum    0  20f
+cw_out    out    0  20f
+cw_vmid_f vmid_f 0  40f
+cw_vmid   vmid   0  30f
+cw_ib_a   ib_a   0  20f
+cw_ib_b   ib_b   0  20f
+cw_ib_v   ib_v   0  20f
+cw_ib_r   ib_r   0  20f
+cw_en_a   en_a   0  30f
+cw_en_b   en_b   0  30f
+
+* Tian's method: a voltage and then a current injected at the break; loop.py
+* computes the loop gain and the margin from the two runs.
+.control
+save pre_a fbk i(vinj)
+set wr_singlescale
+set wr_vecnames
+alter vinj acmag = 1
+alter iinj acmag = 0
+ac dec 20 1 1g
+set vplot = $curplot
+alter vinj acmag = 0
+alter iinj acmag = 1
+ac dec 20 1 1g
+let fb_re = real({$vplot}.v(fbk))
+let fb_im = imag({$vplot}.v(fbk))
+let amp_re = real({$vplot}.v(pre_a))
+let amp_im = imag({$vplot}.v(pre_a))
+let inj_re = real(i(vinj))
+let inj_im = imag(i(vinj))
+wrdata loop_a.csv fb_re fb_im amp_re amp_im inj_re inj_im
+.endc
+
+.end
