@@ -33,5 +33,4 @@ xdut in_a in_b out vmid sel g0 g1 g2 g3 settle vdd 0 himpreamp
 .nodeset v(xdut.xpre_b.inp)={vdd/2} v(xdut.xpre_b.inn)={vdd/2} v(xdut.xpre_b.xnet.fb1)={vdd/2} v(xdut.xpre_b.xnet.fb2)={vdd/2} v(xdut.xpre_b.xnet.fb3)={vdd/2} v(xdut.xpre_b.xnet.ref1)={vdd/2} v(xdut.xpre_b.xnet.ref2)={vdd/2} v(xdut.xpre_b.xnet.ref3)={vdd/2}
 .nodeset v(xdut.xpre_b.xnet.xfb1.mid)={vdd/2} v(xdut.xpre_b.xnet.xfb2.mid)={vdd/2} v(xdut.xpre_b.xnet.xfb3.mid)={vdd/2} v(xdut.xpre_b.xnet.xfb4.mid)={vdd/2}
 .nodeset v(xdut.xpre_b.xnet.xref1.mid)={vdd/2} v(xdut.xpre_b.xnet.xref2.mid)={vdd/2} v(xdut.xpre_b.xnet.xref3.mid)={vdd/2} v(xdut.xpre_b.xnet.xref4.mid)={vdd/2}
-.nodeset v(xdut.xmid.flt1)={vdd/2} v(xdut.xmid.flt2)={vdd/2} v(xdut.xmid.flt3)={vdd/2}
-.nodeset v(xdut.xmid.xflt1.mid)={vdd/2} v(xdut.xmid.xflt2.mid)={vdd/2} v(xdut.xmid.xflt3.mid)={vdd/2} v(xdut.xmid.xflt4.mid)={vdd/2}
+.nodeset v(xdut.xmid.fmid)={vdd/2}
