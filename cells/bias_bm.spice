@@ -8,7 +8,7 @@
 * XM1 runs at 100 nA/sq and XM2 at an eighth of that, both in weak inversion,
 * so I = n*UT*ln(8)/R, about 1 uA a branch.
 XM1  vn  vn  vss vss  sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32       $ weak inversion, 1 uA
-XM2  vd  vn  vs  vss  sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32 m=8   $ K = 8 sets n*UT*ln(K) across R
+XM2  vd  vn  vs  vss  sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32 m=8 mult=8 $ K = 8 sets n*UT*ln(K) across R
 
 * ---- nfet cascodes ------------------------------------------------------------
 * The cascodes hold the drain of XM2 near vn. Without them its drain follows vdd,
@@ -29,10 +29,10 @@ XMP1 vc  vp  vdd vdd  sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16
 XMP2 vp  vp  vdd vdd  sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ long L for output resistance
 
 * ---- outputs, 2 uA each -------------------------------------------------------
-XMA  ib_a vp vdd vdd  sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2  $ 2 uA into the OTA diode
-XMB  ib_b vp vdd vdd  sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2  $ 2 uA into the OTA diode
-XMV  ib_v vp vdd vdd  sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2  $ 2 uA into the OTA diode
-XMR  ib_r vp vdd vdd  sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2  $ 2 uA into the OTA diode
+XMA  ib_a vp vdd vdd  sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2 $ 2 uA into the OTA diode
+XMB  ib_b vp vdd vdd  sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2 $ 2 uA into the OTA diode
+XMV  ib_v vp vdd vdd  sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2 $ 2 uA into the OTA diode
+XMR  ib_r vp vdd vdd  sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2 $ 2 uA into the OTA diode
 
 * ---- start-up -----------------------------------------------------------------
 * The supply ramp couples into kick through the MIM capacitor, and the injection

@@ -10,15 +10,15 @@ XMT   tail  ib    vss   vss  sky130_fd_pr__nfet_01v8  w=8  l=2   nf=2 ad=1.74 as
 XMS   out   ib    vss   vss  sky130_fd_pr__nfet_01v8  w=40 l=2   nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45  $ 10x mirror, output sink
 
 * input pair
-XM1   d1    inn   tail  vss  sky130_fd_pr__nfet_01v8  w=40 l=1   nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45  $ gm/ID 24, 2 uA
-XM2   o1    inp   tail  vss  sky130_fd_pr__nfet_01v8  w=40 l=1   nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45  $ gm/ID 24, 2 uA
+XM1   d1    inn   tail  vss  sky130_fd_pr__nfet_01v8  w=80 l=2   nf=8 ad=14.5 as=14.5 pd=102.9 ps=102.9  $ 160 um2 for 0.5 mV sigma, gm/ID 24
+XM2   o1    inp   tail  vss  sky130_fd_pr__nfet_01v8  w=80 l=2   nf=8 ad=14.5 as=14.5 pd=102.9 ps=102.9  $ 160 um2 for 0.5 mV sigma, gm/ID 24
 
 * active load
-XM3   d1    d1    vdd   vdd  sky130_fd_pr__pfet_01v8  w=2  l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58                                  $ mirror load, small for bandwidth
-XM4   o1    d1    vdd   vdd  sky130_fd_pr__pfet_01v8  w=2  l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58                                  $ mirror load, small for bandwidth
+XM3   d1    d1    vdd   vdd  sky130_fd_pr__pfet_01v8  w=16 l=4   nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 64 um2 at low gm/ID, d1 0.44 V at ss_cold
+XM4   o1    d1    vdd   vdd  sky130_fd_pr__pfet_01v8  w=16 l=4   nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 64 um2 at low gm/ID, d1 0.44 V at ss_cold
 
 * output stage
-XM6   out   o1    vdd   vdd  sky130_fd_pr__pfet_01v8  w=24 l=0.5 nf=2 ad=5.22 as=5.22 pd=36.87 ps=36.87  $ 12x load density, gm 0.3 mS
+XM6   out   o1    vdd   vdd  sky130_fd_pr__pfet_01v8  w=16 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ width for the least systematic offset
 
 * Miller compensation
 XRZ   o1    zc    vss        sky130_fd_pr__res_high_po w=0.35 l=5    $ 6 kOhm nulling
