@@ -6,7 +6,9 @@ power_up: output after supply ramps and settle release
 .include channel.spice
 .option gmin=1e-13
 
-* settle is held from the ramp's start until 1 ms after its end; on=1 gives the steady op
+* settle is held from the ramp's start until 1 ms after its end; on=1 gives the steady op.
+* The preamplifier output and vmid_f are printed beside the channel output, so
+* that a miss can be placed.
 .param tramp=10u on=0
 .param trelease={tramp+1m}
 
@@ -30,7 +32,7 @@ radc out adc 1k
 cadc adc 0 10p
 
 .control
-save out
+save out xdut.pre_a xdut.vmid_f
 
 * steady operating point
 alterparam on = 1
@@ -38,6 +40,10 @@ reset
 op
 let steady = v(out)
 set steady = $&steady
+let steady_pre = v(xdut.pre_a)
+set steady_pre = $&steady_pre
+let steady_ref = v(xdut.vmid_f)
+set steady_ref = $&steady_ref
 
 * fast ramp
 alterparam on = 0
@@ -45,16 +51,28 @@ alterparam tramp = 10u
 reset
 tran 5u 11.02m 0 5u
 meas tran settled find v(out) at=11.01m
+meas tran settled_pre find v(xdut.pre_a) at=11.01m
+meas tran settled_ref find v(xdut.vmid_f) at=11.01m
 let error = 1000*(settled - $steady)
 echo "powerup_err_mv = $&error"
+let error = 1000*(settled_pre - $steady_pre)
+echo "powerup_pre_mv = $&error"
+let error = 1000*(settled_ref - $steady_ref)
+echo "powerup_vmidf_mv = $&error"
 
 * slow ramp
 alterparam tramp = 10m
 reset
 tran 10u 21.01m 0 10u
 meas tran settled find v(out) at=21m
+meas tran settled_pre find v(xdut.pre_a) at=21m
+meas tran settled_ref find v(xdut.vmid_f) at=21m
 let error = 1000*(settled - $steady)
 echo "powerup_err_mv = $&error"
+let error = 1000*(settled_pre - $steady_pre)
+echo "powerup_pre_mv = $&error"
+let error = 1000*(settled_ref - $steady_ref)
+echo "powerup_vmidf_mv = $&error"
 .endc
 
 .end
