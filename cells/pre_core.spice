@@ -39,7 +39,7 @@ XCD   inp   vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=100 mult=100            
 
 * ---- settle release ramp ------------------------------------------------------
 * settle closes every switch at once. On release, rn falls and rp rises over
-* about 150 us on currents mirrored from ib, so that the loop takes up the
+* about 130 us on currents mirrored from ib, so that the loop takes up the
 * switches' channel charge while they still conduct.
 XMI1  settle_b settle   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ inverter
 XMI2  settle_b settle   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ inverter
