@@ -8,8 +8,8 @@
 * Gate and source of each pfet sit on its outer terminal, and both n-wells on the
 * shared drain node mid. Either polarity then conducts through one forward
 * source-to-well junction and one diode-connected pfet in series.
-XMa  mid  a  a  mid  sky130_fd_pr__pfet_01v8 w=0.42 l=0.27 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum W, L sets f_low at ff_hot
-XMb  mid  b  b  mid  sky130_fd_pr__pfet_01v8 w=0.42 l=0.27 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum W, L sets f_low at ff_hot
+XMa  mid  a  a  mid  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum W, L sets the noise at ff_hot
+XMb  mid  b  b  mid  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum W, L sets the noise at ff_hot
 
 * ---- well junction -----------------------------------------------------------
 Dwell  vss  mid  sky130_fd_pr__model__parasitic__diode_ps2nw area=4 pj=8                              $ one well, 4 um2 and 8 um of edge
