@@ -46,11 +46,10 @@ doc/pre_core_layout.png: build/gds/pre_core.gds layout/snapshot.py
 	$(PYTHON_EXE) layout/snapshot.py $< $@
 
 # Magic extracts no well diode, so the n-well junctions of pseudo_res are dropped
-# from the drawn core's LVS source. The estimated wire loads go too, because the
-# drawn core takes its wiring from extraction and LVS refuses ideal elements.
+# from the drawn core's LVS source.
 build/lvs/pre_core.spice: cells/ota_pre.spice cells/pseudo_res.spice cells/pre_core.spice
 	mkdir -p $(@D)
-	sed -e '/diode_ps2nw/d' -e '/^cw_/d' $^ > $@
+	sed -e '/diode_ps2nw/d' $^ > $@
 
 # ---- tests and sign-off ------------------------------------------------------
 unit: setup

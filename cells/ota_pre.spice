@@ -27,10 +27,4 @@ XM6  out   d2    vdd   vdd  sky130_fd_pr__pfet_01v8 w=10  l=1 nf=1  ad=2.9  as=2
 XRZ  d2    z     vss        sky130_fd_pr__res_high_po w=0.35 l=45                                                                              $ zero near 1 MHz, lead for the settle loop
 XCC  z     out              sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=30 mult=30                                                                 $ 6 pF, 60 deg at unity gain
 
-* ---- wire load estimates ------------------------------------------------------
-cw_d1    d1    vss  10f
-cw_d2    d2    vss  15f
-cw_tail  tail  vss  10f
-cw_z     z     vss  5f
-
 .ends ota_pre

@@ -2,6 +2,9 @@
 * pre_core.spice    capacitive-feedback preamplifier core
 * ------------------------------------------------------------------------------
 
+* pre_core is drawn (layout/pre_core.py), so its cells carry no estimated wire
+* loads; the extracted layout gives them.
+
 * The feedback and reference network is a subcircuit of its own, so that the
 * phase-margin benches can open the loop at the OTA output on this very netlist.
 .subckt pre_network in inn inp out vmid settle ib vdd vss
@@ -72,18 +75,6 @@ XSX   vmid rp  x    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0
 XSIN  vmid rn  inp  vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ as XS2N
 XSIP  vmid rp  inp  vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ as XS2P
 
-* ---- wire load estimates ------------------------------------------------------
-cw_fb1       fb1       vss  5f
-cw_fb2       fb2       vss  5f
-cw_fb3       fb3       vss  5f
-cw_ref1      ref1      vss  5f
-cw_ref2      ref2      vss  5f
-cw_ref3      ref3      vss  5f
-cw_x         x         vss  5f
-cw_settle_b  settle_b  vss  5f
-cw_rn        rn        vss  20f
-cw_rp        rp        vss  20f
-
 .ends pre_network
 
 .subckt pre_core in out vmid settle ib vdd vss
@@ -91,9 +82,5 @@ cw_rp        rp        vss  20f
 * ---- amplifier and network ----------------------------------------------------
 xota  inp  inn  out  ib  vdd  vss                 ota_pre
 xnet  in   inn  inp  out vmid settle ib vdd vss   pre_network
-
-* ---- wire load estimates ------------------------------------------------------
-cw_inn       inn       vss  20f
-cw_inp       inp       vss  20f
 
 .ends pre_core
