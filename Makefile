@@ -49,7 +49,7 @@ doc/pre_core_layout.png: build/gds/pre_core.gds layout/snapshot.py
 # from the drawn core's LVS source.
 build/lvs/pre_core.spice: cells/ota_pre.spice cells/pseudo_res.spice cells/pre_core.spice
 	mkdir -p $(@D)
-	sed -e '/diode_ps2nw/d' $^ > $@
+	sed -e '/^xwell /d' -e '/^\.subckt pseudo_res_well/,/^\.ends pseudo_res_well/d' $^ > $@
 
 # ---- tests and sign-off ------------------------------------------------------
 unit: setup

@@ -26,7 +26,7 @@ radc out adc 1k
 cadc adc 0 10p
 
 .control
-save out xdut.pre_a xdut.xpre_a.xnet.fb1 xdut.xpre_a.xnet.fb2 xdut.xpre_a.xnet.fb3 xdut.xpre_a.inn xdut.pre_b xdut.vmid_f vmid
+save out xdut.pre_a xdut.xpre_a.xnet_fb1 xdut.xpre_a.xnet_fb2 xdut.xpre_a.xnet_fb3 xdut.xpre_a.inn xdut.pre_b xdut.vmid_f vmid
 
 * operating point against vmid
 op
@@ -39,10 +39,10 @@ echo "op_dev_mv = $&op_vmid_f"
 tran 1u 3m 1m 1u
 
 * peak across each feedback pseudo-resistor element of preamplifier A
-let across1 = v(xdut.pre_a) - v(xdut.xpre_a.xnet.fb1)
-let across2 = v(xdut.xpre_a.xnet.fb1) - v(xdut.xpre_a.xnet.fb2)
-let across3 = v(xdut.xpre_a.xnet.fb2) - v(xdut.xpre_a.xnet.fb3)
-let across4 = v(xdut.xpre_a.xnet.fb3) - v(xdut.xpre_a.inn)
+let across1 = v(xdut.pre_a) - v(xdut.xpre_a.xnet_fb1)
+let across2 = v(xdut.xpre_a.xnet_fb1) - v(xdut.xpre_a.xnet_fb2)
+let across3 = v(xdut.xpre_a.xnet_fb2) - v(xdut.xpre_a.xnet_fb3)
+let across4 = v(xdut.xpre_a.xnet_fb3) - v(xdut.xpre_a.inn)
 foreach element across1 across2 across3 across4
   let peak = vecmax(abs($element))
   echo "pr_peak_v = $&peak"

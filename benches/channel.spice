@@ -27,10 +27,6 @@ xdut in_a in_b out vmid sel g0 g1 g2 g3 settle vdd 0 himpreamp
 .nodeset v(xdut.xbias.vn)=0.52 v(xdut.xbias.vd)=0.51 v(xdut.xbias.vs)=0.07
 .nodeset v(xdut.xbias.vp)={vdd-1.14} v(xdut.xbias.vc)={vdd-0.6}
 .nodeset v(xdut.vmid_f)={vdd/2} v(xdut.pre_a)={vdd/2} v(xdut.pre_b)={vdd/2}
-.nodeset v(xdut.xpre_a.inp)={vdd/2} v(xdut.xpre_a.inn)={vdd/2} v(xdut.xpre_a.xnet.fb1)={vdd/2} v(xdut.xpre_a.xnet.fb2)={vdd/2} v(xdut.xpre_a.xnet.fb3)={vdd/2} v(xdut.xpre_a.xnet.ref1)={vdd/2} v(xdut.xpre_a.xnet.ref2)={vdd/2} v(xdut.xpre_a.xnet.ref3)={vdd/2}
-.nodeset v(xdut.xpre_a.xnet.xfb1.mid)={vdd/2} v(xdut.xpre_a.xnet.xfb2.mid)={vdd/2} v(xdut.xpre_a.xnet.xfb3.mid)={vdd/2} v(xdut.xpre_a.xnet.xfb4.mid)={vdd/2}
-.nodeset v(xdut.xpre_a.xnet.xref1.mid)={vdd/2} v(xdut.xpre_a.xnet.xref2.mid)={vdd/2} v(xdut.xpre_a.xnet.xref3.mid)={vdd/2} v(xdut.xpre_a.xnet.xref4.mid)={vdd/2}
-.nodeset v(xdut.xpre_b.inp)={vdd/2} v(xdut.xpre_b.inn)={vdd/2} v(xdut.xpre_b.xnet.fb1)={vdd/2} v(xdut.xpre_b.xnet.fb2)={vdd/2} v(xdut.xpre_b.xnet.fb3)={vdd/2} v(xdut.xpre_b.xnet.ref1)={vdd/2} v(xdut.xpre_b.xnet.ref2)={vdd/2} v(xdut.xpre_b.xnet.ref3)={vdd/2}
-.nodeset v(xdut.xpre_b.xnet.xfb1.mid)={vdd/2} v(xdut.xpre_b.xnet.xfb2.mid)={vdd/2} v(xdut.xpre_b.xnet.xfb3.mid)={vdd/2} v(xdut.xpre_b.xnet.xfb4.mid)={vdd/2}
-.nodeset v(xdut.xpre_b.xnet.xref1.mid)={vdd/2} v(xdut.xpre_b.xnet.xref2.mid)={vdd/2} v(xdut.xpre_b.xnet.xref3.mid)={vdd/2} v(xdut.xpre_b.xnet.xref4.mid)={vdd/2}
+.nodeset v(xdut.xpre_a.inp)={vdd/2} v(xdut.xpre_a.inn)={vdd/2}
+.nodeset v(xdut.xpre_b.inp)={vdd/2} v(xdut.xpre_b.inn)={vdd/2}
 .nodeset v(xdut.xmid.fmid)={vdd/2}

@@ -21,31 +21,50 @@ radc out adc 1k
 cadc adc 0   10p
 
 * ---- pseudo-resistor probes ------------------------------------------------------
-* One current source across each element, off except in its own transimpedance
-* run. rtemp only reports the simulation temperature.
-ipr_a_fb1  xdut.pre_a               xdut.xpre_a.xnet.fb1     dc 0 ac 0
-ipr_a_fb2  xdut.xpre_a.xnet.fb1     xdut.xpre_a.xnet.fb2     dc 0 ac 0
-ipr_a_fb3  xdut.xpre_a.xnet.fb2     xdut.xpre_a.xnet.fb3     dc 0 ac 0
-ipr_a_fb4  xdut.xpre_a.xnet.fb3     xdut.xpre_a.inn          dc 0 ac 0
-ipr_a_ref1 vmid                     xdut.xpre_a.xnet.ref1    dc 0 ac 0
-ipr_a_ref2 xdut.xpre_a.xnet.ref1    xdut.xpre_a.xnet.ref2    dc 0 ac 0
-ipr_a_ref3 xdut.xpre_a.xnet.ref2    xdut.xpre_a.xnet.ref3    dc 0 ac 0
-ipr_a_ref4 xdut.xpre_a.xnet.ref3    xdut.xpre_a.inp          dc 0 ac 0
-ipr_b_fb1  xdut.pre_b               xdut.xpre_b.xnet.fb1     dc 0 ac 0
-ipr_b_fb2  xdut.xpre_b.xnet.fb1     xdut.xpre_b.xnet.fb2     dc 0 ac 0
-ipr_b_fb3  xdut.xpre_b.xnet.fb2     xdut.xpre_b.xnet.fb3     dc 0 ac 0
-ipr_b_fb4  xdut.xpre_b.xnet.fb3     xdut.xpre_b.inn          dc 0 ac 0
-ipr_b_ref1 vmid                     xdut.xpre_b.xnet.ref1    dc 0 ac 0
-ipr_b_ref2 xdut.xpre_b.xnet.ref1    xdut.xpre_b.xnet.ref2    dc 0 ac 0
-ipr_b_ref3 xdut.xpre_b.xnet.ref2    xdut.xpre_b.xnet.ref3    dc 0 ac 0
-ipr_b_ref4 xdut.xpre_b.xnet.ref3    xdut.xpre_b.inp          dc 0 ac 0
+* One current source across each element, off except in its own runs. Inner nets
+* of the drawn core go by their extracted names (xnet/fb1 becomes xnet_fb1).
+ipr_a_fb1  xdut.pre_a            xdut.xpre_a.xnet_fb1  dc 0 ac 0
+ipr_a_fb2  xdut.xpre_a.xnet_fb1  xdut.xpre_a.xnet_fb2  dc 0 ac 0
+ipr_a_fb3  xdut.xpre_a.xnet_fb2  xdut.xpre_a.xnet_fb3  dc 0 ac 0
+ipr_a_fb4  xdut.xpre_a.xnet_fb3  xdut.xpre_a.inn       dc 0 ac 0
+ipr_a_ref1 vmid                  xdut.xpre_a.xnet_ref1 dc 0 ac 0
+ipr_a_ref2 xdut.xpre_a.xnet_ref1 xdut.xpre_a.xnet_ref2 dc 0 ac 0
+ipr_a_ref3 xdut.xpre_a.xnet_ref2 xdut.xpre_a.xnet_ref3 dc 0 ac 0
+ipr_a_ref4 xdut.xpre_a.xnet_ref3 xdut.xpre_a.inp       dc 0 ac 0
+ipr_b_fb1  xdut.pre_b            xdut.xpre_b.xnet_fb1  dc 0 ac 0
+ipr_b_fb2  xdut.xpre_b.xnet_fb1  xdut.xpre_b.xnet_fb2  dc 0 ac 0
+ipr_b_fb3  xdut.xpre_b.xnet_fb2  xdut.xpre_b.xnet_fb3  dc 0 ac 0
+ipr_b_fb4  xdut.xpre_b.xnet_fb3  xdut.xpre_b.inn       dc 0 ac 0
+ipr_b_ref1 vmid                  xdut.xpre_b.xnet_ref1 dc 0 ac 0
+ipr_b_ref2 xdut.xpre_b.xnet_ref1 xdut.xpre_b.xnet_ref2 dc 0 ac 0
+ipr_b_ref3 xdut.xpre_b.xnet_ref2 xdut.xpre_b.xnet_ref3 dc 0 ac 0
+ipr_b_ref4 xdut.xpre_b.xnet_ref3 xdut.xpre_b.inp       dc 0 ac 0
+
+* rtemp only reports the simulation temperature
 rtemp tnode 0 1k
 
 * vn_in_uvrms is .noise alone, the output noise over the band referred to the
 * source by the 1 kHz gain. .noise cannot see the pseudo-resistors, so pr_a.csv
-* and pr_b.csv carry each element's operating-point conductance and its
-* transimpedance to the output, from which pr_noise.py estimates that term.
+* and pr_b.csv carry each element's conductance and its transimpedance to the
+* output, and pr_noise.py estimates that term from them.
+*
+* Each chain ends on a gate (inn or inp) with no DC path of its own, so a current
+* driven across one element returns through that element alone. The element's
+* conductance is then the real part of the admittance across it at 1 uHz, where
+* its capacitor segment adds under 1e-17 S.
 .control
+save all
+
+* operating point against vmid
+op
+let op_pre_a = 1000*(v(xdut.pre_a) - v(vmid))
+let op_pre_b = 1000*(v(xdut.pre_b) - v(vmid))
+let op_vmid_f = 1000*(v(xdut.vmid_f) - v(vmid))
+echo "op_dev_mv = $&op_pre_a"
+echo "op_dev_mv = $&op_pre_b"
+echo "op_dev_mv = $&op_vmid_f"
+let kelvin = @rtemp[temp] + 273.15
+set kelvin = $&kelvin
 
 * ---- preamplifier A ----------------------------------------------------------
 alter vsb acmag = 0
@@ -58,83 +77,86 @@ let vn_in_uvrms = 1e6 * onoise_total / $gain
 echo "vn_in_uvrms = $&vn_in_uvrms"
 set vn_in = $&vn_in_uvrms
 
-* element conductances at the operating point
-op
-let kelvin = @rtemp[temp] + 273.15
-set kelvin = $&kelvin
-let side_a = @m.xdut.xpre_a.xnet.xfb1.xma.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xpre_a.xnet.xfb1.xma.msky130_fd_pr__pfet_01v8[gmbs] + @m.xdut.xpre_a.xnet.xfb1.xma.msky130_fd_pr__pfet_01v8[gbs]
-let side_b = @m.xdut.xpre_a.xnet.xfb1.xmb.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xpre_a.xnet.xfb1.xmb.msky130_fd_pr__pfet_01v8[gmbs] + @m.xdut.xpre_a.xnet.xfb1.xmb.msky130_fd_pr__pfet_01v8[gbs]
-let conductance = side_a * side_b / (side_a + side_b)
-set g_fb1 = $&conductance
-let side_a = @m.xdut.xpre_a.xnet.xfb2.xma.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xpre_a.xnet.xfb2.xma.msky130_fd_pr__pfet_01v8[gmbs] + @m.xdut.xpre_a.xnet.xfb2.xma.msky130_fd_pr__pfet_01v8[gbs]
-let side_b = @m.xdut.xpre_a.xnet.xfb2.xmb.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xpre_a.xnet.xfb2.xmb.msky130_fd_pr__pfet_01v8[gmbs] + @m.xdut.xpre_a.xnet.xfb2.xmb.msky130_fd_pr__pfet_01v8[gbs]
-let conductance = side_a * side_b / (side_a + side_b)
-set g_fb2 = $&conductance
-let side_a = @m.xdut.xpre_a.xnet.xfb3.xma.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xpre_a.xnet.xfb3.xma.msky130_fd_pr__pfet_01v8[gmbs] + @m.xdut.xpre_a.xnet.xfb3.xma.msky130_fd_pr__pfet_01v8[gbs]
-let side_b = @m.xdut.xpre_a.xnet.xfb3.xmb.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xpre_a.xnet.xfb3.xmb.msky130_fd_pr__pfet_01v8[gmbs] + @m.xdut.xpre_a.xnet.xfb3.xmb.msky130_fd_pr__pfet_01v8[gbs]
-let conductance = side_a * side_b / (side_a + side_b)
-set g_fb3 = $&conductance
-let side_a = @m.xdut.xpre_a.xnet.xfb4.xma.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xpre_a.xnet.xfb4.xma.msky130_fd_pr__pfet_01v8[gmbs] + @m.xdut.xpre_a.xnet.xfb4.xma.msky130_fd_pr__pfet_01v8[gbs]
-let side_b = @m.xdut.xpre_a.xnet.xfb4.xmb.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xpre_a.xnet.xfb4.xmb.msky130_fd_pr__pfet_01v8[gmbs] + @m.xdut.xpre_a.xnet.xfb4.xmb.msky130_fd_pr__pfet_01v8[gbs]
-let conductance = side_a * side_b / (side_a + side_b)
-set g_fb4 = $&conductance
-let side_a = @m.xdut.xpre_a.xnet.xref1.xma.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xpre_a.xnet.xref1.xma.msky130_fd_pr__pfet_01v8[gmbs] + @m.xdut.xpre_a.xnet.xref1.xma.msky130_fd_pr__pfet_01v8[gbs]
-let side_b = @m.xdut.xpre_a.xnet.xref1.xmb.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xpre_a.xnet.xref1.xmb.msky130_fd_pr__pfet_01v8[gmbs] + @m.xdut.xpre_a.xnet.xref1.xmb.msky130_fd_pr__pfet_01v8[gbs]
-let conductance = side_a * side_b / (side_a + side_b)
-set g_ref1 = $&conductance
-let side_a = @m.xdut.xpre_a.xnet.xref2.xma.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xpre_a.xnet.xref2.xma.msky130_fd_pr__pfet_01v8[gmbs] + @m.xdut.xpre_a.xnet.xref2.xma.msky130_fd_pr__pfet_01v8[gbs]
-let side_b = @m.xdut.xpre_a.xnet.xref2.xmb.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xpre_a.xnet.xref2.xmb.msky130_fd_pr__pfet_01v8[gmbs] + @m.xdut.xpre_a.xnet.xref2.xmb.msky130_fd_pr__pfet_01v8[gbs]
-let conductance = side_a * side_b / (side_a + side_b)
-set g_ref2 = $&conductance
-let side_a = @m.xdut.xpre_a.xnet.xref3.xma.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xpre_a.xnet.xref3.xma.msky130_fd_pr__pfet_01v8[gmbs] + @m.xdut.xpre_a.xnet.xref3.xma.msky130_fd_pr__pfet_01v8[gbs]
-let side_b = @m.xdut.xpre_a.xnet.xref3.xmb.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xpre_a.xnet.xref3.xmb.msky130_fd_pr__pfet_01v8[gmbs] + @m.xdut.xpre_a.xnet.xref3.xmb.msky130_fd_pr__pfet_01v8[gbs]
-let conductance = side_a * side_b / (side_a + side_b)
-set g_ref3 = $&conductance
-let side_a = @m.xdut.xpre_a.xnet.xref4.xma.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xpre_a.xnet.xref4.xma.msky130_fd_pr__pfet_01v8[gmbs] + @m.xdut.xpre_a.xnet.xref4.xma.msky130_fd_pr__pfet_01v8[gbs]
-let side_b = @m.xdut.xpre_a.xnet.xref4.xmb.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xpre_a.xnet.xref4.xmb.msky130_fd_pr__pfet_01v8[gmbs] + @m.xdut.xpre_a.xnet.xref4.xmb.msky130_fd_pr__pfet_01v8[gbs]
-let conductance = side_a * side_b / (side_a + side_b)
-set g_ref4 = $&conductance
-
-* signal gain and the transimpedance of each element
+* signal gain over the band
 ac dec 20 20 20k
 set signal = $curplot
 alter vsa acmag = 0
+
+* element fb1
 alter ipr_a_fb1 acmag = 1
+ac lin 1 1e-6 1e-6
+let admittance = real(1 / (v(xdut.xpre_a.xnet_fb1) - v(xdut.pre_a)))
+set g_fb1 = $&admittance
 ac dec 20 20 20k
 let z = mag(v(xdut.pre_a))
 set plot_fb1 = $curplot
 alter ipr_a_fb1 acmag = 0
+
+* element fb2
 alter ipr_a_fb2 acmag = 1
+ac lin 1 1e-6 1e-6
+let admittance = real(1 / (v(xdut.xpre_a.xnet_fb2) - v(xdut.xpre_a.xnet_fb1)))
+set g_fb2 = $&admittance
 ac dec 20 20 20k
 let z = mag(v(xdut.pre_a))
 set plot_fb2 = $curplot
 alter ipr_a_fb2 acmag = 0
+
+* element fb3
 alter ipr_a_fb3 acmag = 1
+ac lin 1 1e-6 1e-6
+let admittance = real(1 / (v(xdut.xpre_a.xnet_fb3) - v(xdut.xpre_a.xnet_fb2)))
+set g_fb3 = $&admittance
 ac dec 20 20 20k
 let z = mag(v(xdut.pre_a))
 set plot_fb3 = $curplot
 alter ipr_a_fb3 acmag = 0
+
+* element fb4
 alter ipr_a_fb4 acmag = 1
+ac lin 1 1e-6 1e-6
+let admittance = real(1 / (v(xdut.xpre_a.inn) - v(xdut.xpre_a.xnet_fb3)))
+set g_fb4 = $&admittance
 ac dec 20 20 20k
 let z = mag(v(xdut.pre_a))
 set plot_fb4 = $curplot
 alter ipr_a_fb4 acmag = 0
+
+* element ref1
 alter ipr_a_ref1 acmag = 1
+ac lin 1 1e-6 1e-6
+let admittance = real(1 / (v(xdut.xpre_a.xnet_ref1) - v(vmid)))
+set g_ref1 = $&admittance
 ac dec 20 20 20k
 let z = mag(v(xdut.pre_a))
 set plot_ref1 = $curplot
 alter ipr_a_ref1 acmag = 0
+
+* element ref2
 alter ipr_a_ref2 acmag = 1
+ac lin 1 1e-6 1e-6
+let admittance = real(1 / (v(xdut.xpre_a.xnet_ref2) - v(xdut.xpre_a.xnet_ref1)))
+set g_ref2 = $&admittance
 ac dec 20 20 20k
 let z = mag(v(xdut.pre_a))
 set plot_ref2 = $curplot
 alter ipr_a_ref2 acmag = 0
+
+* element ref3
 alter ipr_a_ref3 acmag = 1
+ac lin 1 1e-6 1e-6
+let admittance = real(1 / (v(xdut.xpre_a.xnet_ref3) - v(xdut.xpre_a.xnet_ref2)))
+set g_ref3 = $&admittance
 ac dec 20 20 20k
 let z = mag(v(xdut.pre_a))
 set plot_ref3 = $curplot
 alter ipr_a_ref3 acmag = 0
+
+* element ref4
 alter ipr_a_ref4 acmag = 1
+ac lin 1 1e-6 1e-6
+let admittance = real(1 / (v(xdut.xpre_a.inp) - v(xdut.xpre_a.xnet_ref3)))
+set g_ref4 = $&admittance
 ac dec 20 20 20k
 let z = mag(v(xdut.pre_a))
 set plot_ref4 = $curplot
@@ -176,83 +198,86 @@ let vn_in_uvrms = 1e6 * onoise_total / $gain
 echo "vn_in_uvrms = $&vn_in_uvrms"
 set vn_in = $&vn_in_uvrms
 
-* element conductances at the operating point
-op
-let kelvin = @rtemp[temp] + 273.15
-set kelvin = $&kelvin
-let side_a = @m.xdut.xpre_b.xnet.xfb1.xma.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xpre_b.xnet.xfb1.xma.msky130_fd_pr__pfet_01v8[gmbs] + @m.xdut.xpre_b.xnet.xfb1.xma.msky130_fd_pr__pfet_01v8[gbs]
-let side_b = @m.xdut.xpre_b.xnet.xfb1.xmb.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xpre_b.xnet.xfb1.xmb.msky130_fd_pr__pfet_01v8[gmbs] + @m.xdut.xpre_b.xnet.xfb1.xmb.msky130_fd_pr__pfet_01v8[gbs]
-let conductance = side_a * side_b / (side_a + side_b)
-set g_fb1 = $&conductance
-let side_a = @m.xdut.xpre_b.xnet.xfb2.xma.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xpre_b.xnet.xfb2.xma.msky130_fd_pr__pfet_01v8[gmbs] + @m.xdut.xpre_b.xnet.xfb2.xma.msky130_fd_pr__pfet_01v8[gbs]
-let side_b = @m.xdut.xpre_b.xnet.xfb2.xmb.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xpre_b.xnet.xfb2.xmb.msky130_fd_pr__pfet_01v8[gmbs] + @m.xdut.xpre_b.xnet.xfb2.xmb.msky130_fd_pr__pfet_01v8[gbs]
-let conductance = side_a * side_b / (side_a + side_b)
-set g_fb2 = $&conductance
-let side_a = @m.xdut.xpre_b.xnet.xfb3.xma.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xpre_b.xnet.xfb3.xma.msky130_fd_pr__pfet_01v8[gmbs] + @m.xdut.xpre_b.xnet.xfb3.xma.msky130_fd_pr__pfet_01v8[gbs]
-let side_b = @m.xdut.xpre_b.xnet.xfb3.xmb.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xpre_b.xnet.xfb3.xmb.msky130_fd_pr__pfet_01v8[gmbs] + @m.xdut.xpre_b.xnet.xfb3.xmb.msky130_fd_pr__pfet_01v8[gbs]
-let conductance = side_a * side_b / (side_a + side_b)
-set g_fb3 = $&conductance
-let side_a = @m.xdut.xpre_b.xnet.xfb4.xma.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xpre_b.xnet.xfb4.xma.msky130_fd_pr__pfet_01v8[gmbs] + @m.xdut.xpre_b.xnet.xfb4.xma.msky130_fd_pr__pfet_01v8[gbs]
-let side_b = @m.xdut.xpre_b.xnet.xfb4.xmb.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xpre_b.xnet.xfb4.xmb.msky130_fd_pr__pfet_01v8[gmbs] + @m.xdut.xpre_b.xnet.xfb4.xmb.msky130_fd_pr__pfet_01v8[gbs]
-let conductance = side_a * side_b / (side_a + side_b)
-set g_fb4 = $&conductance
-let side_a = @m.xdut.xpre_b.xnet.xref1.xma.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xpre_b.xnet.xref1.xma.msky130_fd_pr__pfet_01v8[gmbs] + @m.xdut.xpre_b.xnet.xref1.xma.msky130_fd_pr__pfet_01v8[gbs]
-let side_b = @m.xdut.xpre_b.xnet.xref1.xmb.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xpre_b.xnet.xref1.xmb.msky130_fd_pr__pfet_01v8[gmbs] + @m.xdut.xpre_b.xnet.xref1.xmb.msky130_fd_pr__pfet_01v8[gbs]
-let conductance = side_a * side_b / (side_a + side_b)
-set g_ref1 = $&conductance
-let side_a = @m.xdut.xpre_b.xnet.xref2.xma.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xpre_b.xnet.xref2.xma.msky130_fd_pr__pfet_01v8[gmbs] + @m.xdut.xpre_b.xnet.xref2.xma.msky130_fd_pr__pfet_01v8[gbs]
-let side_b = @m.xdut.xpre_b.xnet.xref2.xmb.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xpre_b.xnet.xref2.xmb.msky130_fd_pr__pfet_01v8[gmbs] + @m.xdut.xpre_b.xnet.xref2.xmb.msky130_fd_pr__pfet_01v8[gbs]
-let conductance = side_a * side_b / (side_a + side_b)
-set g_ref2 = $&conductance
-let side_a = @m.xdut.xpre_b.xnet.xref3.xma.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xpre_b.xnet.xref3.xma.msky130_fd_pr__pfet_01v8[gmbs] + @m.xdut.xpre_b.xnet.xref3.xma.msky130_fd_pr__pfet_01v8[gbs]
-let side_b = @m.xdut.xpre_b.xnet.xref3.xmb.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xpre_b.xnet.xref3.xmb.msky130_fd_pr__pfet_01v8[gmbs] + @m.xdut.xpre_b.xnet.xref3.xmb.msky130_fd_pr__pfet_01v8[gbs]
-let conductance = side_a * side_b / (side_a + side_b)
-set g_ref3 = $&conductance
-let side_a = @m.xdut.xpre_b.xnet.xref4.xma.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xpre_b.xnet.xref4.xma.msky130_fd_pr__pfet_01v8[gmbs] + @m.xdut.xpre_b.xnet.xref4.xma.msky130_fd_pr__pfet_01v8[gbs]
-let side_b = @m.xdut.xpre_b.xnet.xref4.xmb.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xpre_b.xnet.xref4.xmb.msky130_fd_pr__pfet_01v8[gmbs] + @m.xdut.xpre_b.xnet.xref4.xmb.msky130_fd_pr__pfet_01v8[gbs]
-let conductance = side_a * side_b / (side_a + side_b)
-set g_ref4 = $&conductance
-
-* signal gain and the transimpedance of each element
+* signal gain over the band
 ac dec 20 20 20k
 set signal = $curplot
 alter vsb acmag = 0
+
+* element fb1
 alter ipr_b_fb1 acmag = 1
+ac lin 1 1e-6 1e-6
+let admittance = real(1 / (v(xdut.xpre_b.xnet_fb1) - v(xdut.pre_b)))
+set g_fb1 = $&admittance
 ac dec 20 20 20k
 let z = mag(v(xdut.pre_b))
 set plot_fb1 = $curplot
 alter ipr_b_fb1 acmag = 0
+
+* element fb2
 alter ipr_b_fb2 acmag = 1
+ac lin 1 1e-6 1e-6
+let admittance = real(1 / (v(xdut.xpre_b.xnet_fb2) - v(xdut.xpre_b.xnet_fb1)))
+set g_fb2 = $&admittance
 ac dec 20 20 20k
 let z = mag(v(xdut.pre_b))
 set plot_fb2 = $curplot
 alter ipr_b_fb2 acmag = 0
+
+* element fb3
 alter ipr_b_fb3 acmag = 1
+ac lin 1 1e-6 1e-6
+let admittance = real(1 / (v(xdut.xpre_b.xnet_fb3) - v(xdut.xpre_b.xnet_fb2)))
+set g_fb3 = $&admittance
 ac dec 20 20 20k
 let z = mag(v(xdut.pre_b))
 set plot_fb3 = $curplot
 alter ipr_b_fb3 acmag = 0
+
+* element fb4
 alter ipr_b_fb4 acmag = 1
+ac lin 1 1e-6 1e-6
+let admittance = real(1 / (v(xdut.xpre_b.inn) - v(xdut.xpre_b.xnet_fb3)))
+set g_fb4 = $&admittance
 ac dec 20 20 20k
 let z = mag(v(xdut.pre_b))
 set plot_fb4 = $curplot
 alter ipr_b_fb4 acmag = 0
+
+* element ref1
 alter ipr_b_ref1 acmag = 1
+ac lin 1 1e-6 1e-6
+let admittance = real(1 / (v(xdut.xpre_b.xnet_ref1) - v(vmid)))
+set g_ref1 = $&admittance
 ac dec 20 20 20k
 let z = mag(v(xdut.pre_b))
 set plot_ref1 = $curplot
 alter ipr_b_ref1 acmag = 0
+
+* element ref2
 alter ipr_b_ref2 acmag = 1
+ac lin 1 1e-6 1e-6
+let admittance = real(1 / (v(xdut.xpre_b.xnet_ref2) - v(xdut.xpre_b.xnet_ref1)))
+set g_ref2 = $&admittance
 ac dec 20 20 20k
 let z = mag(v(xdut.pre_b))
 set plot_ref2 = $curplot
 alter ipr_b_ref2 acmag = 0
+
+* element ref3
 alter ipr_b_ref3 acmag = 1
+ac lin 1 1e-6 1e-6
+let admittance = real(1 / (v(xdut.xpre_b.xnet_ref3) - v(xdut.xpre_b.xnet_ref2)))
+set g_ref3 = $&admittance
 ac dec 20 20 20k
 let z = mag(v(xdut.pre_b))
 set plot_ref3 = $curplot
 alter ipr_b_ref3 acmag = 0
+
+* element ref4
 alter ipr_b_ref4 acmag = 1
+ac lin 1 1e-6 1e-6
+let admittance = real(1 / (v(xdut.xpre_b.inp) - v(xdut.xpre_b.xnet_ref3)))
+set g_ref4 = $&admittance
 ac dec 20 20 20k
 let z = mag(v(xdut.pre_b))
 set plot_ref4 = $curplot
@@ -282,7 +307,6 @@ let z_ref4 = {$plot_ref4}.z
 set wr_singlescale
 set wr_vecnames
 wrdata pr_b.csv gain temp_k vn_in_uvrms g_fb1 z_fb1 g_fb2 z_fb2 g_fb3 z_fb3 g_fb4 z_fb4 g_ref1 z_ref1 g_ref2 z_ref2 g_ref3 z_ref3 g_ref4 z_ref4
-
 .endc
 
 .end

@@ -4,6 +4,11 @@ settle_pm: preamplifier OTA loop gain and phase margin with settle closed
 * ------------------------------------------------------------------------------
 
 .include ../cells/himpreamp.spice
+
+* The loop is opened between the drawn core's OTA and its network, so both
+* come from their schematics here, as the phase-margin rows ask.
+.include ../cells/ota_pre.spice
+.include ../cells/pseudo_res.spice
 .option gmin=1e-13
 
 * ---- supply, quiet sensors and controls ----------------------------------------

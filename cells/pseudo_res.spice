@@ -11,7 +11,13 @@
 XMa  mid  a  a  mid  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum W, L sets the noise at ff_hot
 XMb  mid  b  b  mid  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum W, L sets the noise at ff_hot
 
-* ---- well junction -----------------------------------------------------------
-Dwell  vss  mid  sky130_fd_pr__model__parasitic__diode_ps2nw area=4 pj=8                              $ one well, 4 um2 and 8 um of edge
+xwell  mid  vss  pseudo_res_well
 
 .ends pseudo_res
+
+* The element's n-well junction is a subcircuit of its own, so that the drawn
+* core's LVS source can leave it out (Magic extracts no well diode) and a bench
+* can hang it on the extracted well net.
+.subckt pseudo_res_well well vss
+Dwell  vss  well  sky130_fd_pr__model__parasitic__diode_ps2nw area=4 pj=8                             $ one well, 4 um2 and 8 um of edge
+.ends pseudo_res_well
