@@ -390,11 +390,11 @@ def pmos_block(layout, mirror, second):
 
 
 def element(canvas, x, y, a, b, mid, well_switch=False):
-    """One pseudo_res element: two pfets of w=0.42 l=0.27 sharing the drain strip mid,
+    """One pseudo_res element: two pfets of w=0.42 l=0.5 sharing the drain strip mid,
     each gate on its outer strip, and an n tap on mid in the element's own well. With
     well_switch, an nfet of w=0.42 l=0.5 below the well joins mid to the vmid bus, gated
     from the rn bus (pseudo_res_set)."""
-    w, l = 0.42, 0.27
+    w, l = 0.42, 0.5
     centres, pads = mos(canvas, "p", x, y, w, l, [a, b], [a, mid, b], ["top", "top"])
     pad_a, pad_b = pads
     canvas.rect("npc", pad_a[0] - 0.02, pad_a[1] - 0.02, pad_b[2] + 0.02, pad_b[3] + 0.02)
@@ -632,22 +632,35 @@ NMOS = [
     ("XMT", "tail", "ib", "vss", 22.0, 4),
     ("XM7", "out",  "ib", "vss", 20.0, 6),
 ]
-PMOS_MIRROR = (10.0, 6, 1.0)    # finger width, finger pairs of XM3 and XM4 together, l
-PMOS_SECOND = (10.0, 32, 1.0)   # XM6: finger width, fingers, l
-RZ_L        = 2.0
+PMOS_MIRROR = (20.0, 12, 4.0)   # finger width, finger pairs of XM3 and XM4 together, l
+PMOS_SECOND = (10.0, 13, 1.0)   # XM6: finger width, fingers, l
+RZ_L        = 45.0
 
 # switches: (name, kind, w, l, drain, gate, source, body)
 SWITCHES = [
-    ("XMSI",  "n", 0.42, 0.15, "settle_b", "settle",   "vss",  "vss"),
-    ("XMSFN", "n", 0.42, 0.5,  "out",      "settle",   "inn",  "vss"),
-    ("XMSRN", "n", 0.42, 0.5,  "vmid",     "settle",   "inp",  "vss"),
-    ("XMSIP", "p", 0.84, 0.15, "settle_b", "settle",   "vdd",  "vdd"),
-    ("XMSFP", "p", 0.42, 0.5,  "out",      "settle_b", "inn",  "vdd"),
-    ("XMSRP", "p", 0.42, 0.5,  "vmid",     "settle_b", "inp",  "vdd"),
+    ("XMI1",  "n", 0.42, 0.15, "settle_b", "settle",   "vss",  "vss"),
+    ("XMRE",  "n", 0.42, 0.15, "rn",       "settle_b", "rs",   "vss"),
+    ("XMRS1", "n", 0.42, 8.0,  "rs",       "ib",       "rt",   "vss"),
+    ("XMRS2", "n", 0.42, 8.0,  "rt",       "ib",       "vss",  "vss"),
+    ("XMQD",  "n", 0.42, 0.15, "rp",       "settle",   "vss",  "vss"),
+    ("XMQN1", "n", 0.42, 8.0,  "vbp",      "ib",       "qt",   "vss"),
+    ("XMQN2", "n", 0.42, 8.0,  "qt",       "ib",       "vss",  "vss"),
+    ("XS1N",  "n", 1.5,  0.5,  "out",      "rn",       "x",    "vss"),
+    ("XSX",   "n", 0.42, 0.5,  "vmid",     "rp",       "x",    "vss"),
+    ("XMI2",  "p", 0.84, 0.15, "settle_b", "settle",   "vdd",  "vdd"),
+    ("XMRU",  "p", 0.84, 0.15, "rn",       "settle_b", "vdd",  "vdd"),
+    ("XMQE",  "p", 0.84, 0.15, "rp",       "settle",   "qs",   "vdd"),
+    ("XMQS",  "p", 0.42, 4.0,  "qs",       "vbp",      "vdd",  "vdd"),
+    ("XMQB",  "p", 0.42, 4.0,  "vbp",      "vbp",      "vdd",  "vdd"),
+    ("XS1P",  "p", 1.5,  0.5,  "out",      "rp",       "x",    "vdd"),
+    ("XS2P",  "p", 0.42, 0.5,  "x",        "rp",       "inn",  "x"),
+    ("XSIP",  "p", 0.42, 0.5,  "vmid",     "rp",       "inp",  "vmid"),
+    ("XS2N",  "n", 0.42, 0.5,  "x",        "rn",       "inn",  "x"),
+    ("XSIN",  "n", 0.42, 0.5,  "vmid",     "rn",       "inp",  "vmid"),
 ]
 # pseudo_res chains, placed under the exits of their capacitor segments
 FEEDBACK_CHAIN  = (["inn", "fb3", "fb2", "fb1", "out"], {"fb1", "fb2", "fb3"})
-REFERENCE_CHAIN = (["vmid", "ref1", "ref2", "ref3", "inp"], set())
+REFERENCE_CHAIN = (["vmid", "ref1", "ref2", "ref3", "inp"], {"ref1", "ref2", "ref3"})
 CHAIN_AT        = {"pseudo_fb": 245.0}
 WELL_SWITCH     = False         # pseudo_res_set: an nfet sets each well to vmid in settle
 WELL_BUSES      = {"rn": -3.0, "vmid": -4.0}
@@ -655,10 +668,10 @@ WELL_BUSES      = {"rn": -3.0, "vmid": -4.0}
 # capacitor arrays, inner rows and columns
 C1_UNITS    = 124
 C2_UNITS    = 4                 # units in each of the four series segments
-CD_UNITS    = 110
-CD_SHAPE    = (10, 11)
-REF_UNITS   = 0                 # units in each reference chain segment
-RAMP_UNITS  = {}                # ramp capacitors beside CC, units by net
+CD_UNITS    = 100
+CD_SHAPE    = (10, 12)
+REF_UNITS   = 4                 # units in each reference chain segment
+RAMP_UNITS  = {"rn": 8, "rp": 8}   # ramp capacitors beside CC, units by net
 CC_SHAPE    = (5, 6)
 C1_SHAPE    = (10, 14)
 
