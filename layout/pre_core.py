@@ -666,7 +666,7 @@ WELL_SWITCH     = False         # pseudo_res_set: an nfet sets each well to vmid
 WELL_BUSES      = {"rn": -3.0, "vmid": -4.0}
 
 # capacitor arrays, inner rows and columns
-C1_UNITS    = 124
+C1_UNITS    = 122
 C2_UNITS    = 4                 # units in each of the four series segments
 CD_UNITS    = 100
 CD_SHAPE    = (10, 12)
