@@ -10,7 +10,7 @@
 .subckt pre_network in inn inp out vmid settle ib vdd vss
 
 * ---- input capacitor ----------------------------------------------------------
-XC1   in   inn  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=122 mult=122                                       $ 24.4 pF against the 100 pF sensor
+XC1   in   inn  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=124 mult=124                                       $ 24.8 pF against the 100 pF sensor
 
 * ---- feedback stack -----------------------------------------------------------
 * C2 is split into four series segments, each across its own pseudo-resistor,

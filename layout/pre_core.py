@@ -480,12 +480,12 @@ def single(canvas, x, kind, w, l, drain, gate, source):
     return x + l + 2 * STRIP + 3.1
 
 
-def switch_block(layout, devices):
+def switch_block(layout, name, devices):
     """Single-finger switches, the settle inverter and the release ramp. Devices are grouped
     by kind and body: n on the substrate, p in a well on its body net, and n with any other
     body in an isolated p-well (a hole in the n-well ring of one deep n-well).
     devices: (name, kind, w, l, drain, gate, source, body)."""
-    canvas = Canvas(layout, "switches")
+    canvas = Canvas(layout, name)
     groups = {}
     for device in devices:
         groups.setdefault((device[1], device[7]), []).append(device)
@@ -636,7 +636,8 @@ PMOS_MIRROR = (20.0, 12, 4.0)   # finger width, finger pairs of XM3 and XM4 toge
 PMOS_SECOND = (10.0, 13, 1.0)   # XM6: finger width, fingers, l
 RZ_L        = 45.0
 
-# switches: (name, kind, w, l, drain, gate, source, body)
+# switches: (name, kind, w, l, drain, gate, source, body). The XS switches are drawn
+# beside the feedback chain, the release ramp after it.
 SWITCHES = [
     ("XMI1",  "n", 0.42, 0.15, "settle_b", "settle",   "vss",  "vss"),
     ("XMRE",  "n", 0.42, 0.15, "rn",       "settle_b", "rs",   "vss"),
@@ -666,7 +667,7 @@ WELL_SWITCH     = False         # pseudo_res_set: an nfet sets each well to vmid
 WELL_BUSES      = {"rn": -3.0, "vmid": -4.0}
 
 # capacitor arrays, inner rows and columns
-C1_UNITS    = 122
+C1_UNITS    = 124
 C2_UNITS    = 4                 # units in each of the four series segments
 CD_UNITS    = 100
 CD_SHAPE    = (10, 12)
@@ -789,8 +790,9 @@ def draw(path):
         input_pair(layout, PAIR_UNITS, PAIR_W, PAIR_L),
         nfet_islands(layout, NMOS, NMOS_L)[0],
         pseudo_block(layout, "pseudo_ref", *REFERENCE_CHAIN, WELL_SWITCH)[0],
-        switch_block(layout, SWITCHES)[0],
+        switch_block(layout, "t_switch", [device for device in SWITCHES if device[0].startswith("XS")])[0],
         pseudo_block(layout, "pseudo_fb", *FEEDBACK_CHAIN, WELL_SWITCH)[0],
+        switch_block(layout, "release_ramp", [device for device in SWITCHES if not device[0].startswith("XS")])[0],
         pmos_block(layout, PMOS_MIRROR, PMOS_SECOND)[0],
         resistor_block(layout, "d2", "z", RZ_L),
     ]
