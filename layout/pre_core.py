@@ -659,7 +659,7 @@ SWITCHES = [
     ("XS2N",  "n", 0.42, 0.5,  "x",        "rn",       "inn",  "x"),
     ("XSIN",  "n", 0.42, 0.5,  "vmid",     "rn",       "inp",  "vmid"),
 ]
-# pseudo_res chains, placed under the exits of their capacitor segments
+# pseudo_res chains, the feedback one under the exits of its capacitor segments
 FEEDBACK_CHAIN  = (["inn", "fb3", "fb2", "fb1", "out"], {"fb1", "fb2", "fb3"})
 REFERENCE_CHAIN = (["vmid", "ref1", "ref2", "ref3", "inp"], {"ref1", "ref2", "ref3"})
 CHAIN_AT        = {"pseudo_fb": 245.0}
