@@ -19,7 +19,7 @@ XM4  d2    d1    vdd   vdd  sky130_fd_pr__pfet_01v8 w=40  l=4 nf=1  ad=11.6 as=1
 
 * ---- second stage -------------------------------------------------------------
 * M6 keeps the short L for a high second pole, so its threshold sits below the
-* long loads'. Sixteen units put d2 at d1 within the offset below 0.3 mV at every
+* long loads'. Thirteen units put d2 at d1 within the offset below 0.3 mV at every
 * corner.
 XM6  out   d2    vdd   vdd  sky130_fd_pr__pfet_01v8 w=10  l=1 nf=1  ad=2.9  as=2.9  pd=20.58 ps=20.58 m=13 mult=13                            $ 30 uA, Vsg matched to the long loads
 

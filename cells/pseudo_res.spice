@@ -19,5 +19,5 @@ xwell  mid  vss  pseudo_res_well
 * core's LVS source can leave it out (Magic extracts no well diode) and a bench
 * can hang it on the extracted well net.
 .subckt pseudo_res_well well vss
-Dwell  vss  well  sky130_fd_pr__model__parasitic__diode_ps2nw area=4 pj=8                             $ one well, 4 um2 and 8 um of edge
+Dwell  vss  well  sky130_fd_pr__model__parasitic__diode_ps2nw area=6 pj=10                            $ drawn well 2.64 x 2.28 um
 .ends pseudo_res_well
