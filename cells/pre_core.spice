@@ -30,7 +30,7 @@ xfb4  fb3  inn  vdd  vss  pseudo_res
 * vmid. The segments hold the inner nodes at vmid while settle holds both ends.
 * CD matches the capacitance at inn (C1 in series with the sensor, and C2), so
 * that equal charge on inp and inn leaves the output where it was.
-XCRa  vmid ref1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4 mult=4                                           $ as XC2a
+XCRa  inp  ref1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4 mult=4                                           $ as XC2a
 XCRb  ref1 ref2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4 mult=4                                           $ as XC2b
 XCRc  ref2 ref3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4 mult=4                                           $ as XC2c
 XCRd  ref3 inp  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4 mult=4                                           $ as XC2d

@@ -717,7 +717,7 @@ def decoupling_array(layout):
         return chain(row, column) or ("dummy" if (row, column) in spares else "cd")
 
     roles = ringed(rows, columns, role_at)
-    nets = {"cd": ("inp", "vss"), "cra": ("vmid", "ref1"), "crb": ("ref1", "ref2"),
+    nets = {"cd": ("inp", "vss"), "cra": ("inp", "ref1"), "crb": ("ref1", "ref2"),
             "crc": ("ref2", "ref3"), "crd": ("ref3", "inp")}
     exits = [("inp", 1, columns - 2)]
     links = []
