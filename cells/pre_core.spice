@@ -27,10 +27,12 @@ xfb4  fb3  inn  vdd  vss  pseudo_res
 * ---- reference path -----------------------------------------------------------
 * A copy of the feedback stack, segments included, so that leakage drops and
 * the slow recovery after settle match at inp and inn and the output stays near
-* vmid. The segments hold the inner nodes at vmid while settle holds both ends.
+* vmid. The segments close on inp at both ends, so they carry the inner nodes
+* with inp through the supply ramp, and vmid's ripple reaches inp through the
+* elements alone (a segment on vmid cost 14 dB of supply rejection).
 * CD matches the capacitance at inn (C1 in series with the sensor, and C2), so
 * that equal charge on inp and inn leaves the output where it was.
-XCRa  inp  ref1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4 mult=4                                           $ as XC2a
+XCRa  inp  ref1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4 mult=4                                           $ on inp, so vmid ripple passes the elements only
 XCRb  ref1 ref2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4 mult=4                                           $ as XC2b
 XCRc  ref2 ref3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4 mult=4                                           $ as XC2c
 XCRd  ref3 inp  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4 mult=4                                           $ as XC2d
