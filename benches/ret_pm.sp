@@ -4,7 +4,8 @@ ret_pm: return follower loop gain and phase margin, code 0 and code 15
 * ------------------------------------------------------------------------------
 
 .include ../cells/himpreamp.spice
-.option gmin=1e-13
+* Newton gets 300 iterations before gmin stepping, as in chan_gain.
+.option gmin=1e-13 itl1=300
 
 * ---- supply, quiet sensors and controls ----------------------------------------
 vdd    vdd    0  {vdd}

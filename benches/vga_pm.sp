@@ -4,7 +4,9 @@ vga_pm: VGA OTA loop gain and phase margin, code 1 and code 0
 * ------------------------------------------------------------------------------
 
 .include ../cells/himpreamp.spice
-.option gmin=1e-13
+* Newton gets 1000 iterations before gmin stepping. With 300 the op at
+* code 1 still fell back to a transient one at ss_cold.
+.option gmin=1e-13 itl1=1000
 
 * ---- supply, quiet sensors and controls ----------------------------------------
 vdd    vdd    0  {vdd}
@@ -42,6 +44,12 @@ xota   vmid_f sum ota_out ib_v vdd 0            ota_vga
 
 * ---- feedback of vga --------------------------------------------------------------
 xfb    sum out 0                                vga_feedback
+
+* ---- starting guesses ------------------------------------------------------------
+.nodeset v(xbias.vn)=0.52 v(xbias.vd)=0.51 v(xbias.vs)=0.07
+.nodeset v(xbias.vp)={vdd-1.14} v(xbias.vc)={vdd-0.6}
+.nodeset v(vmid_f)={vdd/2} v(xmid.fmid)={vdd/2} v(pre_a)={vdd/2} v(pre_b)={vdd/2}
+.nodeset v(xpre_a.inp)={vdd/2} v(xpre_a.inn)={vdd/2} v(xpre_b.inp)={vdd/2} v(xpre_b.inn)={vdd/2}
 
 * ---- loop break at the OTA output (Tian) --------------------------------------
 vinj   out   ota_out  dc 0 ac 0
