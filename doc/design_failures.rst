@@ -52,3 +52,73 @@ The power-up bench holds settle for 1 ms after the supply ramp. When the switche
 =================================================
 
 pre_pm and vga_pm first rebuilt the preamplifier network and the VGA feedback from copied lines, so that the loop could be opened at the OTA output. The copy of the VGA feedback had lost the wire loads of the resistor string, and vga_pm read 77.9 degrees at tt where the cell gives 78.1 degrees. A copy would also have gone on measuring an old design after any change to the cell. The network of pre_core (pre_network) and the feedback of vga (vga_feedback) are now subcircuits of their own cells, and the benches open the loop between the cell's own OTA and its own network.
+
+10. Well junctions and gmin in the schematic
+============================================
+
+With the kit's n-well junction (sky130_fd_pr__model__parasitic__diode_ps2nw) on every pseudo-resistor well and gmin at 1e-13 S, gmin across each junction drew 90 fA out of each well, far more than the junction leaks below 70 C. At tt and the cold corners that put 0.13 V to 0.5 V of DC across the feedback elements, and chan_thd read 15.3 % at tt and 9.8 % at ss_cold (single-bench runs of the schematic on the core branch, commit 4f5892d). The drawn core now stands in every channel bench, and its extracted netlist carries no well junction, as Magic extracts none. The leakage case is judged by well_leak alone, at gmin 1e-15 and the hot corners, with the kit's junction hung on each extracted well net. On the extracted core chan_thd reads 0.018 % to 0.022 % at every corner.
+
+11. Filtered mid-rail drawn down by its own wells
+=================================================
+
+vmid_f sat behind four pseudo-resistor elements whose wells leaked to the substrate (the junctions' gmin in simulation), so it fell 304 mV at tt, and the VGA put the code-15 output at the rail. vmid_f is now filtered by one back-to-back pair whose well, and the settle switch's bodies, sit on vmid itself. Every junction on vmid_f is then at zero bias, and vmid_f stays within 3 uV of vmid at every corner (schematic, commit c53abd9).
+
+12. Operating point lost at the cold corners once the VGA left saturation
+==========================================================================
+
+With the output no longer at the rail, the last gmin step of the operating point failed at one code at ss_cold and five at sf_cold, and ngspice fell back to a transient operating point, so those codes read about -80 dB. More Newton iterations (itl1 of 300 in chan_gain, chan_step and ret_pm, 1000 in vga_pm) fixed it. The operating-point rows now print both preamplifier outputs and vmid_f against vmid in every channel bench, so a fall-back of this kind fails a row.
+
+13. Settle loop unstable with the larger mirror load
+====================================================
+
+With the 40/4 mirror load, settle_pm read 0.3 degrees at tt: the switch resistance into the 25 pF at inn, with the load's mirror pole near 2 MHz, left no phase. Wider switches moved the crossing further into that pole. The nulling resistor of ota_pre is now 45 um of res_high_po, a zero near 1 MHz, with small settle switches, and settle_pm reads 51.7 degrees or more at every corner.
+
+14. Reference inner-node switches and the cold operating point
+==============================================================
+
+Switches on the reference chain's inner nodes, with bodies on vmid, tied those nodes to vmid through their junctions' gmin, which the feedback chain's inner nodes could not match, so the output railed at ss_cold and sf_cold. The reference chain instead carries a copy of the C2 segments, which hold its inner nodes with inp through the supply ramp. A later trial put the same switches on both chains' inner nodes (commit beb38a3 with six more switch pairs, drawn and matched by LVS): the release kicked the preamplifier output by 17 mV and the steady operating point of power_up was lost at tt, so it was dropped.
+
+15. A long minimum-width nfet has no usable model
+=================================================
+
+An nfet of 0.42/20 um for the release ramp failed in the ss model bin (a negative channel-length modulation parameter). Two 0.42/8 um devices in series take its place.
+
+16. Reference segment on vmid bypassed the pseudo-resistors
+===========================================================
+
+The reference chain's segments first ran from vmid to inp, so 0.2 pF carried vmid's ripple straight past the elements onto the 20 pF at inp, and pre_psrr fell to 45.8 dB at tt (extracted core, commit 2201622 before the fix). The first segment now ends on inp, so the segments close on inp at both ends, and pre_psrr reads 62.8 dB or more at every corner.
+
+17. Pseudo-resistor noise at ff_hot
+===================================
+
+At L = 0.27 um the eight elements gave 1.19 uVrms at ff_hot (estimate beside .noise, schematic), over the project's 0.8 uVrms row, shared almost equally among them. The elements are now 0.42/0.5 um, which reads 0.34 uVrms at ff_hot on the extracted core and keeps the low corner at 0.26 Hz.
+
+18. Pseudo-resistor conductance on the extracted core
+=====================================================
+
+The noise estimate first read each element's conductance from its devices' operating-point parameters by instance name. The extracted netlist renumbers devices, so the names no longer exist. Each chain ends on a gate with no DC path, so a current driven across one element returns through that element alone, and pre_noise now takes the conductance as the real part of the admittance across the element at 1 uHz. With the earlier 0.27 um elements at tt, this gave 0.115 uVrms on the extracted core, where the device parameters had given 0.116 uVrms on the schematic.
+
+19. Layout rule failures met while drawing the core
+===================================================
+
+KLayout's deck and Magic's full rules found these, each mended in layout/pre_core.py: two risers of one net 0.9 um apart whose via2 arrays merged into an over-long cut (risers of one net are now at least 1 um apart unless they share an x); inn led out on met3 0.7 um from a dummy's capm (bottom plates now rise by via3 and leave on met5); n-diffusion in the 20 um pair rows over 15 um from a p-tap (a substrate tap now runs between the rows); cut arrays rounded edge by edge to 0.165 um and 0.175 um cuts (arrays are now placed in whole nanometres); and a p-tap's implant over a neighbouring n-well (tap bars stop short, and p groups are 4 um apart). LVS also found inn shorted to vss where a spare C1 position became a corner dummy on inn's exit unit, and the reference chain's inner nodes left unpinned once the chain gained capacitors.
+
+20. Gain of the drawn core near the upper limit
+===============================================
+
+With the first placement of the final cells, the extracted gain at ff_hot was 40.42 dB, within 0.1 dB of the limit, because the wider switch block had pushed the feedback chain 100 um away from its capacitor exits. The switches are now split into a T-switch block and a release-ramp block, the chain sits under its exits, and the gain reads 40.37 dB at ff_hot with C1 at 124 units.
+
+21. VGA OTA systematic offset
+=============================
+
+With the long mirror load of the new ota_vga, an output device of 24/0.5 um left 0.56 mV to 0.67 mV of systematic offset, which code 15 multiplies by 16. At 16/0.5 um it is 0.26 mV to 0.41 mV (vga_offset, schematic).
+
+22. Open: output after power-up
+===============================
+
+The drawn core leaves the feedback chain's inner nodes about 37 mV below vmid at the end of the supply ramp, because they have capacitance to the substrate and to in that the C2 segments do not hold, and the elements take seconds to pull them back. After release the preamplifier output drifts about 1.6 mV/ms, and the code-15 output misses powerup_settle by up to 526 mV (tt, 1.98 V, extracted core). Switches on the inner nodes (note 14), switches on the wells and a gmin of 1e-15 were tried and did not close it. The row stays in signoff/pending.
+
+23. Open: step rows at the resolution of the operating point
+============================================================
+
+chan_step compares the output 1 ms after a step with a separate operating point of the new state. The transient's own operating point and the separate one put the preamplifier output up to about 1 mV apart at reltol 1e-3, which code 15 multiplies by 15, and a tighter reltol loses the operating point at the cold corners. step_code and step_sel stay in signoff/pending with their best figures.
