@@ -31,7 +31,19 @@ radc out adc 1k
 cadc adc 0 10p
 
 .control
-save out vmid
+save out vmid xdut.pre_a xdut.pre_b xdut.vmid_f
+
+* operating point against vmid
+op
+let op_pre_a = 1000*(v(xdut.pre_a) - v(vmid))
+let op_pre_b = 1000*(v(xdut.pre_b) - v(vmid))
+let op_vmid_f = 1000*(v(xdut.vmid_f) - v(vmid))
+echo "op_dev_mv = $&op_pre_a"
+echo "op_dev_mv = $&op_pre_b"
+echo "op_dev_mv = $&op_vmid_f"
+
+* the loop's vectors belong to no analysis
+setplot const
 
 * codes 1 to 15, channel A then B
 foreach channel 0 1

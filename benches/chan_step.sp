@@ -29,7 +29,16 @@ radc out adc 1k
 cadc adc 0 10p
 
 .control
-save out
+save out xdut.pre_a xdut.pre_b xdut.vmid_f vmid
+
+* operating point against vmid
+op
+let op_pre_a = 1000*(v(xdut.pre_a) - v(vmid))
+let op_pre_b = 1000*(v(xdut.pre_b) - v(vmid))
+let op_vmid_f = 1000*(v(xdut.vmid_f) - v(vmid))
+echo "op_dev_mv = $&op_pre_a"
+echo "op_dev_mv = $&op_pre_b"
+echo "op_dev_mv = $&op_vmid_f"
 tran 2u 4m 0 2u
 meas tran after_code find v(out) at=1.5m
 meas tran after_sel find v(out) at=4m

@@ -32,12 +32,18 @@ radc out adc 1k
 cadc adc 0 10p
 
 .control
-save out xdut.pre_a xdut.vmid_f
+save out xdut.pre_a xdut.vmid_f xdut.pre_b vmid
 
 * steady operating point
 alterparam on = 1
 reset
 op
+let op_pre_a = 1000*(v(xdut.pre_a) - v(vmid))
+let op_pre_b = 1000*(v(xdut.pre_b) - v(vmid))
+let op_vmid_f = 1000*(v(xdut.vmid_f) - v(vmid))
+echo "op_dev_mv = $&op_pre_a"
+echo "op_dev_mv = $&op_pre_b"
+echo "op_dev_mv = $&op_vmid_f"
 let steady = v(out)
 set steady = $&steady
 let steady_pre = v(xdut.pre_a)

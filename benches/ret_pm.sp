@@ -70,7 +70,16 @@ cw_en_b   en_b   0  30f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vret) v(ret_inn) i(vinj) v(vdd)
+save v(vret) v(ret_inn) i(vinj) v(vdd) pre_a pre_b vmid_f vmid
+
+* operating point against vmid
+op
+let op_pre_a = 1000*(v(pre_a) - v(vmid))
+let op_pre_b = 1000*(v(pre_b) - v(vmid))
+let op_vmid_f = 1000*(v(vmid_f) - v(vmid))
+echo "op_dev_mv = $&op_pre_a"
+echo "op_dev_mv = $&op_pre_b"
+echo "op_dev_mv = $&op_vmid_f"
 op
 let high = v(vdd)
 set vhigh = "$&high"

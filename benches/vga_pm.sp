@@ -79,7 +79,16 @@ cw_en_b   en_b   0  30f
 * Tian's method: a voltage and then a current injected at the break; loop.py
 * computes the loop gain and the margin from the two runs.
 .control
-save v(out) v(ota_out) i(vinj)
+save v(out) v(ota_out) i(vinj) pre_a pre_b vmid_f vmid
+
+* operating point against vmid
+op
+let op_pre_a = 1000*(v(pre_a) - v(vmid))
+let op_pre_b = 1000*(v(pre_b) - v(vmid))
+let op_vmid_f = 1000*(v(vmid_f) - v(vmid))
+echo "op_dev_mv = $&op_pre_a"
+echo "op_dev_mv = $&op_pre_b"
+echo "op_dev_mv = $&op_vmid_f"
 set wr_singlescale
 set wr_vecnames
 foreach code 1 0

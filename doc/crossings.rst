@@ -1,0 +1,122 @@
+.. ------------------------------------------------------------------------------
+.. crossings.rst    results at the crossed corners
+.. ------------------------------------------------------------------------------
+
+==============================
+himpreamp crossed corners
+==============================
+
+1. Run
+======
+
+``make crossings`` runs each block's shortest bench (pre_ac, pre_pm, vga_pm, ret_pm, switch_ron, bias_start and chan_gain) once at the six crossed corners of benches/crossings.toml, outside CI. The table below is its run on commit 2201622 with the guard rows of the next commit, on the extracted preamplifier core and the schematics of the other blocks. The corners are ss at 0 C and 1.98 V (ss_cold_hv), ss at 0 C and 1.62 V with passives low (ss_cold_plow), ff at 0 C and at 70 C with 1.62 V and passives low (ff_cold_lv, ff_hot_lv), ff at 70 C and 1.98 V with passives high (ff_hot_phigh), and fs at 0 C and 1.62 V with passives high (fs_cold). sf at 0 C and 1.62 V is a corner of the sign-off (sf_cold).
+
+2. Results
+==========
+
+The table gives each row's worst figure over the six corners, as signoff sim printed it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Status
+   * - Preamplifier mid-band gain at 1 kHz, from the sensor source, each preamplifier
+     - at least 39.5, at most 40.5
+     - 40.328
+     - dB
+     - ff_hot_lv
+     - met
+   * - Preamplifier low -3 dB corner, each preamplifier
+     - at most 20
+     - 0.25471
+     - Hz
+     - ff_hot_lv
+     - met
+   * - Preamplifier high -3 dB corner, each preamplifier
+     - at least 20000
+     - 32194
+     - Hz
+     - ff_hot_phigh
+     - met
+   * - Channel gain error against 40 dB + 20log10(code), codes 1 to 15, each channel
+     - at least -0.7, at most 0.7
+     - -87.976
+     - dB
+     - fs_cold
+     - missed
+   * - Preamplifier OTA phase margin in its own loop, each preamplifier
+     - at least 55
+     - 93.143
+     - deg
+     - ss_cold_plow
+     - met
+   * - VGA OTA phase margin in its own loop at gain 1, with the ADC load
+     - at least 55
+     - none
+     - deg
+     - -
+     - not measured
+   * - Reference current after slow and fast supply ramps, against its on-state operating point
+     - at least -10, at most 10
+     - -0.059643
+     - %
+     - ff_cold_lv vdd=1.62
+     - met
+   * - Each ladder and multiplexer gate's resistance with both ends at Vmid
+     - at most 2500
+     - 2349.5
+     - Ohm
+     - fs_cold
+     - met
+   * - Reference output current, at least half its designed 2 uA
+     - at least 1
+     - 1.5996
+     - uA
+     - fs_cold vdd=1.62
+     - met
+   * - Code 0 below code 1 at 1 kHz
+     - at least 60
+     - 93.394
+     - dB
+     - ff_cold_lv
+     - met
+   * - Separation between channels at 1 kHz, code 15
+     - at least 60
+     - 92.975
+     - dB
+     - ff_cold_lv
+     - met
+   * - Output offset from the mid-rail at code 15, channel A, every corner
+     - at least -50, at most 50
+     - -25.693
+     - mV
+     - ss_cold_hv
+     - met
+   * - Return follower phase margin in its own loop, codes 0 and 15
+     - at least 55
+     - 65.783
+     - deg
+     - ff_hot_lv
+     - met
+   * - Preamplifier outputs and vmid_f against vmid at the operating point of pre_ac
+     - at least -20, at most 20
+     - 2.2394
+     - mV
+     - ff_cold_lv
+     - met
+   * - Return follower loop gain at 1 Hz, codes 0 and 15, each channel
+     - at least 40
+     - 61.053
+     - dB
+     - ss_cold_plow
+     - met
+
+3. Failures
+===========
+
+At fs_cold the operating point of channel A is lost at nine codes of chan_gain, ngspice falls back to a transient operating point, and those codes read about -88 dB, while channel B holds. vga_pm loses its operating point there too, and its loop gain then never falls through 0 dB. Starting guesses for the drawn core's inner nets by their extracted names did not help. The case is listed in signoff/pending (crossings) and not mended yet. Every other row is met at every crossed corner.
