@@ -115,3 +115,93 @@ The plan was read before any design work by reviewers who had no part in it. The
 ==================
 
 The reviewers also worked the following cases and found that the plan held: the output range of 0.31 V to 1.31 V at 1.62 V with an nfet pair, the preamplifier's phase margin, the high corner at ss, passive mismatch, overload at ten times the range, code and channel changes settling within a sample, the mute's feedthrough once fixed, the flicker budget, the capacitive noise penalty, slew and VGA settling, the area near 0.11 mm² for the channel, and the CPU time of the sign-off.
+
+3. Review of the first cut
+===========================
+
+The first cut was run at the locked corners, at seven crossed corners, at gmin from 1e-13 to 1e-16 and with the kit's n-well junctions, and its repairs were read again. Its cases keep their labels (C1 to C10, S1 to S5), which are separate from those of section 1. Runs A to D are those of the README, section 1. The table below gives each case with its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The mirror load of ota_pre gave 64% of the input-referred noise power at ff, 70 C, 1.62 V (8.2 uVrms).
+     - Costs 40% of the noise margin
+     - Mirror load 40/4, six in parallel, second stage re-ratioed (13 units).
+     - pre_noise at every corner: 5.60 uVrms at worst on the extracted core (run A)
+   * - C2
+     - Settle switches put junctions to vss and vdd on nodes that a pseudo-resistor holds, so vmid_f fell and code 15 made -66 mV.
+     - Blocks offset_all, step_sel
+     - Static switches with both bodies on vmid (nfet in an isolated p-well on deep n-well), the output-to-inn switch a T-switch.
+     - offset_all met at every corner (-24.0 mV worst, run A); step_sel still missed (signoff/pending)
+   * - C3
+     - Settle closed only the chains' ends, so inner nodes charged for seconds after release.
+     - Blocks powerup_settle
+     - The reference chain carries copies of the C2 segments that close on inp. Switches on the feedback chain's inner nodes were tried and dropped (design failures, note 14).
+     - power_up, still missed at every corner (signoff/pending)
+   * - C4
+     - With the kit's n-well junctions, vmid_f fell 50 mV at ss_hot and the code-15 output reached the rail.
+     - Blocks chan_gain at code 15 when hot
+     - vmid_f is filtered by one pair whose well, and the settle switch's bodies, sit on vmid, so every junction on vmid_f is at zero bias.
+     - well_leak at ss_hot and ff_hot with the junctions on the extracted well nets (well_offset -6.5 mV, well_inp -10.8 mV, run A)
+   * - C5
+     - Below gmin 1e-13 the cold operating point fails and ngspice silently falls back to a transient one.
+     - A silent wrong operating point can pass or fail any row
+     - Every channel bench prints both preamplifier outputs and vmid_f against vmid after its operating point, held at 20 mV by a row of each bench.
+     - op_* rows at every corner (5.2 mV worst, runs A and C); gmin 1e-15 still fails at ss_cold (signoff/pending, settle_convergence)
+   * - C6
+     - The code-15 offset sigma was about 73 mV, mostly ota_vga's own offset, and m= copies carried one unit's mismatch.
+     - Clips a 1 Vpp output in many parts
+     - ota_vga pair 80/2 and load 16/4 (0.74 mV sigma); mult equal to m on every m= copy of a kit device.
+     - vga_offset met; offset_spread -166/+159 mV against 150 mV, missed (run B, signoff/pending)
+   * - C7
+     - ota_ret had 19 to 25 dB of loop gain into the ladders.
+     - Minor
+     - A two-stage Miller follower.
+     - ret_loop_gain at least 40 dB (60.0 dB worst, run A)
+   * - C8
+     - switch_ron read 2350 Ohm at fs_cold and pre_psrr 53.6 dB at sf_cold.
+     - Minor
+     - sf_cold is a corner of the sign-off. A reference segment on vmid later cost 23 dB of PSRR and was moved onto inp.
+     - switch_ron 2014 Ohm worst (run A), 2350 Ohm at fs_cold (make crossings); pre_psrr 62.8 dB worst (run A)
+   * - C9
+     - Supply dips restarted bias_bm at three corners.
+     - Held
+     - None.
+     - None needed
+   * - C10
+     - chan_tran started channel B's tone at 63 degrees, a step the preamplifier stored as an offset that tone_err_db did not see.
+     - Hides DC errors
+     - Every tone starts at zero phase; chan_tran prints the output DC over each channel's last periods.
+     - tran_dc within 50 mV (3.2 mV worst, run A)
+   * - S1
+     - A settle switch from the output to inn with bodies on either side forward-biases on the swing.
+     - Would block chan_thd
+     - T-switch: out, S1 (bodies on the rails), x held at vmid, S2 (bodies on x).
+     - chan_thd 0.022 % and chan_thd15 0.013 % worst (run A)
+   * - S2
+     - The ps2nw junction is not in the combined library and would enter the drawn core's LVS source.
+     - Would stop CI or LVS
+     - cells/nwell_junction.spice wraps the kit's model; the LVS source is made without the junction subcircuit.
+     - pre_core.toml LVS match (run D); well_leak
+   * - S3
+     - Real well leakage drops vmid_f below the preamplifier output.
+     - Blocks code-15 swing when hot
+     - As C4.
+     - As C4
+   * - S4
+     - The settle loop (ota_pre at unity gain through the switch into 24 pF) had 12 to 16 degrees.
+     - Would block power-up
+     - A 45 um nulling resistor and small switches; a new bench opens that loop.
+     - settle_pm at least 45 degrees (51.7 degrees worst, run A)
+   * - S5
+     - Every added settle switch adds release charge.
+     - Would block powerup_settle
+     - Release ramps of about 150 us made inside the cell, complementary halves; the remaining error is a drift of the inner nodes, not the release.
+     - power_up, still missed (signoff/pending)

@@ -14,47 +14,58 @@ Two techniques set the design apart. The input capacitor C1 (124 MIM units of 0.
 
 ## 1. Results
 
-The table gives each figure with the run and the netlist that made it. Every figure comes from the schematic netlists in cells/ (hand-written SPICE with estimated wire loads and junction areas), simulated by `signoff sim signoff/himpreamp.toml BENCH --corner CORNER --samples 0` on the benches in benches/. Nothing is drawn yet, so no figure comes from an extracted layout, and there is no behavioural model yet. The full sign-off (`make test`) runs every row at every corner and the mismatch run, and its last line is the verdict.
+The preamplifier core is drawn (layout/pre_core.py) and extracted by signoff, and every channel bench simulates that extracted core with the other blocks as hand-written schematics (estimated wire loads and junction areas). The phase-margin benches open the preamplifier's loop on its schematic, as the specification's row asks. There is no behavioural model yet. The figures below come from these runs, each on the netlists named in its last column:
 
-Run 4 is one whole sign-off, `signoff run signoff/himpreamp.toml -j 8` (the sign-off step of `make test`), on the netlists of commit acc2c14, at the four corners of the locked limits (tt, ss_cold, ss_hot, ff_hot) and with 25 fixed-seed mismatch samples at tt. It ended SIGNOFF OPEN: every item that failed is on signoff/pending. The table gives each row's worst figure from that run.
+| Run | What was run |
+|---|---|
+| A | `signoff sim signoff/himpreamp.toml BENCH --corner tt,ss_cold,ss_hot,ff_hot,sf_cold --samples 0` over every bench, on commit 2201622 (the operating-point rows of the benches that gained them later come from single-bench runs at tt on commit 5d50120) |
+| B | `signoff sim signoff/himpreamp.toml chan_gain vga_offset --corner tt --samples 25`, on commit 2201622 |
+| C | The operating-point guards of chan_gain, chan_step, power_up, pre_pm, settle_pm, vga_pm and ret_pm at tt, on commit 5d50120 |
+| E | `bash .ci/run` on a clean clone of commit 5d50120 with an empty HOME: SIGNOFF FAIL on one row not yet in signoff/pending (op_vga_pm), SIGNOFF PASS for pre_core |
+| D | `signoff run signoff/pre_core.toml -j 2` on the final core cells (SIGNOFF PASS: DRC in both decks, LVS, core_gain, core_dc and the planted layout fault) |
+
+The full sign-off (`make test`) runs every row at tt, ss_cold, ss_hot, ff_hot and sf_cold, the 25-sample mismatch run and the planted faults, and its last line is the verdict. The table gives each row's worst figure.
 
 | Row | Limit | Worst figure | Where | Status | Run | Netlist |
 |---|---|---|---|---|---|---|
-| Preamplifier mid-band gain at 1 kHz, from the sensor source, each preamplifier | at least 39.5, at most 40.5 dB | 40.396 dB | ff_hot | met | run 4 | schematic |
-| Preamplifier low -3 dB corner, each preamplifier | at most 20 Hz | 9.3761 Hz | ff_hot | met | run 4 | schematic |
-| Preamplifier high -3 dB corner, each preamplifier | at least 20000 Hz | 37632 Hz | ss_cold | met | run 4 | schematic |
-| Preamplifier input-referred noise, 20 Hz to 20 kHz, from .noise, each preamplifier | at most 10 uVrms | 8.1285 uVrms | ff_hot | met | run 4 | schematic |
-| Preamplifier PSRR at 1 kHz, input-referred | at least 60 dB | 59.236 dB | ss_cold | missed (stretch) | run 4 | schematic |
-| Channel gain error against 40 dB + 20log10(code), codes 1 to 15, each channel | at least -0.7, at most 0.7 dB | -0.45292 dB | ss_cold | met | run 4 | schematic |
-| Channel gain error, codes 1 to 15, each channel, every mismatch sample | at least -0.7, at most 0.7 dB | -0.1636 dB | tt sample 5 | met | run 4 | schematic |
-| Channel output offset from the mid-rail at code 15, channel A, untrimmed: mean -3 and +3 sigma | no limit mV | -357.9 mV | tt, 3sigma of 25 samples | measured (stretch) | run 4 | schematic |
-| Channel THD at 1 kHz, 10 mVpp sensor input, code 1 | at most 0.5 % | 0.098786 % | ff_hot | met | run 4 | schematic |
-| Channel THD at 1 kHz, 1 Vpp output, code 15 | at most 0.5 % | 0.022147 % | ff_hot | met (stretch) | run 4 | schematic |
-| Channel supply power, both preamplifiers, mux, VGA, reference and mid-rail | at most 500 uW | 273.5 uW | tt | met | run 4 | schematic |
-| Main function in a transient: the selected channel's tone at the ADC load, against its coded gain, each channel | at least -0.7, at most 0.7 dB | -0.12549 dB | tt | met | run 4 | schematic |
-| Main function in a transient at every corner, each channel | at least -0.7, at most 0.7 dB | -0.41175 dB | ss_cold | met | run 4 | schematic |
-| Preamplifier OTA phase margin in its own loop, each preamplifier | at least 55 deg | 90.737 deg | tt | met | run 4 | schematic |
-| VGA OTA phase margin in its own loop at gain 1, with the ADC load | at least 55 deg | 76.06 deg | ff_hot | met | run 4 | schematic |
-| Reference current after slow and fast supply ramps, against its on-state operating point | at least -10, at most 10 % | -0.070913 % | tt vdd=1.62 | met | run 4 | schematic |
-| Model channel gain at code 8 less the transistors', same corner | at least -0.3, at most 0.3 dB | none | - | not measured | not run (not built) | none |
-| Failed checks of the control logic's self-checking bench | at most 0 | none | - | not measured | not run (not built) | none |
-| Outputs unknown after reset | at most 0 | none | - | not measured | not run (not built) | none |
-| Violations left by the router | at most 0 | none | - | not measured | not run (not built) | none |
-| Worst setup slack at the slow and the fast corner, 5% derate | at least 0 ns | none | - | not measured | not run (not built) | none |
-| Worst hold slack at the slow and the fast corner, 5% derate | at least 0 ns | none | - | not measured | not run (not built) | none |
-| Drawn preamplifier core, bounding box | no limit um2 | none | - | not measured (stretch) | not run (not built) | none |
-| Each ladder and multiplexer gate's resistance with both ends at Vmid | at most 2500 Ohm | 2013.7 Ohm | ss_cold | met | run 4 | schematic |
-| Output DC 1 ms after a code step from 0 to 15, against its operating point | at least -5, at most 5 mV | -1.9009 mV | ss_cold | met | run 4 | schematic |
-| Output DC 1 ms after a channel switch at code 15, against its operating point | at least -5, at most 5 mV | -8.9718 mV | ss_cold | missed | run 4 | schematic |
-| Peak voltage across each feedback pseudo-resistor element at 1 Vpp | at most 0.15 V | 0.14218 V | ff_hot | met | run 4 | schematic |
-| Reference output current, at least half its designed 2 uA | at least 1 uA | 1.6489 uA | ss_cold vdd=1.62 | met | run 4 | schematic |
-| Code 0 below code 1 at 1 kHz | at least 60 dB | 76.161 dB | ff_hot | met | run 4 | schematic |
-| Separation between channels at 1 kHz, code 15 | at least 60 dB | 75.323 dB | ff_hot | met | run 4 | schematic |
-| Output offset from the mid-rail at code 15, channel A, every corner | at least -50, at most 50 mV | -65.583 mV | ss_hot | missed | run 4 | schematic |
-| Output 10 ms after settle is released, after 10 us and 10 ms supply ramps, against its operating point | at least -10, at most 10 mV | -241.27 mV | ss_cold vdd=1.98 | missed | run 4 | schematic |
-| Return follower phase margin in its own loop, codes 0 and 15 | at least 55 deg | 88.043 deg | ff_hot | met | run 4 | schematic |
+| Preamplifier mid-band gain at 1 kHz, each preamplifier | 39.5 to 40.5 dB | 39.72 to 40.37 dB | sf_cold, ff_hot | met | A | extracted core |
+| Preamplifier low -3 dB corner | at most 20 Hz | 0.26 Hz | ff_hot | met | A | extracted core |
+| Preamplifier high -3 dB corner | at least 20 kHz | 32.4 kHz | sf_cold | met | A | extracted core |
+| Preamplifier input-referred noise, 20 Hz to 20 kHz, .noise | at most 10 uVrms | 5.60 uVrms | ff_hot | met | A | extracted core |
+| Pseudo-resistor noise, estimate beside .noise (project row) | at most 0.8 uVrms | 0.34 uVrms | ff_hot | met | A | extracted core |
+| Noise with the estimate in quadrature (project row) | at most 10 uVrms | 5.61 uVrms | ff_hot | met | A | extracted core |
+| Preamplifier PSRR at 1 kHz (stretch) | at least 60 dB | 62.8 dB | sf_cold | met | A | extracted core |
+| Channel gain error, codes 1 to 15, each channel | within 0.7 dB | 0.36 dB | ff_hot | met | A | extracted core |
+| Channel gain error, 25 mismatch samples at tt | within 0.7 dB | 0.093 dB | tt | met | B | extracted core |
+| Code-15 offset, mean -3 and +3 sigma, 25 samples (stretch) | no limit | -166 / +159 mV | tt | measured | B | extracted core |
+| Code-15 offset, mean -3 and +3 sigma (project row offset_spread) | within 150 mV | -166 mV | tt | missed | B | extracted core |
+| VGA OTA offset sigma, 25 samples (project row) | at most 1 mV | 0.74 mV | tt | met | B | schematic |
+| Channel THD, 10 mVpp in, code 1 | at most 0.5 % | 0.022 % | ss_hot | met | A | extracted core |
+| Channel THD, 1 Vpp out, code 15 (stretch) | at most 0.5 % | 0.013 % | sf_cold | met | A | extracted core |
+| Channel supply power | at most 500 uW | 288 uW | tt | met | A | extracted core |
+| Main function in a transient, each channel | within 0.7 dB | 0.35 dB | ff_hot | met | A | extracted core |
+| Output DC in chan_tran against vmid (project row) | within 50 mV | -3.2 mV | tt | met | A | extracted core |
+| Preamplifier OTA phase margin | at least 55 deg | 93.8 deg | ss_cold | met | A | schematic |
+| Settle-loop phase margin (project row) | at least 45 deg | 51.7 deg | ff_hot | met | A | schematic |
+| VGA OTA phase margin, codes 1 and 0 | at least 55 deg | 70.4 deg | ff_hot | met | A | extracted core |
+| Return follower phase margin and loop gain (project rows) | 55 deg, 40 dB | 64.8 deg, 60.0 dB | ff_hot, sf_cold | met | A | extracted core |
+| Reference current after supply ramps | within 10 % | 0.071 % | tt, 1.62 V | met | A | schematic |
+| Reference current, at least half of 2 uA | at least 1 uA | 1.60 uA | sf_cold, 1.62 V | met | A | schematic |
+| Gate resistance at Vmid (project row) | at most 2500 Ohm | 2014 Ohm | ss_cold | met | A | schematic |
+| Code 0 below code 1; separation between channels | at least 60 dB | 94.5 dB; 94.1 dB | ff_hot | met | A | extracted core |
+| Code-15 offset from vmid, every corner (project row) | within 50 mV | -24.0 mV | ss_cold | met | A | extracted core |
+| Operating point of every channel bench but vga_pm (project rows) | within 20 mV | 5.2 mV | tt (pre_pm) | met | A and C | extracted core |
+| Operating point of vga_pm (project row) | within 20 mV | -181 mV | sf_cold | missed | E | extracted core |
+| Well leakage: code-15 offset, inp (project rows, gmin 1e-15) | 150 mV, 100 mV | -6.5 mV, -10.8 mV | ff_hot | met | A | extracted core with the kit's well junctions |
+| Peak across each feedback element at 1 Vpp (project row) | at most 0.15 V | 0.1507 V | ff_hot | missed | A | extracted core |
+| Output 1 ms after a code step 0 to 15 (project row) | within 5 mV | -7.98 mV | ss_cold | missed | A | extracted core |
+| Output 1 ms after a channel switch at code 15 (project row) | within 5 mV | 17.3 mV | tt | missed | A | extracted core |
+| Output 10 ms after settle release, both ramps and supplies (project row) | within 10 mV | -498 mV | tt, 1.98 V | missed | A | extracted core |
+| Drawn core alone, gain at 1 kHz (pre_core.toml) | 39.5 to 40.5 dB | 39.71 to 40.35 dB | sf_cold, ff_hot | met | D | extracted core |
+| Drawn core, bounding box (stretch) | no limit | 136,905 um2 | - | measured | D | layout |
+| Model agreement, logic bench, reset test, flow rows | various | none | - | not built | - | none |
 
-The untrimmed output offset at code 15 spans -358 mV to +308 mV (mean minus and plus three sigma over the 25 samples of run 4), which would clip a 1 Vpp output at 1.62 V. It is a stretch row, reported and not judged, and together with the pseudo-resistor rows below it is the largest open problem of the first cut.
+The untrimmed output offset at code 15 spans -166 mV to +159 mV (mean minus and plus three sigma over the 25 samples of run B), against -358 mV to +308 mV in the first cut. The crossed corners (make crossings, doc/crossings.rst) meet every row but at fs_cold, where the operating point of channel A is lost at nine codes.
 
 Rows not met, and parts not yet built, are listed in signoff/pending with their best figures and reasons.
 
