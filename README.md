@@ -22,7 +22,7 @@ The preamplifier core is drawn (layout/pre_core.py) and extracted by signoff, an
 | B | `signoff sim signoff/himpreamp.toml chan_gain vga_offset --corner tt --samples 25`, on commit 2201622 |
 | C | The operating-point guards of chan_gain, chan_step, power_up, pre_pm, settle_pm, vga_pm and ret_pm at tt, on commit 5d50120 |
 | E | `bash .ci/run` on a clean clone of commit 5d50120 with an empty HOME: SIGNOFF FAIL on one row not yet in signoff/pending (op_vga_pm), SIGNOFF PASS for pre_core |
-| F | `bash .ci/run` on a clean clone of commit 831eaf2 with an empty HOME: 44 tests passed, SIGNOFF OPEN for himpreamp (every failed item is on signoff/pending), SIGNOFF PASS for pre_core, exit 0. Its figures equal those of runs A to C and E |
+| F | `bash .ci/run` on a clean clone of commit 831eaf2 with an empty HOME: 44 tests passed, SIGNOFF OPEN for himpreamp (every failed item is on signoff/pending), SIGNOFF PASS for pre_core, exit 0. The rows it failed carry the figures of the table below; the met rows were not compared one by one with runs A to C |
 | D | `signoff run signoff/pre_core.toml -j 2` on the final core cells (SIGNOFF PASS: DRC in both decks, LVS, core_gain, core_dc and the planted layout fault) |
 
 The full sign-off (`make test`) runs every row at tt, ss_cold, ss_hot, ff_hot and sf_cold, the 25-sample mismatch run and the planted faults, and its last line is the verdict. The table gives each row's worst figure.
