@@ -18,6 +18,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import pr_noise  # noqa: E402
 from waves import RecordError  # noqa: E402
 
+from tests.test_measure import write  # noqa: E402
+
 BOLTZMANN = 1.380649e-23
 FREQUENCY = np.logspace(math.log10(20), math.log10(20e3), 61)
 
@@ -30,15 +32,6 @@ def record(elements, gain=1.0, kelvin=300.0, simulated=5.0):
         columns[f"g_{name}"] = np.full_like(FREQUENCY, 1 / resistance)
         columns[f"z_{name}"] = 1 / (2 * math.pi * FREQUENCY * capacitance)
     return columns
-
-
-def write(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    with open(path, "w") as stream:
-        stream.write(" ".join(names) + "\n")
-        for row in rows:
-            stream.write(" ".join(f"{value:.10e}" for value in row) + "\n")
 
 
 def run(*arguments):
