@@ -79,7 +79,7 @@ The plan was read before any design work by reviewers who had no part in it. The
      - .noise cannot see the pseudo-resistors' noise. At 70 C the reference path behind 2 pF of decoupling would add 2.4 to 2.9 uVrms at the source.
      - Risks pre_noise in silicon
      - At least 20 pF of decoupling on inp, and an estimate of the pseudo-resistor term beside .noise.
-     - pre_noise (the estimate is pending where it is not printed)
+     - pre_noise prints the estimate (pr_noise, at most 0.8 uVrms, 0.34 uVrms worst in README run A, extracted core)
    * - R13
      - At 27 C and below gmin makes a simulated pseudo-resistor pair about 2 TOhm against about 80 TOhm in silicon, so the low corner follows gmin.
      - Minor, misleads the datasheet
@@ -103,8 +103,8 @@ The plan was read before any design work by reviewers who had no part in it. The
    * - S1
      - The pseudo-resistor wells leak to the substrate, which the MOS model does not simulate. A preamplifier's reference and feedback paths drop alike, so its output returns near Vmid, but a VGA reference without a matching drop leaves the output low by (1 + code) times the drop, about 320 mV at code 15 for 20 mV.
      - Risks clipping at 1.62 V
-     - Open. vmid_f is made by the same pseudo-resistor path and decoupling as the preamplifier's reference, so the two drop alike. With the kit's nearest junction model on each well the reference path dropped 66 mV at tt and collapsed at ss_hot, because the element carries less than its well leaks, so the junctions are left out of pseudo_res and the element needs a bias that sets its conductance (signoff/pending, well_leakage). The source and drain junctions that the model does carry already leave the output 53 mV low at ss_cold and 66 mV low at ss_hot at code 15 (run 4, schematic). The 66 mV drop at tt is from a single-bench run with the junction model added to a copy of the cell.
-     - chan_gain prints out_offset_mv at every corner (project row offset_all, at most 50 mV, missed at ss_cold and ss_hot)
+     - Fixed in the second cut (section 3, C4): vmid_f is filtered by one pair whose well sits on vmid, and the kit's n-well junctions are simulated in well_leak. The first cut's figures were 53 mV low at ss_cold and 66 mV low at ss_hot at code 15 (run 4, schematic).
+     - offset_all (met, -24.0 mV worst, README run A on the extracted core) and well_leak at ss_hot and ff_hot
    * - S2
      - The return follower ota_ret is a feedback amplifier with no phase-margin bench, and its load changes with code and channel. An underdamped follower shows in no 1 kHz row.
      - Risks the specification's phase-margin row
