@@ -675,6 +675,7 @@ REF_UNITS   = 4                 # units in each reference chain segment
 RAMP_UNITS  = {"rn": 8, "rp": 8}   # ramp capacitors beside CC, units by net
 CC_SHAPE    = (5, 6)
 C1_SHAPE    = (10, 14)
+C2_ROW      = 2                 # lowest inner row of the C2 block, low to keep its exits short
 
 # channel tracks from the bottom up; out and inn are kept at opposite ends
 TRACKS = ["out", "vdd", "z", "d2", "d1", "tail", "ib", "settle", "settle_b", "rs", "rt",
@@ -750,7 +751,7 @@ def feedback_array(layout):
     """C1 with the four C2 segments as a block of columns in its centre. From the left
     the columns hold segments d, c, b, a, so that each link runs to the left."""
     rows, columns = C1_SHAPE
-    first_row = (rows - C2_UNITS) // 2
+    first_row = C2_ROW
     first_column = (columns - 4) // 2
     segments = "dcba"
     spare = rows * columns - 4 * C2_UNITS - C1_UNITS
