@@ -50,6 +50,10 @@ xfb    sum out 0                                vga_feedback
 .nodeset v(xbias.vp)={vdd-1.14} v(xbias.vc)={vdd-0.6}
 .nodeset v(vmid_f)={vdd/2} v(xmid.fmid)={vdd/2} v(pre_a)={vdd/2} v(pre_b)={vdd/2}
 .nodeset v(xpre_a.inp)={vdd/2} v(xpre_a.inn)={vdd/2} v(xpre_b.inp)={vdd/2} v(xpre_b.inn)={vdd/2}
+* With the loop broken at the OTA output, the VGA's nodes need guesses of their
+* own, or the op at sf_cold falls back to a transient one.
+.nodeset v(sum)={vdd/2} v(out)={vdd/2} v(ota_out)={vdd/2} v(vret)={vdd/2}
+.nodeset v(col_a)={vdd/2} v(col_b)={vdd/2}
 
 * ---- loop break at the OTA output (Tian) --------------------------------------
 vinj   out   ota_out  dc 0 ac 0
