@@ -30,3 +30,5 @@ xdut in_a in_b out vmid sel g0 g1 g2 g3 settle vdd 0 himpreamp
 .nodeset v(xdut.xpre_a.inp)={vdd/2} v(xdut.xpre_a.inn)={vdd/2}
 .nodeset v(xdut.xpre_b.inp)={vdd/2} v(xdut.xpre_b.inn)={vdd/2}
 .nodeset v(xdut.xmid.fmid)={vdd/2}
+.nodeset v(xdut.sum)={vdd/2} v(out)={vdd/2} v(xdut.vret)={vdd/2}
+.nodeset v(xdut.col_a)={vdd/2} v(xdut.col_b)={vdd/2}
