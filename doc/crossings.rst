@@ -119,4 +119,24 @@ The table gives each row's worst figure over the six corners, as signoff sim pri
 3. Failures
 ===========
 
-At fs_cold the operating point of channel A is lost at nine codes of chan_gain, ngspice falls back to a transient operating point, and those codes read about -88 dB, while channel B holds. vga_pm loses its operating point there too, and its loop gain then never falls through 0 dB. Starting guesses for the drawn core's inner nets by their extracted names did not help. The case is listed in signoff/pending (crossings) and not mended yet. Every other row is met at every crossed corner.
+At fs_cold the operating point of channel A is lost at nine codes of chan_gain, ngspice falls back to a transient operating point, and those codes read about -88 dB, while channel B holds. vga_pm loses its operating point there too, and its loop gain then never falls through 0 dB. Starting guesses for the drawn core's inner nets by their extracted names did not help. Every other row is met at every crossed corner.
+
+Three later attempts were run on chan_gain at fs_cold alone, on commit 1263209 (``signoff sim benches/crossings.toml chan_gain --corner fs_cold``, with the deck edited by hand for the second and third):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Codes of channel A lost
+     - Kept
+   * - Starting guesses at the VGA's nodes (sum, out, vret, col_a, col_b) in benches/channel.spice
+     - 6 of 15 (codes 4 to 9)
+     - yes; vga_pm's own guesses also mend its operating point at sf_cold
+   * - As the first, with 1000 Newton iterations (itl1) in place of 300
+     - 11 of 15
+     - no
+   * - As the first, at gmin 1e-12 in place of 1e-13
+     - none; gain error -0.33 dB worst, code-15 offset -18.3 mV
+     - no, because a larger gmin moves the simulated leakage further from the junctions it stands in for
+
+The case stays in signoff/pending (crossings).

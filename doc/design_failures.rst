@@ -122,3 +122,19 @@ The drawn core leaves the feedback chain's inner nodes about 37 mV below vmid at
 ============================================================
 
 chan_step compares the output 1 ms after a step with a separate operating point of the new state. The transient's own operating point and the separate one put the preamplifier output up to about 1 mV apart at reltol 1e-3, which code 15 multiplies by 15, and a tighter reltol loses the operating point at the cold corners. step_code and step_sel stay in signoff/pending with their best figures.
+
+24. Voltage across the element at the output, on the drawn core
+================================================================
+
+The exits of the C2 segments' top plates ran down on met5 over three rows of C1, whose top plates are the in net, and every inner node of the feedback chain had about 30 fF to in and vss against 0.84 pF of segment. The element at the output then took about 12 % more than a quarter of the swing, and pr_swing read 0.1507 V at ff_hot (limit 0.15 V). The C2 block now sits one row lower in C1's array, so each exit crosses two C1 units instead of three. chan_thd at ff_hot reads 0.1486 V and pre_ac 39.73 to 40.36 dB at sf_cold and ff_hot (commit 6e3f580, extracted core), and signoff/pre_core.toml still ends SIGNOFF PASS.
+
+25. Operating point of vga_pm at sf_cold
+========================================
+
+With the VGA's loop broken at its OTA output, the operating point of vga_pm at sf_cold failed gmin and source stepping and fell back to a transient one, leaving both preamplifier outputs 128 mV to 181 mV off vmid. Starting guesses for the preamplifier's nodes and 1000 Newton iterations did not help. Starting guesses of vdd/2 at the VGA's own nodes (sum, out, the OTA output, vret and both ladder columns) mend it: op_vga_pm reads 0.93 mV and vga_pm 74.2 degrees at sf_cold (commit f540c5f, extracted core). The same guesses in the channel benches' shared netlist leave chan_gain unchanged at sf_cold and ss_cold (commit 1263209) and shrink the operating-point loss at the crossed corner fs_cold from nine codes to six.
+
+26. Open: spread of the code-15 offset
+======================================
+
+offset_spread misses by 16 mV (mean minus three sigma -166 mV over the 25 samples at tt). The preamplifier's output spreads with about 3 mV sigma, and code 15 multiplies it by 15. A rerun of sample 18 of the CI run on commit 635d0e9 by hand, printing the preamplifier's inner nodes, puts the spread in the feedback chain's DC drop: with mismatch the output sits 6.1 mV below inn, without mismatch 0.5 mV above it, while the OTA's own input offset is 0.37 mV. The drop barely moves when gmin falls from 1e-13 to 1e-14 (4.9 mV), so it is a ratio of the junction conductances that gmin stands beside, which the element's pfet mismatch sets. Attempts: ota_vga resized for 0.74 mV sigma (note 21, its share of the spread is now small); chan_gain at gmin 1e-14, which loses the operating point at ss_cold and sf_cold at every code (commit d429251 with the option changed by hand). The row stays in signoff/pending.
+
