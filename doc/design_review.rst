@@ -34,7 +34,7 @@ The plan was read before any design work by reviewers who had no part in it. The
      - The node between the sensor's 100 pF and C1 touches only capacitors, so every operating point is singular. A global rshunt of 1e12 pulls the pseudo-resistor nodes and inp to about 0.16 V.
      - Blocks every preamplifier and channel row
      - The sensor model carries its own 100 GOhm leakage across the 100 pF. No bench uses rshunt.
-     - Every bench's operating point at every corner. The run that doubles the leakage and checks pre_noise is not made yet.
+     - Every bench's operating point at every corner. pre_noise at tt with the leakage doubled (50 GOhm) read 5.2343 uVrms against 5.2323 uVrms (commit d429251, extracted core, deck edited by hand).
    * - R4
      - At ss_hot with the capacitors high, the MIM corner costs 0.23 dB and a loop error NG/A0 at 70 dB costs 0.32 dB, giving 39.45 dB before extraction. The input pair's gate-drain capacitance also feeds the first stage's signal into inp.
      - Blocks pre_gain
