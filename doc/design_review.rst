@@ -84,7 +84,7 @@ The plan was read before any design work by reviewers who had no part in it. The
      - At 27 C and below gmin makes a simulated pseudo-resistor pair about 2 TOhm against about 80 TOhm in silicon, so the low corner follows gmin.
      - Minor, misleads the datasheet
      - gmin at 1e-15 lost the operating point at ss_cold, so every channel bench sets gmin to 1e-13. The simulated low corner at tt and below is then set by gmin, and the datasheet must say so. The binding low corner is at ff_hot, where the element is far below the gmin path.
-     - pre_ac at every corner. The check that f_low does not move with gmin is not run yet.
+     - pre_ac at every corner. At tt, f_low reads 0.0085 Hz at gmin 1e-13 and 0.0048 Hz at 5e-14 (commit 254ba35, extracted core, deck edited by hand), so the low corner at tt and below is set by gmin, as the datasheet says. Every figure is far below the 20 Hz limit.
    * - R14
      - Unused legs shunted to VSS changed the preamplifier's DC load with code and channel by up to 5.4 uA, and at about 1.6 kOhm of output impedance a channel switch at code 15 stepped the ADC input by about 100 mV, decaying over seconds.
      - Risks func at ss_cold
@@ -94,7 +94,7 @@ The plan was read before any design work by reviewers who had no part in it. The
      - The split C2 raises the gain by about 0.14 dB, so with C1 at 128 units ff_hot lands at the upper limit before extraction.
      - Risks pre_gain at ff_hot
      - C1 is centred with the chain term and the loop error counted.
-     - pre_ac at ss_hot and ff_hot. The run of the split C2 against a single C2 at tt is not made yet.
+     - pre_ac at ss_hot and ff_hot. At tt the schematic gives 39.743 dB with the split C2 and with a single 0.2 pF C2 alike, because the schematic has no capacitance on the inner nodes, and the extracted core gives 40.074 dB, about 30 fF on each inner node (commit 254ba35, schematic edited by hand for the single C2).
    * - R16
      - With the VGA's reference on the bare divider the channel's supply rejection is about 41 dB at code 1.
      - Minor
