@@ -63,14 +63,21 @@ def fit(time, values, frequency, harmonics=1):
     return amplitudes, float(np.sqrt(np.mean(error ** 2)))
 
 
+def spectrum(values, step):
+    """Hann-windowed amplitude spectrum: (frequency, peak amplitude of each bin's tone, mean at DC)."""
+    window = np.hanning(len(values))
+    amplitude = 2 * np.abs(np.fft.rfft(values * window)) / np.sum(window)
+    amplitude[0] /= 2
+    return np.fft.rfftfreq(len(values), step), amplitude
+
+
 def tone_frequency(time, values, harmonics=1):
     """The strongest tone's frequency: the FFT peak, refined on the residual of a fit with its harmonics."""
     step = float(np.mean(np.diff(time)))
-    centred = values - np.mean(values)
-    spectrum = np.abs(np.fft.rfft(centred * np.hanning(len(centred))))
-    spectrum[0] = 0
-    peak = int(np.argmax(spectrum))
-    if spectrum[peak] < 1e-7 * len(values) * max(float(np.max(np.abs(values))), 1e-9):
+    _, amplitude = spectrum(values - np.mean(values), step)
+    amplitude[0] = 0
+    peak = int(np.argmax(amplitude))
+    if amplitude[peak] < 4e-7 * max(float(np.max(np.abs(values))), 1e-9):
         raise RecordError("the record holds no tone")
     resolution = 1.0 / (len(values) * step)
     low, high = (peak - 1) * resolution, (peak + 1) * resolution
