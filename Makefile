@@ -16,7 +16,7 @@ BENCHES  := pre_ac pre_noise pre_psrr pre_pm vga_pm chan_gain chan_thd chan_thd1
 CROSS_BENCHES := pre_ac pre_pm vga_pm ret_pm switch_ron bias_start chan_gain
 CROSS_CORNERS := ss_cold_hv,ss_cold_plow,ff_cold_lv,ff_hot_lv,ff_hot_phigh,fs_cold
 
-.PHONY: all setup main build layout snapshot unit test signoff gmid crossings clean
+.PHONY: all setup main build layout snapshot unit test signoff gmid plots crossings clean
 
 # ---- main job: every locked bench at tt ----------------------------------------
 all: main
@@ -70,6 +70,16 @@ gmid: build
 	  signoff sim $(CONFIG) gmid_n gmid_p --corner $$corner -j 2 --out build/signoff/gmid-$$corner || exit 1 ; \
 	done
 	$(PYTHON) benches/plot_gmid.py build/signoff/gmid-tt build/signoff/gmid-ss_cold
+
+# ---- datasheet plots, outside CI -------------------------------------------------
+PLOT_BENCHES := plot_gain plot_noise plot_spectrum
+
+plots: build
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || { \
+	  echo "make plots: matplotlib is missing for $(PYTHON); install it with $(PYTHON) -m pip install matplotlib" ; \
+	  exit 1 ; }
+	signoff sim $(CONFIG) $(PLOT_BENCHES) --corner tt --samples 0 -j 2 --out build/signoff/plots
+	$(PYTHON) benches/plot_sheet.py build/signoff/plots --doc doc
 
 # ---- crossed corners, outside CI -------------------------------------------------
 crossings: build
