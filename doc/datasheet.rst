@@ -1,0 +1,320 @@
+.. ------------------------------------------------------------------------------
+.. datasheet.rst    himpreamp two-channel implant audio front end
+.. ------------------------------------------------------------------------------
+
+===================
+himpreamp datasheet
+===================
+
+1. Description
+==============
+
+himpreamp is a two-channel low-noise audio front end for a totally implantable cochlear implant, in SKY130 at 1.8 V. It takes two channels of a piezoelectric sensor, each a voltage source of 0.1 to 10 mVpp behind 100 pF, and drives the implant's ADC (10 pF behind a 1 kOhm switch, 32 kS/s). Each channel has a capacitive-feedback preamplifier of 40 dB. A 2:1 multiplexer passes the selected channel to a VGA of 1 to 15 V/V, set by g[3:0], and code 0 mutes. Every gain and noise figure is referred to the sensor source.
+
+The block diagram shows the signal path of each channel and the shared blocks.
+
+::
+
+   sensor A --100 pF--> in_a -- pre_core A -- vga_ladder A --col_a--+
+                                                                    +-- tgmux2 --sum-- vga --+-- out --> ADC
+   sensor B --100 pF--> in_b -- pre_core B -- vga_ladder B --col_b--+                       |
+                                                                                            10 pF behind 1 kOhm
+             g[3:0] --> both ladders           sel --> tgmux2          settle --> pre_core A and B, midrail
+
+   bias_bm    2 uA to each OTA (ota_pre A and B, ota_vga, ota_ret)
+   midrail    vmid = VDD/2 from a res_high_po divider, and vmid_f behind one pseudo-resistor element
+   ota_ret    vret, a follower of vmid_f that takes the current of the unused ladder legs
+
+The input capacitor C1 (124 MIM units, 24.8 pF) acts in series with the sensor's own 100 pF, and the preamplifier's feedback C2 is split into four series segments of 0.8 pF (0.2 pF in all), each across its own pseudo-resistor element. Each preamplifier drives its own binary-weighted res_high_po ladder. Every leg is steered between the VGA's virtual ground and vret, both held near mid-rail, so no closed switch of the channel carries the signal swing and every leg carries the same current at every code and channel. The VGA is an inverting amplifier with a feedback resistor of 16 units, so the gain is the code.
+
+2. Pins
+=======
+
+The pins of himpreamp are listed below. Controls are CMOS levels on vdd and vss.
+
+=========  =========  ==========================================  ====================================================================
+Pin        Direction  Level                                       Driven by or loads
+=========  =========  ==========================================  ====================================================================
+in_a       input      0.1 to 10 mVpp from the sensor              Sensor channel A (source behind 100 pF, 100 GOhm across it), into C1
+in_b       input      0.1 to 10 mVpp from the sensor              Sensor channel B, as in_a
+out        output     vmid +-0.5 V (0.31 to 1.31 V at 1.62 V)     The ADC sampling capacitor, 10 pF behind a 1 kOhm switch
+vmid       output     VDD/2, 150 kOhm source impedance            The divider of midrail. It must be loaded by nothing but a probe.
+sel        input      CMOS, low selects channel A                 One minimum inverter in tgmux2
+g0 to g3   input      CMOS, code = g3 g2 g1 g0, code 0 mutes      Two NAND gates a pin, one in each ladder
+settle     input      CMOS, high closes the settle switches       The release-ramp inverters of both pre_core and the switch of midrail
+vdd        supply     1.62 to 1.98 V                              160 uA at tt, 1.8 V and 27 C
+vss        ground     0 V                                         Substrate, and the body of every nfet outside an isolated p-well
+=========  =========  ==========================================  ====================================================================
+
+The in_a and in_b nodes have no DC path but the sensor's own leakage. settle is held high after power-up while vdd and the reference settle (for 1 ms after the supply ramp in the power_up bench). On release, each pre_core opens its switches over about 130 us on internal ramps, so that the loop takes up their channel charge.
+
+3. Operating conditions
+=======================
+
+The channel is specified and simulated over the conditions below.
+
+==========================  =========================================================================
+Condition                   Range
+==========================  =========================================================================
+Supply vdd                  1.62 to 1.98 V, 1.8 V typical
+Temperature                 0 to 70 C, 27 C typical
+Sensor, each channel        Voltage source behind 100 pF with 100 GOhm across it, 0.1 to 10 mVpp
+Load on out                 10 pF behind a 1 kOhm switch (modelled closed throughout)
+Control edges               Through 1 kOhm, 10 ns edges
+Gain code                   0 (mute) and 1 to 15
+==========================  =========================================================================
+
+The sign-off corners are listed below. Passives follow the transistors. The crossed corners (ss at 1.98 V, passives against the transistors, ff hot at 1.62 V, fs cold) are run outside CI and are reported in the crossed-corner document.
+
+=======  =======  ======  ===========  ========
+Corner   Process  vdd     Temperature  Passives
+=======  =======  ======  ===========  ========
+tt       tt       1.8 V   27 C         typical
+ss_cold  ss       1.62 V  0 C          high
+ss_hot   ss       1.62 V  70 C         high
+ff_hot   ff       1.98 V  70 C         low
+sf_cold  sf       1.62 V  0 C          high
+=======  =======  ======  ===========  ========
+
+4. Electrical characteristics
+=============================
+
+4.1 Runs and netlists
+---------------------
+
+The figures of this section come from the runs below.
+
+=====  ============================================================================================================
+Run    What was run
+=====  ============================================================================================================
+CI     ``bash .ci/run`` on a clean clone of commit 635d0e9: every row at tt, ss_cold, ss_hot, ff_hot and sf_cold, and the 25-sample mismatch run at tt
+P      ``make plots`` on commit 637cb78: plot_gain, plot_noise and plot_spectrum at tt (section 5)
+D      ``signoff run signoff/pre_core.toml`` on the final core cells (README, section 1, run D)
+=====  ============================================================================================================
+
+signoff's values file labels every figure "schematic". In fact every channel bench simulates the extracted pre_core, probing its extracted net names (such as xnet_fb1), with the other blocks as hand-written schematics that carry estimated wire loads. The phase-margin benches pre_pm and settle_pm open the preamplifier's loop on its schematic. bias_start, switch_ron and vga_offset simulate schematics only. The Netlist column below says which applies, and every channel bench runs at gmin 1e-13 (section 8).
+
+In the tables, a limit marked (S) is the specification's, (St) is the specification's stretch row, and (P) is a row of the project's own. Worst is the figure nearest its limit over the five corners, and Typical is the figure at tt. Where a bench prints several values (two preamplifiers, fifteen codes), the range is given.
+
+4.2 Preamplifier
+4.2 Preamplifier
+----------------
+
+The preamplifier rows are taken from the sensor source to each preamplifier output, with the channel loaded as in section 3.
+
+=============================================  ===================  ====================  ============  ==============  ===
+Parameter                                      Limit                Worst (corner)        Typical (tt)  Netlist         Run
+=============================================  ===================  ====================  ============  ==============  ===
+Mid-band gain at 1 kHz                         39.5 to 40.5 dB (S)  40.37 dB (ff_hot)     40.07 dB      extracted core  CI
+                                                                    39.72 dB (sf_cold)
+Low -3 dB corner                               20 Hz max (S)        0.256 Hz (ff_hot)     0.0085 Hz     extracted core  CI
+High -3 dB corner                              20 kHz min (S)       32.4 kHz (sf_cold)    40.2 kHz      extracted core  CI
+Input-referred noise, 20 Hz to 20 kHz, .noise  10 uVrms max (S)     5.60 uVrms (ff_hot)   5.23 uVrms    extracted core  CI
+Pseudo-resistor noise, estimate beside .noise  0.8 uVrms max (P)    0.337 uVrms (ff_hot)  0.064 uVrms   extracted core  CI
+Noise with the estimate in quadrature          10 uVrms max (P)     5.61 uVrms (ff_hot)   5.23 uVrms    extracted core  CI
+PSRR at 1 kHz, input-referred                  60 dB min (St)       62.8 dB (sf_cold)     68.9 dB       extracted core  CI
+OTA phase margin in its own loop               55 deg min (S)       93.8 deg (ss_cold)    94.6 deg      schematic       CI
+Settle-loop phase margin, switch closed        45 deg min (P)       51.7 deg (ff_hot)     57.6 deg      schematic       CI
+Peak across each feedback element at 1 Vpp     0.15 V max (P)       0.1507 V (ff_hot)     0.144 V       extracted core  CI
+=============================================  ===================  ====================  ============  ==============  ===
+
+The low corner at tt and below is set by gmin in simulation (section 8). The peak across the feedback elements misses its row at ff_hot (section 10).
+
+4.3 Channel
+-----------
+
+The channel rows are taken from the sensor source to out, through the ADC load.
+
+================================================  ================  ====================  ===================  ==============  ===
+Parameter                                         Limit             Worst (corner)        Typical (tt)         Netlist         Run
+================================================  ================  ====================  ===================  ==============  ===
+Gain error, codes 1 to 15, each channel           +-0.7 dB (S)      +0.362 dB (ff_hot)    +0.027 to +0.066 dB  extracted core  CI
+Gain error, 25 mismatch samples at tt             +-0.7 dB (S)      +0.093 dB (sample 3)  +0.008 to +0.093 dB  extracted core  CI
+THD, 1 kHz, 10 mVpp in, code 1                    0.5 % max (S)     0.022 % (ss_hot)      0.020 %              extracted core  CI
+THD, 1 kHz, 1 Vpp out, code 15                    0.5 % max (St)    0.013 % (sf_cold)     0.0077 %             extracted core  CI
+Tone at the ADC in a transient, each channel      +-0.7 dB (S)      +0.354 dB (ff_hot)    +0.049 to +0.055 dB  extracted core  CI
+Output DC in that transient, against vmid         +-50 mV (P)       -3.2 mV (tt)          -3.2 to +3.0 mV      extracted core  CI
+Code 0 below code 1 at 1 kHz                      60 dB min (P)     94.5 dB (ff_hot)      96.2 dB              extracted core  CI
+Separation between channels, 1 kHz, code 15       60 dB min (P)     94.1 dB (ff_hot)      95.7 dB              extracted core  CI
+Code-15 offset from vmid, channel A               +-50 mV (P)       -24.0 mV (ss_cold)    -18.7 mV             extracted core  CI
+VGA OTA phase margin, codes 1 and 0               55 deg min (S)    70.4 deg (ff_hot)     72.5 to 75.7 deg     extracted core  CI
+Return follower phase margin, codes 0 and 15      55 deg min (P)    64.8 deg (ff_hot)     68.8 to 73.4 deg     extracted core  CI
+Return follower loop gain at 1 Hz                 40 dB min (P)     60.0 dB (sf_cold)     63.2 to 68.2 dB      extracted core  CI
+Gate resistance at vmid, ladders and multiplexer  2500 Ohm max (P)  2014 Ohm (ss_cold)    361 to 540 Ohm       schematic       CI
+VGA OTA offset sigma, follower of vmid_f          1 mV max (P)      0.74 mV (25 samples)  -                    schematic       CI
+================================================  ================  ====================  ===================  ==============  ===
+
+4.4 Reference and start-up
+--------------------------
+
+The reference rows are taken after supply ramps of 10 us and 10 ms, at 1.62 V and 1.98 V at every corner.
+
+=================================================  ============  =========================  ===================  =========  ===
+Parameter                                          Limit         Worst (corner)             Typical (tt)         Netlist    Run
+=================================================  ============  =========================  ===================  =========  ===
+Reference current after the ramps, against its op  +-10 % (S)    -0.071 % (tt, 1.62 V)      -0.071 to -0.0003 %  schematic  CI
+Reference output current, designed 2 uA            1 uA min (P)  1.60 uA (sf_cold, 1.62 V)  1.98 to 2.00 uA      schematic  CI
+=================================================  ============  =========================  ===================  =========  ===
+
+The start-up fault planted in bias_bm (the start-up on a wrong node) was caught by the reference row in run CI, at -100 %.
+
+5. Typical performance curves
+=============================
+
+The curves below were drawn by benches/plot_sheet.py from run P, at tt, on the extracted pre_core with the other blocks as schematics. ``make plots`` makes them again.
+
+.. figure:: channel_gain.png
+
+   Channel A gain from the sensor source at codes 1, 2, 4, 8 and 15 (plot_gain, .ac).
+
+At 1 kHz the gain reads 40.07 dB at code 1 and 63.55 dB at code 15, which is +0.066 dB and +0.027 dB against 40 dB plus 20log10(code), as chan_gain reads at tt. The upper -3 dB corner falls from about 40 kHz at code 1 to about 32 kHz at code 15, where the VGA's loop runs at a feedback factor of 1/16. The low corner at tt lies near 0.01 Hz because gmin sets it (section 8).
+
+.. figure:: preamp_noise.png
+
+   Input-referred noise density of preamplifier A at the sensor source (plot_noise, .noise).
+
+The density is 290 nV/sqrt(Hz) at 20 Hz, 56.5 nV/sqrt(Hz) at 1 kHz and 26.9 nV/sqrt(Hz) at 20 kHz, and flattens near 24 nV/sqrt(Hz) at 100 kHz. Flicker noise dominates over most of the band. The curve holds .noise alone, so the pseudo-resistor term of section 4.2 is not in it.
+
+.. figure:: output_spectrum.png
+
+   Output spectrum at code 15, 1 kHz and 1 Vpp, Hann window over ten periods (plot_spectrum).
+
+plot_spectrum is chan_thd15 run over ten periods, because the two periods that chan_thd15 keeps give 500 Hz bins in which the window's skirt of the fundamental lies above the second harmonic. The harmonics read -89.2 dBV (second) and -95.5 dBV (third) against -6.0 dBV at 1 kHz. thd.py reads 0.0077 % from the same record, as chan_thd15 reads at tt in run CI.
+
+6. Power
+========
+
+The channel draws 288 uW (160 uA) at tt, 1.8 V and 27 C, against the specification's 500 uW. chan_power takes it as the mean supply current of a transient with a tone, on the extracted core (run CI). The row holds at tt alone, so no other corner was run. The split below is the design budget of the architecture, not a measurement.
+
+============================================  =======
+Block                                         Current
+============================================  =======
+Two preamplifier OTAs, 22 uA and 30 uA each   104 uA
+VGA OTA and return follower                   40 uA
+Reference and its mirrors                     10 uA
+Mid-rail divider                              3 uA
+Total (budget)                                157 uA
+============================================  =======
+
+7. Design choices
+=================
+
+7.1 Headroom at 1.62 V
+----------------------
+
+At ss, 0 C and 1.62 V a pfet input pair leaves its tail no headroom, and a pfet reaches gm/ID of 20 only below about 2 nA per square (the device characterisation, section 2), so a pfet pair at 11 uA would need a W/L of several thousand. ota_pre therefore has an nfet pair, two 320/5 um devices at 11 uA each with gm/ID near 23. Its pfet mirror load must drop under 1.1 V of source-gate voltage at ss_cold, which set its W/L at 10 (40/4 um, six in parallel).
+
+The channel swings 1 Vpp around vmid at both OTA outputs, from 0.31 V to 1.31 V at 1.62 V. A SKY130 transmission gate near mid-rail is tens of kOhm at ss_cold, and both halves are off over about 0.78 to 1.0 V there, so no closed switch carries the swing. Every ladder gate sits between two nodes near vmid, sized for at most 2.5 kOhm at ss_cold. The feedback pseudo-resistor stack carries the swing across four elements, each held under 0.15 V by its own C2 segment. The table gives the margins at the low-supply corners in the CI run.
+
+=========================================  ==============  =================  =================
+Row                                        Limit           ss_cold            sf_cold
+=========================================  ==============  =================  =================
+Preamplifier gain at 1 kHz                 39.5 dB min     39.76 dB           39.72 dB
+Preamplifier high corner                   20 kHz min      33.6 kHz           32.4 kHz
+Preamplifier OTA phase margin              55 deg min      93.8 deg           94.5 deg
+Settle-loop phase margin                   45 deg min      52.2 deg           59.6 deg
+THD at 1 Vpp out, code 15                  0.5 % max       0.0076 %           0.013 %
+Gate resistance at vmid                    2500 Ohm max    2014 Ohm           986 Ohm
+Code-15 offset from vmid                   50 mV max       -24.0 mV           -8.8 mV
+Reference output current at 1.62 V         1 uA min        1.65 uA            1.60 uA
+=========================================  ==============  =================  =================
+
+At fs, 0 C and 1.62 V the gate resistance reads 2350 Ohm, 94 % of its row (make crossings on commit 2201622).
+
+7.2 SKY130 flicker noise
+------------------------
+
+SKY130's nfet has about 990 nV*um/sqrt(Hz) of flicker noise at 1 kHz, scaled to one square micron, at L = 5 um (the device characterisation, section 3). Each input device has 1600 um2 of gate (320/5 um in 16 fingers), which gives about 25 nV/sqrt(Hz) a device at 1 kHz and about 4 pF of input capacitance. That capacitance and C2 add to the series capacitance of the sensor and C1 (19.9 pF), which raises the input-referred noise by their ratio, so the gate area is a trade between flicker noise and this penalty.
+
+In the first cut the pfet mirror load (10/1 um, six in parallel, 60 um2 a side) gave 64 % of the input-referred noise power at ff, 70 C and 1.62 V, and pre_noise read 8.2 uVrms there on the schematic (the design review, section 3, C1). The load is now 40/4 um, six in parallel, 960 um2 a side at the same W/L, and the second stage was re-ratioed to it. The pfet has about half the nfet's flicker per unit area, but its low gm/ID keeps it out of the input pair.
+
+The noise rows now read 5.23 uVrms at tt and 5.60 uVrms at ff_hot, the worst corner, on the extracted core (run CI), against the specification's 10 uVrms. The density of section 5 shows flicker noise above the white floor up to about 5 kHz.
+
+7.3 Pseudo-resistor leakage when hot
+------------------------------------
+
+Each pseudo-resistor element is two 0.42/0.5 um pfets back to back, both n-wells on the shared middle node. Each element's well leaks to the substrate through the kit's n-well junction (sky130_fd_pr__model__parasitic__diode_ps2nw, 6 um2 with 10 um of edge). A well of 3 um2 leaks about 15 fA at 70 C and under 0.1 fA at 27 C, and the drawn wells are about twice that area. An element carries less current than its well leaks when hot, so three choices keep the DC of the channel at mid-rail:
+
+- The reference chain on inp copies the feedback chain, segments included, so the two chains drop alike and the preamplifier output stays at vmid.
+- vmid_f is filtered by one element whose well, and the settle switch's bodies, sit on vmid, so every junction on vmid_f is at zero bias and nothing pulls vmid_f from vmid.
+- Every settle switch on a filtered node has its bodies on vmid (the nfet in an isolated p-well), or is a T-switch held at vmid.
+
+Magic extracts no well diode, so the extracted core carries none. The well_leak bench hangs the kit's junction on each extracted well net, runs at gmin 1e-15 so that the junctions and not gmin set the leakage, and is held at the hot corners. The table gives its rows, and two rows that the elements' conductance sets when hot, in run CI.
+
+=======================================  ==============  ============  ============
+Row                                      Limit           ss_hot        ff_hot
+=======================================  ==============  ============  ============
+Code-15 output offset, channel A         +-150 mV (P)    -4.8 mV       -6.5 mV
+inp against vmid, each preamplifier      +-100 mV (P)    -10.8 mV      -10.8 mV
+Preamplifier low -3 dB corner            20 Hz max       0.181 Hz      0.256 Hz
+Pseudo-resistor noise estimate           0.8 uVrms max   0.258 uVrms   0.337 uVrms
+=======================================  ==============  ============  ============
+
+The low corner and the pseudo-resistor noise are taken without the junctions, at gmin 1e-13. The elements' own conductance rises when hot, which moves the low corner up to 0.256 Hz at ff_hot, far inside its row. The elements are 0.5 um long because at 0.27 um the eight elements gave 1.19 uVrms of noise at ff_hot (design failures, note 17).
+
+8. Figures that rest on gmin
+============================
+
+ngspice puts gmin across every junction, so a pseudo-resistor element in simulation has gmin's path in parallel with it. At gmin 1e-15 the operating point is lost at ss_cold and sf_cold, so every channel bench runs at gmin 1e-13. Each element then has about 10 TOhm of gmin across it, which at 27 C and below conducts more than the device itself. The figures below rest on that path:
+
+- The preamplifier's low corner at tt, ss_cold and sf_cold (0.0085 Hz, 0.0056 Hz and 0.0056 Hz in run CI) is set by gmin. In silicon it lies lower. At ss_hot and ff_hot the elements conduct far more than gmin, so those corners (0.181 Hz and 0.256 Hz) are the device's, and they bound the row.
+- The DC of the pseudo-resistor nodes at the cold corners is held by gmin. Every channel bench prints both preamplifier outputs and vmid_f against vmid after its operating point, held within 20 mV by a row of its own. In run CI the worst is 7.6 mV (pre_pm at sf_cold), except vga_pm at sf_cold (section 10).
+- The leakage rows of section 7.3 run at gmin 1e-15 and at the hot corners only.
+
+The loss of the operating point at gmin 1e-15 at ss_cold and sf_cold is listed in signoff/pending as settle_convergence.
+
+9. Untrimmed offset
+===================
+
+The output offset is untrimmed. At code 15 it is the preamplifier's DC output error times 15 and the VGA OTA's offset times 16. The table gives the code-15 offset of channel A from vmid at each corner in run CI, against the project's 50 mV row.
+
+=======  ========
+Corner   Offset
+=======  ========
+tt       -18.7 mV
+ss_cold  -24.0 mV
+ss_hot   -6.3 mV
+ff_hot   -5.5 mV
+sf_cold  -8.8 mV
+=======  ========
+
+Over the 25 mismatch samples at tt (run CI) the code-15 offset has a mean of -3.6 mV and a sigma of 54.1 mV, and the samples span -82.4 mV to +133.6 mV. The mean minus and plus three sigma is -166.0 mV and +158.8 mV, which misses the project's 150 mV row (offset_spread). The VGA OTA's own offset sigma is 0.74 mV (vga_offset, schematic), about 12 mV at the output, so most of the spread is the preamplifier's DC output, about 3.5 mV sigma multiplied by 15. A part at the three-sigma offset takes a 1 Vpp output at code 15 beyond the 0.31 V to 1.31 V range at 1.62 V, so the system should trim the offset or use a lower code at full input.
+
+10. Rows not met
+================
+
+The rows below miss their limits in run CI, as signoff/pending lists them. Each gives its worst figure, and the corners where it is met.
+
+==============  ==============  ============================================  =========================================================================================================================================================================================================
+Row             Limit           Figure (run CI, extracted core)               Cause
+==============  ==============  ============================================  =========================================================================================================================================================================================================
+step_code       +-5 mV (P)      -7.98 mV (ss_cold), met at the other corners  The bench compares the output 1 ms after a step with a separate operating point, and the two operating points put the preamplifier output up to 1 mV apart at reltol 1e-3, which code 15 multiplies by 15
+step_sel        +-5 mV (P)      +17.3 mV (tt), -10.3 mV (ss_cold)             As step_code
+pr_swing        0.15 V max (P)  0.1507 V (ff_hot), met at the other corners   The exits of the feedback chain run on met5 over C1 and add about 30 fF each, so the element at the output takes the largest share
+powerup_settle  +-10 mV (P)     -498 mV (tt, 1.98 V), missed at every corner  The feedback chain's inner nodes end the supply ramp about 37 mV below vmid and take seconds to return, so the output drifts after settle is released
+offset_spread   +-150 mV (P)    -166.0 mV and +158.8 mV (25 samples, tt)      The preamplifier's DC output spreads with about 3.5 mV sigma (section 9)
+op_vga_pm       +-20 mV (P)     -181 mV (sf_cold), met at the other corners   vga_pm's own operating point at sf_cold converges only by ngspice's transient fallback, so its 74 deg margin there rests on an unsettled operating point
+==============  ==============  ============================================  =========================================================================================================================================================================================================
+
+Two further items stand open. At the crossed corner fs_cold (fs, 0 C, 1.62 V, passives high) the operating point of channel A is lost at nine codes of chan_gain and in vga_pm (crossings). The operating point is lost at gmin 1e-15 at ss_cold and sf_cold (settle_convergence, section 8).
+
+11. Drawn core
+==============
+
+pre_core is drawn by layout/pre_core.py with klayout.db. Its bounding box is 538.55 um by 254.21 um, 136,905 um2 (core_area, runs CI and D). The input pair is a common-centroid array of the two devices' fingers with dummy fingers at both ends. C1, the C2 segments, the reference segments and the 20 pF decoupling on inp are arrays of equal MIM units of 0.2 pF with a ring of dummies, and the inn and out wires are kept apart, because every fF between them adds to C2. The other blocks are not drawn.
+
+.. figure:: pre_core_layout.png
+
+   The drawn pre_core (``make snapshot``).
+
+The table gives the checks of the drawn core alone in run D.
+
+============================================  =================  =======================
+Check                                         Limit              Result
+============================================  =================  =======================
+DRC, KLayout and Magic decks                  no error           met
+LVS against the schematic less well diodes    match              met
+Gain at 1 kHz, extracted core alone           39.5 to 40.5 dB    39.71 to 40.35 dB
+Output against vmid at its operating point    +-20 mV (P)        met
+Planted fault (a C2 segment unit), by LVS     caught             caught
+============================================  =================  =======================
