@@ -9,7 +9,7 @@ himpreamp datasheet
 1. Description
 ==============
 
-himpreamp is a two-channel low-noise audio front end for a totally implantable cochlear implant, in SKY130 at 1.8 V. It takes two channels of a piezoelectric sensor, each a voltage source of 0.1 to 10 mVpp behind 100 pF, and drives the implant's ADC (10 pF behind a 1 kOhm switch, 32 kS/s). Each channel has a capacitive-feedback preamplifier of 40 dB. A 2:1 multiplexer passes the selected channel to a VGA of 1 to 15 V/V, set by g[3:0], and code 0 mutes. Every gain and noise figure is referred to the sensor source.
+himpreamp is a two-channel low-noise audio front end for a totally implantable cochlear implant, in SKY130 at 1.8 V. It takes two channels of a piezoelectric sensor, each a voltage source of 0.1 to 10 mVpp behind 100 pF, and drives the implant's ADC (10 pF behind a 1 kOhm switch, 32 kS/s). Each channel has a capacitive-feedback preamplifier of 40 dB. A 2:1 multiplexer passes the selected channel to a VGA of 1 to 15 V/V, set by g[3:0], and code 0 mutes. Gain and noise figures are referred to the sensor source.
 
 The block diagram shows the signal path of each channel and the shared blocks.
 
@@ -25,7 +25,7 @@ The block diagram shows the signal path of each channel and the shared blocks.
    midrail    vmid = VDD/2 from a res_high_po divider, and vmid_f behind one pseudo-resistor element
    ota_ret    vret, a follower of vmid_f that takes the current of the unused ladder legs
 
-The input capacitor C1 (124 MIM units, 24.8 pF) acts in series with the sensor's own 100 pF, and the preamplifier's feedback C2 is split into four series segments of 0.8 pF (0.2 pF in all), each across its own pseudo-resistor element. Each preamplifier drives its own binary-weighted res_high_po ladder. Every leg is steered between the VGA's virtual ground and vret, both held near mid-rail, so no closed switch of the channel carries the signal swing and every leg carries the same current at every code and channel. The VGA is an inverting amplifier with a feedback resistor of 16 units, so the gain is the code.
+The input capacitor C1 (124 MIM units, 24.8 pF) acts in series with the sensor's own 100 pF, and the preamplifier's feedback C2 is split into four series segments of 0.8 pF (0.2 pF in all), each across its own pseudo-resistor element. Each preamplifier drives its own binary-weighted res_high_po ladder. Each leg is steered between the VGA's virtual ground and vret, both held near mid-rail. No closed switch of the channel then carries the signal swing, and each leg carries the same current at any code and channel. The VGA is an inverting amplifier with a feedback resistor of 16 units, so the gain is the code.
 
 2. Pins
 =======
@@ -38,15 +38,15 @@ Pin        Direction  Level                                       Driven by or l
 in_a       input      0.1 to 10 mVpp from the sensor              Sensor channel A (source behind 100 pF, 100 GOhm across it), into C1
 in_b       input      0.1 to 10 mVpp from the sensor              Sensor channel B, as in_a
 out        output     vmid +-0.5 V (0.31 to 1.31 V at 1.62 V)     The ADC sampling capacitor, 10 pF behind a 1 kOhm switch
-vmid       output     VDD/2, 150 kOhm source impedance            The divider of midrail. It must be loaded by nothing but a probe.
+vmid       output     VDD/2, 150 kOhm source impedance            Driven by the divider of midrail. Nothing but a probe may load it.
 sel        input      CMOS, low selects channel A                 One minimum inverter in tgmux2
 g0 to g3   input      CMOS, code = g3 g2 g1 g0, code 0 mutes      Two NAND gates a pin, one in each ladder
 settle     input      CMOS, high closes the settle switches       The release-ramp inverters of both pre_core and the switch of midrail
 vdd        supply     1.62 to 1.98 V                              160 uA at tt, 1.8 V and 27 C
-vss        ground     0 V                                         Substrate, and the body of every nfet outside an isolated p-well
+vss        ground     0 V                                         Substrate, and the nfet bodies outside the isolated p-wells
 =========  =========  ==========================================  ====================================================================
 
-The in_a and in_b nodes have no DC path but the sensor's own leakage. settle is held high after power-up while vdd and the reference settle (for 1 ms after the supply ramp in the power_up bench). On release, each pre_core opens its switches over about 130 us on internal ramps, so that the loop takes up their channel charge.
+The in_a and in_b nodes have no DC path but the sensor's own leakage. Inside the IP, vmid also feeds both preamplifiers' reference chains and the settle switches, which draw no DC current. settle is held high after power-up while vdd and the reference settle (for 1 ms after the supply ramp in the power_up bench). On release, each pre_core opens its switches over about 130 us on internal ramps, so that the loop takes up their channel charge.
 
 3. Operating conditions
 =======================
@@ -92,7 +92,7 @@ P      ``make plots`` on commit 637cb78: plot_gain, plot_noise and plot_spectrum
 D      ``signoff run signoff/pre_core.toml`` on the final core cells (README, section 1, run D)
 =====  ============================================================================================================
 
-signoff's values file labels every figure "schematic". In fact every channel bench simulates the extracted pre_core, probing its extracted net names (such as xnet_fb1), with the other blocks as hand-written schematics that carry estimated wire loads. The phase-margin benches pre_pm and settle_pm open the preamplifier's loop on its schematic. bias_start, switch_ron and vga_offset simulate schematics only. The Netlist column below says which applies, and every channel bench runs at gmin 1e-13 (section 8).
+signoff's values file labels every figure "schematic". In fact every channel bench simulates the extracted pre_core, probing its extracted net names (such as xnet_fb1), with the other blocks as hand-written schematics that carry estimated wire loads. The phase-margin benches pre_pm and settle_pm open the preamplifier's loop on its schematic. bias_start, switch_ron and vga_offset simulate schematics only. The Netlist column below says which applies. The channel benches run at gmin 1e-13 (section 8).
 
 In the tables, a limit marked (S) is the specification's, (St) is the specification's stretch row, and (P) is a row of the project's own. Worst is the figure nearest its limit over the five corners, and Typical is the figure at tt. Where a bench prints several values (two preamplifiers, fifteen codes), the range is given.
 
@@ -147,7 +147,7 @@ VGA OTA offset sigma, follower of vmid_f          1 mV max (P)      0.74 mV (25 
 4.4 Reference and start-up
 --------------------------
 
-The reference rows are taken after supply ramps of 10 us and 10 ms, at 1.62 V and 1.98 V at every corner.
+The reference rows are taken after supply ramps of 10 us and 10 ms, at 1.62 V and 1.98 V at each corner.
 
 =================================================  ============  =========================  ===================  =========  ===
 Parameter                                          Limit         Worst (corner)             Typical (tt)         Netlist    Run
@@ -236,8 +236,8 @@ The noise rows now read 5.23 uVrms at tt and 5.60 uVrms at ff_hot, the worst cor
 Each pseudo-resistor element is two 0.42/0.5 um pfets back to back, both n-wells on the shared middle node. Each element's well leaks to the substrate through the kit's n-well junction (sky130_fd_pr__model__parasitic__diode_ps2nw, 6 um2 with 10 um of edge). A well of 3 um2 leaks about 15 fA at 70 C and under 0.1 fA at 27 C, and the drawn wells are about twice that area. An element carries less current than its well leaks when hot, so three choices keep the DC of the channel at mid-rail:
 
 - The reference chain on inp copies the feedback chain, segments included, so the two chains drop alike and the preamplifier output stays at vmid.
-- vmid_f is filtered by one element whose well, and the settle switch's bodies, sit on vmid, so every junction on vmid_f is at zero bias and nothing pulls vmid_f from vmid.
-- Every settle switch on a filtered node has its bodies on vmid (the nfet in an isolated p-well), or is a T-switch held at vmid.
+- vmid_f is filtered by one element whose well, and the settle switch's bodies, sit on vmid, so the junctions on vmid_f are at zero bias and nothing pulls vmid_f from vmid.
+- Each settle switch on a filtered node has its bodies on vmid (the nfet in an isolated p-well), or is a T-switch held at vmid.
 
 Magic extracts no well diode, so the extracted core carries none. The well_leak bench hangs the kit's junction on each extracted well net, runs at gmin 1e-15 so that the junctions and not gmin set the leakage, and is held at the hot corners. The table gives its rows, and two rows that the elements' conductance sets when hot, in run CI.
 
@@ -255,10 +255,10 @@ The low corner and the pseudo-resistor noise are taken without the junctions, at
 8. Figures that rest on gmin
 ============================
 
-ngspice puts gmin across every junction, so a pseudo-resistor element in simulation has gmin's path in parallel with it. At gmin 1e-15 the operating point is lost at ss_cold and sf_cold, so every channel bench runs at gmin 1e-13. Each element then has about 10 TOhm of gmin across it, which at 27 C and below conducts more than the device itself. The figures below rest on that path:
+ngspice puts gmin across each junction, so a pseudo-resistor element in simulation has gmin's path in parallel with it. At gmin 1e-15 the operating point is lost at ss_cold and sf_cold, so the channel benches run at gmin 1e-13. Each element then has about 10 TOhm of gmin across it, which at 27 C and below conducts more than the device itself. The figures below rest on that path:
 
 - The preamplifier's low corner at tt, ss_cold and sf_cold (0.0085 Hz, 0.0056 Hz and 0.0056 Hz in run CI) is set by gmin. In silicon it lies lower. At ss_hot and ff_hot the elements conduct far more than gmin, so those corners (0.181 Hz and 0.256 Hz) are the device's, and they bound the row.
-- The DC of the pseudo-resistor nodes at the cold corners is held by gmin. Every channel bench prints both preamplifier outputs and vmid_f against vmid after its operating point, held within 20 mV by a row of its own. In run CI the worst is 7.6 mV (pre_pm at sf_cold), except vga_pm at sf_cold (section 10).
+- The DC of the pseudo-resistor nodes at the cold corners is held by gmin. Each channel bench prints both preamplifier outputs and vmid_f against vmid after its operating point, held within 20 mV by a row of its own. In run CI the worst is 7.6 mV (pre_pm at sf_cold), except vga_pm at sf_cold (section 10).
 - The leakage rows of section 7.3 run at gmin 1e-15 and at the hot corners only.
 
 The loss of the operating point at gmin 1e-15 at ss_cold and sf_cold is listed in signoff/pending as settle_convergence.
