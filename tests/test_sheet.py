@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import plot_sheet  # noqa: E402
 import waves  # noqa: E402
-from test_measure import run, write  # noqa: E402
+from tests.test_measure import run, write  # noqa: E402
 
 
 def level_at(frequency, level, target):
