@@ -62,20 +62,21 @@ XMQN2 qt       ib       vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8    nf=1 ad=
 XCRP  rp       vss      sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=8 mult=8                                   $ 1.6 pF, sets the ramp
 
 * ---- output to inn, T-switch --------------------------------------------------
-* S1 sees the output swing, so its bodies stay on the rails. S2 has its bodies on
+* S1 sees the output swing, so its bodies stay on the rails. S2 has its body on
 * x, which XSX holds at vmid while settle is low, so no junction on inn is biased.
-* S2's nfet sits in an isolated p-well on deep n-well.
+* S2's nfet sits in an isolated p-well on deep n-well. S2 is an nfet alone: every
+* junction from inn to x leaks against the feedback chain, and a pfet there lifted
+* the DC gain of ota_pre's offset to about ten.
 XS1N  out  rn  x    vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58        $ body effect at vmid, charge lands on out and x
 XS1P  out  rp  x    vdd  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58        $ conducts near vmid at ff only
 XS2N  x    rn  inn  x    sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ no body effect, isolated p-well on x
-XS2P  x    rp  inn  x    sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ cancels XS2N's overlap charge
 XSX   vmid rp  x    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42       $ holds x, on after S2 is off
 
 * ---- reference switch ---------------------------------------------------------
 * Both bodies on vmid, the nfet in an isolated p-well on deep n-well, so no
-* junction on inp is biased. Sized as S2 for equal charge on inp and inn.
+* junction on inp is biased. XSIN is sized as S2.
 XSIN  vmid rn  inp  vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ as XS2N
-XSIP  vmid rp  inp  vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ as XS2P
+XSIP  vmid rp  inp  vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ kept, the offset spread grew without it
 
 .ends pre_network
 
