@@ -1,0 +1,219 @@
+// ------------------------------------------------------------------------------
+// himpreamp.sv    real-number model of the two-channel front end
+// ------------------------------------------------------------------------------
+
+`timescale 1ns/1ps
+
+module himpreamp_model #(
+    // ---- time step and mid-rail ----------------------------------------------
+    parameter real time_step      = 1e-6,      // s
+    parameter real vmid           = 0.9,       // V
+
+    // ---- preamplifier ----------------------------------------------------------
+    parameter real c_sensor       = 100e-12,   // F, sensor capacitance in series with C1
+    parameter real c1             = 24.8e-12,  // F, 124 units
+    parameter real c2             = 0.2e-12,   // F
+    parameter real pre_loop_error = -6.4e-3,   // fraction lost to the loop (negative: gain above Cser/C2)
+    parameter real f_low          = 0.1,       // Hz, high-pass corner
+    parameter real f_high         = 40e3,      // Hz, low-pass corner
+    parameter real pre_low        = 0.15,      // V, preamplifier output clip
+    parameter real pre_high       = 1.65,      // V
+
+    // ---- ladder and VGA ----------------------------------------------------------
+    parameter real vga_scale      = 1.0,       // Rf against 16 units of R
+    parameter real gate_error     = 4e-4,      // gate resistance against 16 units of R
+    parameter real vga_loop_error = 1e-4,      // noise gain over loop gain, per unit of noise gain
+    parameter real f_vga          = 99e3,      // Hz, VGA pole
+    parameter real out_low        = 0.1,       // V, output clip
+    parameter real out_high       = 1.7,       // V
+
+    // ---- noise, input-referred -----------------------------------------------------
+    parameter real noise_white    = 38e-9,     // V/rtHz
+    parameter real noise_corner   = 300.0,     // Hz, flicker corner
+    parameter integer default_seed = 1
+) (
+    input  real       src_a,    // sensor A source, V
+    input  real       src_b,    // sensor B source, V
+    input  wire       sel,      // 0 selects channel A
+    input  wire [3:0] g,        // gain code, 0 mutes
+    input  wire       settle,   // held high: preamplifier inputs clamped to vmid
+    output real       out       // ADC input, V
+);
+
+    localparam real PI = 3.14159265358979;
+
+    // Flicker noise is a sum of first-order processes, two poles a decade, from
+    // 0.1 Hz up to where the white floor has long taken over.
+    localparam integer FLICKER_POLES = 14;
+    localparam real    FLICKER_LOW   = 0.1;
+    localparam real    POLE_RATIO    = 3.16227766;
+
+    // ---- working values, overridden by +model_params -----------------------------
+    real step, mid;
+    real cs, cap1, cap2, pre_err, fl, fh, pre_lo, pre_hi;
+    real scale, gate_err, vga_err, fv, out_lo, out_hi;
+    real white, corner;
+    integer seed;
+
+    initial begin
+        step = time_step;        mid = vmid;
+        cs = c_sensor;           cap1 = c1;            cap2 = c2;
+        pre_err = pre_loop_error;
+        fl = f_low;              fh = f_high;
+        pre_lo = pre_low;        pre_hi = pre_high;
+        scale = vga_scale;       gate_err = gate_error;  vga_err = vga_loop_error;
+        fv = f_vga;              out_lo = out_low;       out_hi = out_high;
+        white = noise_white;     corner = noise_corner;
+        seed = default_seed;
+    end
+
+    // ---- parameter file ----------------------------------------------------------
+    task automatic read_params(input string path);
+        integer fd, count, line_no;
+        string  name;
+        real    value;
+        fd = $fopen(path, "r");
+        if (fd == 0) $fatal(1, "himpreamp_model: cannot open %s", path);
+        line_no = 0;
+        while (!$feof(fd)) begin
+            count = $fscanf(fd, "%s %f\n", name, value);
+            line_no = line_no + 1;
+            if (count == -1) break;
+            if (count != 2) $fatal(1, "himpreamp_model: %s line %0d is not 'name value'", path, line_no);
+            case (name)
+                "time_step":      step = value;
+                "vmid":           mid = value;
+                "c_sensor":       cs = value;
+                "c1":             cap1 = value;
+                "c2":             cap2 = value;
+                "pre_loop_error": pre_err = value;
+                "f_low":          fl = value;
+                "f_high":         fh = value;
+                "pre_low":        pre_lo = value;
+                "pre_high":       pre_hi = value;
+                "vga_scale":      scale = value;
+                "gate_error":     gate_err = value;
+                "vga_loop_error": vga_err = value;
+                "f_vga":          fv = value;
+                "out_low":        out_lo = value;
+                "out_high":       out_hi = value;
+                "noise_white":    white = value;
+                "noise_corner":   corner = value;
+                default: $fatal(1, "himpreamp_model: unknown parameter %s in %s", name, path);
+            endcase
+        end
+        $fclose(fd);
+    endtask
+
+    // ---- gains ---------------------------------------------------------------------
+    function automatic real pre_gain();
+        real c_series;
+        c_series = cs * cap1 / (cs + cap1);
+        return c_series / cap2 * (1.0 - pre_err);
+    endfunction
+
+    // Each set leg adds its weight against Rf; the gate in series with a leg
+    // costs it w*gate_err, and the loop loses (1 + gain)*vga_err.
+    function automatic real vga_gain(input [3:0] code);
+        real legs, weight;
+        legs = 0.0;
+        for (int k = 0; k < 4; k++) begin
+            weight = 1 << k;
+            if (code[k]) legs = legs + weight / (1.0 + weight * gate_err);
+        end
+        return scale * legs / (1.0 + vga_err * (1.0 + scale * legs));
+    endfunction
+
+    // ---- first-order sections, bilinear with the pole prewarped ------------------------
+    function automatic real warp(input real f);
+        return $tan(PI * f * step);
+    endfunction
+
+    // ---- Gaussian source ------------------------------------------------------------------
+    function automatic real normal();
+        return $dist_normal(seed, 0, 1000000) / 1.0e6;
+    endfunction
+
+    // ---- per-channel state ---------------------------------------------------------------
+    real hp_in[2], hp_out[2], lp_in[2], lp_out[2], pre[2];
+    real flicker[2][FLICKER_POLES];
+    real vga_in, vga_out, code_gain;
+
+    // ---- one time step ----------------------------------------------------------------
+    task automatic advance();
+        real source, noise, x, k_low, k_high, k_vga, pole, decay, drive, sum, sigma;
+        k_low  = warp(fl);
+        k_high = warp(fh);
+        k_vga  = warp(fv);
+
+        for (int ch = 0; ch < 2; ch++) begin
+            source = (ch == 0) ? src_a : src_b;
+
+            // input-referred noise, white plus flicker
+            sigma = white * $sqrt(0.5 / step);
+            noise = sigma * normal();
+            sum = 0.0;
+            for (int p = 0; p < FLICKER_POLES; p++) begin
+                pole  = FLICKER_LOW * POLE_RATIO ** p;
+                decay = $exp(-2.0 * PI * pole * step);
+                // Each pole's share of white^2*corner/f: variance A*pi*pole/2 with A = 2 ln(r)/pi / pole.
+                drive = white * $sqrt(corner * $ln(POLE_RATIO) * (1.0 - decay * decay));
+                flicker[ch][p] = decay * flicker[ch][p] + drive * normal();
+                sum = sum + flicker[ch][p];
+            end
+            x = source + noise + sum;
+
+            // high-pass at f_low: C1 charges to the source while settle is held
+            if (settle) begin
+                hp_in[ch]  = x;
+                hp_out[ch] = 0.0;
+            end else begin
+                hp_out[ch] = ((x - hp_in[ch]) - (k_low - 1.0) * hp_out[ch]) / (1.0 + k_low);
+                hp_in[ch]  = x;
+            end
+
+            // inverting gain and low-pass at f_high
+            x = -pre_gain() * hp_out[ch];
+            lp_out[ch] = (k_high * (x + lp_in[ch]) - (k_high - 1.0) * lp_out[ch]) / (1.0 + k_high);
+            lp_in[ch]  = x;
+            pre[ch] = mid + lp_out[ch];
+            if (pre[ch] > pre_hi) pre[ch] = pre_hi;
+            if (pre[ch] < pre_lo) pre[ch] = pre_lo;
+        end
+
+        // multiplexer, ladder and inverting VGA with its pole
+        code_gain = vga_gain(g);
+        x = -code_gain * (pre[sel ? 1 : 0] - mid);
+        vga_out = (k_vga * (x + vga_in) - (k_vga - 1.0) * vga_out) / (1.0 + k_vga);
+        vga_in  = x;
+
+        out = mid + vga_out;
+        if (out > out_hi) out = out_hi;
+        if (out < out_lo) out = out_lo;
+    endtask
+
+    // ---- run ------------------------------------------------------------------------------
+    string path;
+    integer plus_seed;
+
+    initial begin
+        #0;
+        if ($value$plusargs("model_params=%s", path)) read_params(path);
+        if ($value$plusargs("seed=%d", plus_seed)) seed = plus_seed;
+
+        for (int ch = 0; ch < 2; ch++) begin
+            hp_in[ch] = 0.0;  hp_out[ch] = 0.0;
+            lp_in[ch] = 0.0;  lp_out[ch] = 0.0;
+            pre[ch] = mid;
+            for (int p = 0; p < FLICKER_POLES; p++) flicker[ch][p] = 0.0;
+        end
+        vga_in = 0.0;  vga_out = 0.0;
+        out = mid;
+
+        forever begin
+            #(step * 1.0e9);
+            advance();
+        end
+    end
+
+endmodule
