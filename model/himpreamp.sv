@@ -4,6 +4,8 @@
 
 `timescale 1ns/1ps
 
+// Defaults are the model bench's own fit at tt, so the model runs without a
+// parameter file.
 module himpreamp_model #(
     // ---- time step and mid-rail ----------------------------------------------
     parameter real time_step      = 1e-6,      // s
@@ -13,23 +15,23 @@ module himpreamp_model #(
     parameter real c_sensor       = 100e-12,   // F, sensor capacitance in series with C1
     parameter real c1             = 24.8e-12,  // F, 124 units
     parameter real c2             = 0.2e-12,   // F
-    parameter real pre_loop_error = -6.4e-3,   // fraction lost to the loop (negative: gain above Cser/C2)
-    parameter real f_low          = 0.1,       // Hz, high-pass corner
-    parameter real f_high         = 40e3,      // Hz, low-pass corner
-    parameter real pre_low        = 0.15,      // V, preamplifier output clip
-    parameter real pre_high       = 1.65,      // V
+    parameter real pre_loop_error = -15.2e-3,  // fraction of Cser/C2 lost to the loop, negative when gained
+    parameter real f_low          = 8.44e-3,   // Hz, high-pass corner
+    parameter real f_high         = 40.2e3,    // Hz, low-pass corner
+    parameter real pre_low        = 0.010,     // V, preamplifier output clip
+    parameter real pre_high       = 1.777,     // V
 
     // ---- ladder and VGA ----------------------------------------------------------
-    parameter real vga_scale      = 1.0,       // Rf against 16 units of R
-    parameter real gate_error     = 4e-4,      // gate resistance against 16 units of R
-    parameter real vga_loop_error = 1e-4,      // noise gain over loop gain, per unit of noise gain
-    parameter real f_vga          = 99e3,      // Hz, VGA pole
-    parameter real out_low        = 0.1,       // V, output clip
-    parameter real out_high       = 1.7,       // V
+    parameter real vga_scale      = 1.00012,   // Rf against 16 units of R
+    parameter real gate_error     = 1.68e-4,   // gate resistance against 16 units of R
+    parameter real vga_loop_error = 2.67e-4,   // inverse loop gain, per unit of noise gain
+    parameter real f_vga          = 82.4e3,    // Hz, VGA pole
+    parameter real out_low        = -0.001,    // V, output clip
+    parameter real out_high       = 1.785,     // V
 
     // ---- noise, input-referred -----------------------------------------------------
-    parameter real noise_white    = 38e-9,     // V/rtHz
-    parameter real noise_corner   = 300.0,     // Hz, flicker corner
+    parameter real noise_white    = 27.1e-9,   // V/rtHz
+    parameter real noise_corner   = 2750.0,    // Hz, flicker corner
     parameter integer default_seed = 1
 ) (
     input  real       src_a,    // sensor A source, V
@@ -42,11 +44,11 @@ module himpreamp_model #(
 
     localparam real PI = 3.14159265358979;
 
-    // Flicker noise is a sum of first-order processes, two poles a decade, from
-    // 0.1 Hz up to where the white floor has long taken over.
-    localparam integer FLICKER_POLES = 14;
+    // Flicker noise is a sum of first-order processes, one pole a decade from
+    // 0.1 Hz to 100 kHz, which follows 1/f within 0.3 dB.
+    localparam integer FLICKER_POLES = 7;
     localparam real    FLICKER_LOW   = 0.1;
-    localparam real    POLE_RATIO    = 3.16227766;
+    localparam real    POLE_RATIO    = 10.0;
 
     // ---- working values, overridden by +model_params -----------------------------
     real step, mid;
@@ -80,27 +82,26 @@ module himpreamp_model #(
             line_no = line_no + 1;
             if (count == -1) break;
             if (count != 2) $fatal(1, "himpreamp_model: %s line %0d is not 'name value'", path, line_no);
-            case (name)
-                "time_step":      step = value;
-                "vmid":           mid = value;
-                "c_sensor":       cs = value;
-                "c1":             cap1 = value;
-                "c2":             cap2 = value;
-                "pre_loop_error": pre_err = value;
-                "f_low":          fl = value;
-                "f_high":         fh = value;
-                "pre_low":        pre_lo = value;
-                "pre_high":       pre_hi = value;
-                "vga_scale":      scale = value;
-                "gate_error":     gate_err = value;
-                "vga_loop_error": vga_err = value;
-                "f_vga":          fv = value;
-                "out_low":        out_lo = value;
-                "out_high":       out_hi = value;
-                "noise_white":    white = value;
-                "noise_corner":   corner = value;
-                default: $fatal(1, "himpreamp_model: unknown parameter %s in %s", name, path);
-            endcase
+            // Icarus cannot switch on a string, so the names are compared in turn.
+            if      (name == "time_step"     ) step = value;
+            else if (name == "vmid"          ) mid = value;
+            else if (name == "c_sensor"      ) cs = value;
+            else if (name == "c1"            ) cap1 = value;
+            else if (name == "c2"            ) cap2 = value;
+            else if (name == "pre_loop_error") pre_err = value;
+            else if (name == "f_low"         ) fl = value;
+            else if (name == "f_high"        ) fh = value;
+            else if (name == "pre_low"       ) pre_lo = value;
+            else if (name == "pre_high"      ) pre_hi = value;
+            else if (name == "vga_scale"     ) scale = value;
+            else if (name == "gate_error"    ) gate_err = value;
+            else if (name == "vga_loop_error") vga_err = value;
+            else if (name == "f_vga"         ) fv = value;
+            else if (name == "out_low"       ) out_lo = value;
+            else if (name == "out_high"      ) out_hi = value;
+            else if (name == "noise_white"   ) white = value;
+            else if (name == "noise_corner"  ) corner = value;
+            else $fatal(1, "himpreamp_model: unknown parameter %s in %s", name, path);
         end
         $fclose(fd);
     endtask
@@ -137,31 +138,42 @@ module himpreamp_model #(
     // ---- per-channel state ---------------------------------------------------------------
     real hp_in[2], hp_out[2], lp_in[2], lp_out[2], pre[2];
     real flicker[2][FLICKER_POLES];
-    real vga_in, vga_out, code_gain;
+    real vga_in, vga_out;
 
-    // ---- one time step ----------------------------------------------------------------
-    task automatic advance();
-        real source, noise, x, k_low, k_high, k_vga, pole, decay, drive, sum, sigma;
+    // ---- coefficients, set once the parameters are known ----------------------------------
+    real k_low, k_high, k_vga, gain_pre, sigma_white;
+    real decay[FLICKER_POLES], drive[FLICKER_POLES];
+    real code_gain[16];
+
+    task automatic prepare();
+        real pole;
         k_low  = warp(fl);
         k_high = warp(fh);
         k_vga  = warp(fv);
+        gain_pre = pre_gain();
+        sigma_white = white * $sqrt(0.5 / step);
+        for (int p = 0; p < FLICKER_POLES; p++) begin
+            pole = FLICKER_LOW * POLE_RATIO ** p;
+            decay[p] = $exp(-2.0 * PI * pole * step);
+            // Each pole carries white^2*corner*ln(r) of variance, which sums to white^2*corner/f.
+            drive[p] = white * $sqrt(corner * $ln(POLE_RATIO) * (1.0 - decay[p] * decay[p]));
+        end
+        for (int code = 0; code < 16; code++) code_gain[code] = vga_gain(code);
+    endtask
 
+    // ---- one time step ----------------------------------------------------------------
+    task automatic advance();
+        real source, noise, x;
         for (int ch = 0; ch < 2; ch++) begin
             source = (ch == 0) ? src_a : src_b;
 
             // input-referred noise, white plus flicker
-            sigma = white * $sqrt(0.5 / step);
-            noise = sigma * normal();
-            sum = 0.0;
+            noise = sigma_white * normal();
             for (int p = 0; p < FLICKER_POLES; p++) begin
-                pole  = FLICKER_LOW * POLE_RATIO ** p;
-                decay = $exp(-2.0 * PI * pole * step);
-                // Each pole's share of white^2*corner/f: variance A*pi*pole/2 with A = 2 ln(r)/pi / pole.
-                drive = white * $sqrt(corner * $ln(POLE_RATIO) * (1.0 - decay * decay));
-                flicker[ch][p] = decay * flicker[ch][p] + drive * normal();
-                sum = sum + flicker[ch][p];
+                flicker[ch][p] = decay[p] * flicker[ch][p] + drive[p] * normal();
+                noise = noise + flicker[ch][p];
             end
-            x = source + noise + sum;
+            x = source + noise;
 
             // high-pass at f_low: C1 charges to the source while settle is held
             if (settle) begin
@@ -173,7 +185,7 @@ module himpreamp_model #(
             end
 
             // inverting gain and low-pass at f_high
-            x = -pre_gain() * hp_out[ch];
+            x = -gain_pre * hp_out[ch];
             lp_out[ch] = (k_high * (x + lp_in[ch]) - (k_high - 1.0) * lp_out[ch]) / (1.0 + k_high);
             lp_in[ch]  = x;
             pre[ch] = mid + lp_out[ch];
@@ -182,8 +194,7 @@ module himpreamp_model #(
         end
 
         // multiplexer, ladder and inverting VGA with its pole
-        code_gain = vga_gain(g);
-        x = -code_gain * (pre[sel ? 1 : 0] - mid);
+        x = -code_gain[g] * (pre[sel ? 1 : 0] - mid);
         vga_out = (k_vga * (x + vga_in) - (k_vga - 1.0) * vga_out) / (1.0 + k_vga);
         vga_in  = x;
 
@@ -200,6 +211,7 @@ module himpreamp_model #(
         #0;
         if ($value$plusargs("model_params=%s", path)) read_params(path);
         if ($value$plusargs("seed=%d", plus_seed)) seed = plus_seed;
+        prepare();
 
         for (int ch = 0; ch < 2; ch++) begin
             hp_in[ch] = 0.0;  hp_out[ch] = 0.0;
