@@ -19,7 +19,8 @@ class ReportError(Exception):
 def route_violations(path):
     """Violations left by the detailed router, from its metrics file."""
     try:
-        metrics = json.load(open(path))
+        with open(path) as stream:
+            metrics = json.load(stream)
     except OSError as error:
         raise ReportError(f"cannot read {path}: {error.strerror}")
     except ValueError as error:
@@ -33,7 +34,8 @@ def route_violations(path):
 def slacks(path):
     """{(check, corner): slack in ns} from the slack report, every pair exactly once."""
     try:
-        lines = open(path).read().splitlines()
+        with open(path) as stream:
+            lines = stream.read().splitlines()
     except OSError as error:
         raise ReportError(f"cannot read {path}: {error.strerror}")
     found = {}
