@@ -16,7 +16,7 @@ BENCHES  := pre_ac pre_noise pre_psrr pre_pm vga_pm chan_gain chan_thd chan_thd1
 CROSS_BENCHES := pre_ac pre_pm vga_pm ret_pm switch_ron bias_start chan_gain
 CROSS_CORNERS := ss_cold_hv,ss_cold_plow,ff_cold_lv,ff_hot_lv,ff_hot_phigh,fs_cold
 
-.PHONY: all setup main build layout snapshot unit test signoff gmid crossings clean
+.PHONY: all setup main build layout logic snapshot unit test signoff gmid crossings clean
 
 # ---- main job: every locked bench at tt ----------------------------------------
 all: main
@@ -29,8 +29,8 @@ main: build
 setup:
 	bash .ci/setup
 
-# Every view but the drawn core is a hand-written netlist; build checks that each configuration reads.
-build: setup layout
+# Every view but the drawn core and the logic's gate netlist is hand-written; build checks that each configuration reads.
+build: setup layout logic
 	@for config in $(CONFIGS); do signoff validate $$config || exit 1; done
 
 # ---- drawn preamplifier core -------------------------------------------------------
@@ -50,6 +50,22 @@ doc/pre_core_layout.png: build/gds/pre_core.gds layout/snapshot.py
 build/lvs/pre_core.spice: cells/ota_pre.spice cells/pseudo_res.spice cells/pre_core.spice
 	mkdir -p $(@D)
 	sed -e '/^xwell /d' -e '/^\.subckt pseudo_res_well/,/^\.ends pseudo_res_well/d' $^ > $@
+
+# ---- control logic: gate netlist for the testbench and chan_tran -------------------
+CELL_LIB    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+TYPICAL_LIB := $(CELL_LIB)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CELL_MODELS := $(CELL_LIB)/verilog/primitives.v $(CELL_LIB)/verilog/sky130_fd_sc_hd.v
+
+logic: build/ctrl/ctrl_gates.v build/ctrl/ctrl_gates.vvp
+
+build/ctrl/ctrl_gates.v: rtl/ctrl.sv
+	mkdir -p $(@D)
+	yosys -q -l build/ctrl/yosys.log -p "read_verilog -sv $<; synth -top ctrl -flatten; \
+	  dfflibmap -liberty $(TYPICAL_LIB); abc -liberty $(TYPICAL_LIB); opt_clean -purge; write_verilog -noattr $@"
+
+# chan_tran co-simulates this through d_cosim.
+build/ctrl/ctrl_gates.vvp: build/ctrl/ctrl_gates.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s ctrl -o $@ $< $(CELL_MODELS)
 
 # ---- tests and sign-off ------------------------------------------------------
 unit: setup
