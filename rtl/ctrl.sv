@@ -5,10 +5,10 @@
 `timescale 1ns/1ps
 
 module ctrl #(
-    // The clamped nodes settle through the switches in tens of microseconds
-    // (vmid_f's 22 pF behind the divider is the slowest), and the power-up
-    // bench releases settle 1 ms after the supply is up, so 32 clocks (1 ms)
-    // keep that margin and cost the user nothing noticeable at power-up.
+    // The clamped nodes reach vmid through the switches within tens of
+    // microseconds (the slowest is vmid_f, 22 pF behind the divider's 150 kOhm).
+    // The power-up bench releases settle 1 ms after the supply is up, so 32
+    // clocks (1 ms) keep that margin and cost nothing noticeable at power-up.
     parameter int SETTLE_CLOCKS = 32
 ) (
     input  logic       clk,
