@@ -133,8 +133,13 @@ The exits of the C2 segments' top plates ran down on met5 over three rows of C1,
 
 With the VGA's loop broken at its OTA output, the operating point of vga_pm at sf_cold failed gmin and source stepping and fell back to a transient one, leaving both preamplifier outputs 128 mV to 181 mV off vmid. Starting guesses for the preamplifier's nodes and 1000 Newton iterations did not help. Starting guesses of vdd/2 at the VGA's own nodes (sum, out, the OTA output, vret and both ladder columns) mend it: op_vga_pm reads 0.93 mV and vga_pm 74.2 degrees at sf_cold (commit f540c5f, extracted core). The same guesses in the channel benches' shared netlist leave chan_gain unchanged at sf_cold and ss_cold (commit 1263209) and shrink the operating-point loss at the crossed corner fs_cold from nine codes to six.
 
-26. Open: spread of the code-15 offset
-======================================
+26. Spread of the code-15 offset
+================================
 
-offset_spread misses by 16 mV (mean minus three sigma -166 mV over the 25 samples at tt). The preamplifier's output spreads with about 3 mV sigma, and code 15 multiplies it by 15. A rerun of sample 18 of the CI run on commit 635d0e9 by hand, printing the preamplifier's inner nodes, puts the spread in the feedback chain's DC drop: with mismatch the output sits 6.1 mV below inn, without mismatch 0.5 mV above it, while the OTA's own input offset is 0.37 mV. The drop barely moves when gmin falls from 1e-13 to 1e-14 (4.9 mV), so it is a ratio of the junction conductances that gmin stands beside, which the element's pfet mismatch sets. Attempts: ota_vga resized for 0.74 mV sigma (note 21, its share of the spread is now small); chan_gain at gmin 1e-14, which loses the operating point at ss_cold and sf_cold at every code (commit d429251 with the option changed by hand). The row stays in signoff/pending.
+offset_spread missed by 16 mV (mean minus three sigma -166 mV over the 25 samples at tt, CI run on commit 635d0e9). The preamplifier's output spread with about 3 mV sigma, and code 15 multiplies it by 15. Reruns of samples 2, 10, 17 and 18 of that run by hand on its extracted netlist, printing the preamplifier's inner nodes, found the cause in the feedback chain's DC drop. With mismatch the output of sample 18 sat 6.1 mV below inn, without it 0.5 mV above, while ota_pre's own input offset was 0.37 mV. The pfet half of S2 leaked from inn to x, which is held at vmid, against the chain's own conductance, which raised the DC gain of the OTA's offset to about ten. The attempts were:
 
+- ota_vga resized for 0.74 mV sigma (note 21), which made its share small and left the row missed.
+- chan_gain at gmin 1e-14, which lost the operating point at ss_cold and sf_cold at every code (commit d429251, option changed by hand).
+- S2 as an nfet alone. By hand on the four samples the preamplifier output moved from 7.40, -2.72, 4.46 and -6.79 mV to 0.39, 0.41, 1.42 and 0.56 mV. An nfet dummy in the pfet's place made it worse (8.52 to -12.22 mV), and so did removing the reference switch's pfet as well (down to -4.37 mV), so the reference switch keeps both halves.
+
+With S2 an nfet alone (commit 7169797, drawn and matched by LVS), chan_gain over the 25 samples at tt gives -126.6 mV and +59.8 mV (sigma 31.1 mV), and offset_all reads -21.1 mV at tt, -6.4 mV at ss_cold and -1.1 mV at ff_hot. The release of S2 is no longer charge-compensated on inn.
