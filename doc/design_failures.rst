@@ -143,3 +143,18 @@ offset_spread missed by 16 mV (mean minus three sigma -166 mV over the 25 sample
 - S2 as an nfet alone. By hand on the four samples the preamplifier output moved from 7.40, -2.72, 4.46 and -6.79 mV to 0.39, 0.41, 1.42 and 0.56 mV. An nfet dummy in the pfet's place made it worse (8.52 to -12.22 mV), and so did removing the reference switch's pfet as well (down to -4.37 mV), so the reference switch keeps both halves.
 
 With S2 an nfet alone (commit 7169797, drawn and matched by LVS), chan_gain over the 25 samples at tt gives -126.6 mV and +59.8 mV (sigma 31.1 mV), and offset_all reads -21.1 mV at tt, -6.4 mV at ss_cold and -1.1 mV at ff_hot. The release of S2 is no longer charge-compensated on inn.
+
+27. Open: sensor signal at the release of settle
+================================================
+
+With the sensor tones running through settle, chan_tran's output DC read +159 mV and +394 mV at tt after the logic released settle. C1 holds the source's value at the instant of release, so the preamplifier keeps 100 times that value as a DC offset, which decays only through the pseudo-resistors (seconds at tt and below). A live sensor of 10 mVpp at power-up can leave up to 0.5 V at the preamplifier output, which clips the output at the higher codes until it decays. chan_tran now starts its tones at zero phase at 1.25 ms, after the release ramp. The channel itself is not changed, and the datasheet states the limitation.
+
+28. Standard cells inside the transistor run
+============================================
+
+ctrl's gate netlist on the kit's cells inside chan_tran released settle after 17 clocks instead of 34 at gmin 1e-13, because ngspice stepped across the master-slave handover of the flip-flops in one step and dropped counts. Breakpoints every 0.5 ns on the clock edges made the cells count correctly, but chan_tran then took 15 min a corner against 1 min without the logic. chan_tran runs the same gate netlist through d_cosim in Icarus Verilog instead (92 s at tt). Four traps of that set-up were met: after a separate op command the logic kept its first outputs through the transient, so the operating-point guard now reads the transient's first point; a reset held low from time 0 was never seen, so it now falls at 1 ns; an adc_bridge with two thresholds read the clock's edge as unknown and set every flip-flop unknown, so it has one threshold at vdd/2; and Icarus's $isunknown gave wrong answers on a concatenation of nets, so the testbench uses a reduction XOR.
+
+29. Datasheet curves
+====================
+
+The first noise deck saved only its DC nodes, and ngspice stopped with "no data saved for Noise analysis", so plot_noise saves every node before .noise as pre_noise does. chan_thd15 keeps two periods, so its spectrum has 500 Hz bins in which the window's skirt of the fundamental (-81 dBV at 2 kHz) lies above the second harmonic (-89 dBV). plot_spectrum runs the same circuit over ten periods, and the plot script removes the mean before the window, whose skirt would otherwise read about -75 dBV at 2 kHz.
