@@ -82,9 +82,9 @@ def noise_fit(frequency, density, band=NOISE_BAND):
     inside = (frequency >= band[0]) & (frequency <= band[1])
     if inside.sum() < 4:
         raise RecordError("the noise record holds fewer than four points in the band")
-    f, power = frequency[inside], density[inside] ** 2
-    if np.any(power <= 0):
+    if np.any(~np.isfinite(density[inside])) or np.any(density[inside] <= 0):
         raise RecordError("the noise record holds a density that is not positive")
+    f, power = frequency[inside], density[inside] ** 2
     # relative error of each point, so that the flicker end does not dominate
     rows = np.column_stack([1.0 / power, 1.0 / (f * power)])
     (white, flicker), *_ = np.linalg.lstsq(rows, np.ones_like(f), rcond=None)
