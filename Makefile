@@ -16,7 +16,7 @@ BENCHES  := pre_ac pre_noise pre_psrr pre_pm vga_pm chan_gain chan_thd chan_thd1
 CROSS_BENCHES := pre_ac pre_pm vga_pm ret_pm switch_ron bias_start chan_gain
 CROSS_CORNERS := ss_cold_hv,ss_cold_plow,ff_cold_lv,ff_hot_lv,ff_hot_phigh,fs_cold
 
-.PHONY: all setup main build layout snapshot unit test signoff gmid crossings clean
+.PHONY: all setup main build layout snapshot unit test signoff gmid crossings model-sweeps clean
 
 # ---- main job: every locked bench at tt ----------------------------------------
 all: main
@@ -76,6 +76,17 @@ crossings: build
 	signoff sim benches/crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) --samples 0 -j $(JOBS) \
 	  --out build/signoff/crossings ; \
 	status=$$? ; cat build/signoff/crossings/spec/table.md ; exit $$status
+
+# ---- model sweeps, outside CI --------------------------------------------------------
+# One model bench run at CORNER fits the parameters; the sweeps then run on the
+# model alone and rewrite doc/model_sweeps.rst, misses included.
+CORNER ?= tt
+
+model-sweeps: build
+	rm -rf build/signoff/model-$(CORNER)
+	-signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/signoff/model-$(CORNER)
+	$(PYTHON) model/sweeps.py build/signoff/model-$(CORNER)/spec/model/$(CORNER)/model_params.txt \
+	  --corner $(CORNER) --commit $$(git describe --always --dirty) --work build/model-sweeps/$(CORNER)
 
 clean:
 	rm -rf build

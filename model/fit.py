@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from waves import RecordError, fit, read_table  # noqa: E402,F401
+from waves import RecordError, fit, read_table, uniform_step  # noqa: E402,F401
 
 SENSOR = 100e-12
 C1 = 124 * 0.2e-12
@@ -168,3 +168,52 @@ def record_gain(table, channel, code, frequency, skip):
     if source_amplitude <= 0:
         raise RecordError("the source holds no tone")
     return fit(time, output, frequency)[0][0] / source_amplitude
+
+
+# ---- multi-tone records ---------------------------------------------------------------------
+
+def tone_amplitudes(time, values, frequencies):
+    """Peak amplitude of each tone, fitted together over an offset and a linear drift."""
+    if len(time) < 4 * len(frequencies) + 2:
+        raise RecordError("the record is too short for its tones")
+    start = time - time[0]
+    columns = [np.ones_like(time), start / max(start[-1], 1e-30)]
+    for frequency in frequencies:
+        phase = 2 * math.pi * frequency * time
+        columns += [np.cos(phase), np.sin(phase)]
+    weights, *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
+    return np.hypot(weights[2::2], weights[3::2])
+
+
+def tone_gains(time, source, output, frequencies):
+    """out/source at each tone of a multi-tone record."""
+    inward = tone_amplitudes(time, source, frequencies)
+    if np.any(inward <= 1e-6 * np.max(inward)):
+        raise RecordError("a tone is missing from the source")
+    return tone_amplitudes(time, output, frequencies) / inward
+
+
+def band_rms(values, rate, frequencies, band):
+    """rms of a uniformly sampled record over a band, less its DC and its tones.
+
+    The tones must fall on bins of the record (a whole number of periods each).
+    A Hann window keeps the flicker below the band from leaking into it; each
+    tone then fills its own bin and the two beside it, which are left out.
+    """
+    count = len(values)
+    if count < 64:
+        raise RecordError("the record is too short for a spectrum")
+    resolution = rate / count
+    bins = np.asarray(frequencies, dtype=float) / resolution
+    if np.any(np.abs(bins - np.round(bins)) > 1e-6):
+        raise RecordError("a tone does not fall on a bin of the record")
+    window = np.hanning(count)
+    spectrum = np.fft.rfft((values - np.mean(values)) * window)
+    power = 2.0 * np.abs(spectrum) ** 2 / (count ** 2 * np.mean(window ** 2))
+    frequency = np.arange(len(power)) * resolution
+    keep = (frequency >= band[0]) & (frequency <= band[1])
+    for offset in (-1, 0, 1):
+        keep[np.clip(np.round(bins).astype(int) + offset, 0, len(keep) - 1)] = False
+    if band[1] > rate / 2 or not keep.any():
+        raise RecordError("the band does not lie below half the sample rate")
+    return float(math.sqrt(np.sum(power[keep])))

@@ -103,7 +103,7 @@ module stimulus;
             src_b = tone;
             #(step * 0.75e9);
             if (n % steps_per_sample == 0)
-                $fwrite(record, "%.9e %.9e %.9e %0d %0d %.9e\n", t, src_a, src_b, sel, g, out);
+                $fwrite(record, "%.15e %.9e %.9e %0d %0d %.9e\n", t, src_a, src_b, sel, g, out);
             #(step * 0.25e9);
             n = n + 1;
         end

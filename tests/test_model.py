@@ -261,5 +261,52 @@ class Model(unittest.TestCase):
         self.assertIn("FATAL", done.stdout + done.stderr)
 
 
+# ---- multi-tone records ------------------------------------------------------------------------
+
+class MultiTone(unittest.TestCase):
+    rate = 32000.0
+    time = np.arange(32000) / 32000.0
+    tones = [125.0, 1000.0, 8000.0]
+
+    def record(self, gains):
+        source = sum(50e-6 * np.sin(2 * math.pi * f * self.time) for f in self.tones)
+        output = 0.9 + sum(g * 50e-6 * np.sin(2 * math.pi * f * self.time + 0.4) for g, f in zip(gains, self.tones))
+        return source, output
+
+    def test_gains_of_unequal_tones_in_both_orders(self):
+        for gains in ((800, 790, 400), (400, 790, 800)):
+            source, output = self.record(gains)
+            np.testing.assert_allclose(fit.tone_gains(self.time, source, output, self.tones), gains, rtol=1e-9)
+
+    def test_missing_source_tone_fails(self):
+        source = 50e-6 * np.sin(2 * math.pi * 1000 * self.time)
+        with self.assertRaises(RecordError):
+            fit.tone_gains(self.time, source, source, [1000.0, 2000.0])
+
+    def test_band_rms_of_white_noise(self):
+        noise = np.random.default_rng(3).normal(0, 1e-3, len(self.time))
+        tones = sum(0.1 * np.sin(2 * math.pi * f * self.time) for f in self.tones)
+        value = fit.band_rms(noise + tones, self.rate, self.tones, (20, 16000))
+        self.assertAlmostEqual(value / (1e-3 * math.sqrt((16000 - 20) / 16000)), 1.0, delta=0.02)
+        doubled = fit.band_rms(2 * noise + tones, self.rate, self.tones, (20, 16000))
+        self.assertAlmostEqual(doubled / value, 2.0, delta=1e-5)
+        half_band = fit.band_rms(noise + tones, self.rate, self.tones, (20, 8000))
+        self.assertAlmostEqual(half_band / value, math.sqrt(0.5), delta=0.02)
+
+    def test_slow_wander_stays_out_of_the_band(self):
+        noise = np.random.default_rng(5).normal(0, 1e-3, len(self.time))
+        wander = 0.05 * self.time + 0.02 * np.sin(2 * math.pi * 0.3 * self.time)
+        value = fit.band_rms(noise + wander, self.rate, self.tones, (20, 16000))
+        self.assertAlmostEqual(value / (1e-3 * math.sqrt((16000 - 20) / 16000)), 1.0, delta=0.03)
+
+    def test_tone_off_the_bins_fails(self):
+        with self.assertRaises(RecordError):
+            fit.band_rms(np.sin(2 * math.pi * 1000.5 * self.time), self.rate, [1000.5], (20, 16000))
+
+    def test_band_above_nyquist_fails(self):
+        with self.assertRaises(RecordError):
+            fit.band_rms(np.sin(2 * math.pi * 1000 * self.time), self.rate, [1000.0], (20, 20000))
+
+
 if __name__ == "__main__":
     unittest.main()
