@@ -86,7 +86,7 @@ model-sweeps: build
 	rm -rf build/signoff/model-$(CORNER)
 	-signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/signoff/model-$(CORNER)
 	$(PYTHON) model/sweeps.py build/signoff/model-$(CORNER)/spec/model/$(CORNER)/model_params.txt \
-	  --corner $(CORNER) --commit $$(git describe --always --dirty) --work build/model-sweeps/$(CORNER)
+	  build/signoff/model-$(CORNER)/spec/model/$(CORNER)/command.log --corner $(CORNER) --commit $$(git describe --always --dirty) --work build/model-sweeps/$(CORNER)
 
 clean:
 	rm -rf build

@@ -5,7 +5,9 @@
 
 import argparse
 import math
+import re
 import subprocess
+import textwrap
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -80,6 +82,16 @@ def read_params(path):
         except ValueError:
             raise RecordError(f"{path} line {number} holds no number") from None
     return params
+
+
+def read_bench(path):
+    """The code-8 figures that the model bench printed, channel A then B."""
+    text = Path(path).read_text()
+    found = {name: [float(value) for value in re.findall(rf"^{name} = (\S+)$", text, re.MULTILINE)]
+             for name in ("chan8_db", "model8_db", "gain8_err_db")}
+    if any(len(values) != 2 for values in found.values()):
+        raise RecordError(f"{path} does not hold the code-8 figures of both channels")
+    return found
 
 
 # ---- measurements ----------------------------------------------------------------------------
@@ -164,7 +176,11 @@ def table(header, rows):
     return "\n".join([rule, line(header), rule, *[line(row) for row in rows], rule])
 
 
-def document(corner, commit, params, sweep, record, clip):
+def paragraph(text):
+    return textwrap.fill(" ".join(text.split()), width=80)
+
+
+def document(corner, commit, params, bench, sweep, record, clip):
     nominal = {code: 40 + 20 * math.log10(code) for code in range(1, 16)}
     sweep_rows, misses = [], []
     for code, result in sweep:
@@ -183,74 +199,96 @@ def document(corner, commit, params, sweep, record, clip):
     tone_rows = [[f"{frequency:g}", f"{gain:.3f}", f"{gain - record['gains'][1000]:+.3f}"]
                  for frequency, gain in record["gains"].items()]
     param_rows = [[name, f"{value:.6g}"] for name, value in params.items()]
+    bench_rows = [[channel, f"{bench['chan8_db'][index]:.3f}", f"{bench['model8_db'][index]:.3f}",
+                   f"{bench['gain8_err_db'][index]:+.4f}"] for index, channel in enumerate("AB")]
     failures = ("Every code met both checks." if not misses else
                 "Codes " + ", ".join(str(code) for code in misses) + " missed a check and are kept in the table.")
+
+    intro = paragraph(f"""The real-number model of the channel (model/himpreamp.sv) is run here over
+        the full band at every gain code and on long records sampled as the ADC samples. Every
+        figure below is from the model, with its parameters fitted by one run of the model bench at
+        corner {corner} on commit {commit}. The sweeps are not part of CI and are rerun with
+        ``make model-sweeps CORNER={corner}``.""")
+    fitted = paragraph(f"""The model bench fitted these parameters from its own block runs at
+        {corner} (extracted preamplifier core, the other blocks as schematics).""")
+    agreement = paragraph("""In the same run the model bench compared the model with the
+        transistors at code 8 and 1 kHz (gains from the source, in dB).""")
+    swept = paragraph(f"""Thirteen tones of {SWEEP_AMPLITUDE * 1e6:g} uV each, from {SWEEP_TONES[0]} Hz
+        to {SWEEP_TONES[-1] // 1000} kHz, were applied to channel A together, with the model's noise
+        turned off and a time step of {SWEEP_STEP * 1e6:g} us. Each code was held for
+        {SWEEP_HOLD:g} s and measured after {SWEEP_SKIP * 1e3:g} ms. A code is met when its 1 kHz
+        gain is within 0.7 dB of 40 dB plus 20log10(code) and its response at 20 Hz and 20 kHz is
+        within 3 dB of its 1 kHz gain. {failures} At code 0 the output deviation from vmid was
+        {mute}.""")
+    swept_table = paragraph("""The table gives the gain at 1 kHz, its error, and the response at
+        the other tones relative to 1 kHz (all in dB).""")
+    recorded = paragraph(f"""Eight tones of {RECORD_AMPLITUDE * 1e6:g} uV each were applied to
+        channel A at code {RECORD_CODE}, with the model's noise on (seed 1) and a time step of
+        {RECORD_STEP * 1e6:.4g} us. The output was sampled at {RATE / 1e3:g} kS/s for
+        {RECORD_LENGTH:g} s, so every tone falls on a bin. The table gives each tone's gain and its
+        departure from the 1 kHz tone.""")
+    noise = paragraph(f"""The noise between the tones, from {NOISE_BAND[0]:g} Hz to
+        {NOISE_BAND[1] / 1e3:g} kHz and referred to the source by the 1 kHz gain, was
+        {record['noise'] * 1e6:.3f} uVrms (Hann window, each tone's bin and its neighbours left
+        out). The fitted density gives {record['unfolded'] * 1e6:.3f} uVrms over the same band, and
+        {record['expected'] * 1e6:.3f} uVrms once the noise above {RATE / 2e3:g} kHz is folded into
+        the band by the sampling. The channel has no filter below its 40 kHz corner, so the ADC
+        folds that noise too.""")
+    clipped = paragraph(f"""A {CLIP_AMPLITUDE * 1e3:g} mV tone at 1 kHz at code {CLIP_CODE} drives
+        the output into both clipping levels. Over {CLIP_LENGTH:g} s sampled at {RATE / 1e3:g} kS/s
+        the output spanned {clip['low']:.4f} V to {clip['high']:.4f} V against the fitted levels of
+        {params['out_low']:.4f} V and {params['out_high']:.4f} V, with a THD of
+        {clip['thd']:.1f} %.""")
 
     return f"""..
    Generated by model/sweeps.py (make model-sweeps). Edit the generator, not this file.
 
-=====================================
+===============================
 himpreamp channel model, sweeps
-=====================================
+===============================
 
-The real-number model of the channel (model/himpreamp.sv) is run here over the
-full band at every gain code and on long records sampled as the ADC samples.
-Every figure below is from the model, with its parameters fitted by one run of
-the model bench at corner {corner} on commit {commit}. The sweeps are not part of
-CI and are rerun with ``make model-sweeps CORNER={corner}``.
+{intro}
 
 1. Fitted parameters
 ====================
 
-The model bench fitted these parameters from its own block runs at {corner}
-(extracted preamplifier core, the other blocks as schematics).
+{fitted}
 
 {table(["Parameter", "Value"], param_rows)}
+
+{agreement}
+
+{table(["Channel", "Transistors", "Model", "Model less transistors"], bench_rows)}
 
 2. Gain over the full band
 ==========================
 
-Thirteen tones of {SWEEP_AMPLITUDE * 1e6:g} uV each, from {SWEEP_TONES[0]} Hz to {SWEEP_TONES[-1] // 1000} kHz,
-were applied to channel A together, with the model's noise turned off and a time
-step of {SWEEP_STEP * 1e6:g} us. Each code was held for {SWEEP_HOLD:g} s and measured after
-{SWEEP_SKIP * 1e3:g} ms. A code is met when its 1 kHz gain is within 0.7 dB of 40 dB plus
-20log10(code) and its response at 20 Hz and 20 kHz is within 3 dB of its 1 kHz
-gain. {failures} At code 0 the output deviation from vmid was {mute}.
+{swept}
 
-The table gives the gain at 1 kHz, its error, and the response at the other
-tones relative to 1 kHz (all in dB).
+{swept_table}
 
 {table(["Code", "1 kHz", "Error", *[f"{f:g} Hz" for f in SWEEP_SHOWN], "Status"], sweep_rows)}
 
 3. Long multi-tone record
 =========================
 
-Eight tones of {RECORD_AMPLITUDE * 1e6:g} uV each were applied to channel A at code {RECORD_CODE}, with
-the model's noise on (seed 1) and a time step of {RECORD_STEP * 1e6:.4g} us. The output
-was sampled at {RATE / 1e3:g} kS/s for {RECORD_LENGTH:g} s, so every tone falls on a bin. The
-table gives each tone's gain and its departure from the 1 kHz tone.
+{recorded}
 
 {table(["Tone (Hz)", "Gain (dB)", "Against 1 kHz"], tone_rows)}
 
-The noise between the tones, from {NOISE_BAND[0]:g} Hz to {NOISE_BAND[1] / 1e3:g} kHz and referred to the
-source by the 1 kHz gain, was {record['noise'] * 1e6:.3f} uVrms. The fitted density gives
-{record['unfolded'] * 1e6:.3f} uVrms over the same band, and {record['expected'] * 1e6:.3f} uVrms once the noise
-above {RATE / 2e3:g} kHz is folded into the band by the sampling. The channel has no filter
-below its 40 kHz corner, so the ADC folds that noise too.
+{noise}
 
 4. Output clipping
 ==================
 
-A {CLIP_AMPLITUDE * 1e3:g} mV tone at 1 kHz at code {CLIP_CODE} drives the output into both clipping
-levels. Over {CLIP_LENGTH:g} s sampled at {RATE / 1e3:g} kS/s the output spanned {clip['low']:.4f} V to
-{clip['high']:.4f} V against the fitted levels of {params['out_low']:.4f} V and {params['out_high']:.4f} V,
-with a THD of {clip['thd']:.1f} %.
+{clipped}
 """
 
 
 def main():
     parser = argparse.ArgumentParser(description="full-band sweeps and long records of the channel model")
     parser.add_argument("params", help="parameter file written by the model bench")
+    parser.add_argument("bench_log", help="the model bench's own output, for its code-8 figures")
     parser.add_argument("--corner", required=True)
     parser.add_argument("--commit", required=True)
     parser.add_argument("--work", default="build/model-sweeps")
@@ -258,6 +296,7 @@ def main():
     args = parser.parse_args()
     try:
         params = read_params(args.params)
+        bench = read_bench(args.bench_log)
         folder = Path(args.work).resolve()
         folder.mkdir(parents=True, exist_ok=True)
         binary = build(folder)
@@ -269,7 +308,7 @@ def main():
     except (RecordError, OSError) as error:
         print(f"sweeps.py: error: {error}", file=sys.stderr)
         return 1
-    Path(args.doc).write_text(document(args.corner, args.commit, params, sweep, record, clip))
+    Path(args.doc).write_text(document(args.corner, args.commit, params, bench, sweep, record, clip))
     print(f"sweeps.py: wrote {args.doc}")
     return 0
 

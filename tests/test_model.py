@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import bench  # noqa: E402
 import fit  # noqa: E402
+import sweeps  # noqa: E402
 from fit import RecordError  # noqa: E402
 
 
@@ -306,6 +307,43 @@ class MultiTone(unittest.TestCase):
     def test_band_above_nyquist_fails(self):
         with self.assertRaises(RecordError):
             fit.band_rms(np.sin(2 * math.pi * 1000 * self.time), self.rate, [1000.0], (20, 20000))
+
+
+# ---- sweep inputs and the folded noise ----------------------------------------------------
+
+class Sweeps(unittest.TestCase):
+    log = "pre_gain_db = 40.07\nchan8_db = 58.1019\nmodel8_db = 58.1054\ngain8_err_db = 0.0035\n" \
+          "chan8_db = 58.2\nmodel8_db = 58.1\ngain8_err_db = -0.1\n"
+
+    def test_bench_figures_in_order(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "command.log"
+            path.write_text(self.log)
+            found = sweeps.read_bench(path)
+        self.assertEqual(found["gain8_err_db"], [0.0035, -0.1])
+        self.assertEqual(found["chan8_db"], [58.1019, 58.2])
+
+    def test_bench_log_short_of_a_channel_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "command.log"
+            path.write_text(self.log.split("chan8_db = 58.2")[0])
+            with self.assertRaises(RecordError):
+                sweeps.read_bench(path)
+
+    def test_garbled_params_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "params.txt"
+            path.write_text("f_low 0.01\nf_high forty\n")
+            with self.assertRaises(RecordError):
+                sweeps.read_params(path)
+
+    def test_folded_white_noise(self):
+        params = {"noise_white": 30e-9, "noise_corner": 0.0, "f_high": 1e15, "f_vga": 1e15}
+        width = 16000 - 20
+        alone = sweeps.expected_noise(params, (20, 16000), 32000, 1 / 32000)
+        folded = sweeps.expected_noise(params, (20, 16000), 32000, 1 / 256000)
+        self.assertAlmostEqual(alone / (30e-9 * math.sqrt(width)), 1.0, delta=1e-3)
+        self.assertAlmostEqual(folded / (30e-9 * math.sqrt(8 * width)), 1.0, delta=1e-3)
 
 
 if __name__ == "__main__":
