@@ -169,7 +169,7 @@ def op_check(text, deck):
     values = [float(value) for value in re.findall(r"^op_dev_mv = (\S+)", text, re.MULTILINE)]
     if len(values) != 3:
         raise RecordError(f"{deck}: the operating point was not printed")
-    if max(abs(value) for value in values) > OP_LIMIT_MV:
+    if not all(math.isfinite(value) for value in values) or max(abs(value) for value in values) > OP_LIMIT_MV:
         raise RecordError(f"{deck}: the operating point sits {max(values, key=abs):.1f} mV from vmid")
     return values
 
@@ -188,7 +188,10 @@ def tagged(text, tag, count):
 
 def fit_blocks(folder, text):
     params = {}
-    params["vmid"] = float(re.search(r"^vmid_v = (\S+)", text, re.MULTILINE).group(1))
+    found = re.search(r"^vmid_v = (\S+)", text, re.MULTILINE)
+    if not found:
+        raise RecordError("blocks.sp did not print vmid_v")
+    params["vmid"] = float(found.group(1))
 
     pre = read_table(folder / "pre_ac.csv", scale="frequency", needed=("pre_gain",))
     gain_1k, f_low, f_high = fit.band_edges(pre["frequency"], pre["pre_gain"])
@@ -236,9 +239,7 @@ def model_gains(folder, params_path):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="fit the channel model from block runs and compare it at code 8")
-    parser.add_argument("--params", help="also copy the fitted parameter file here")
-    args = parser.parse_args()
+    argparse.ArgumentParser(description="fit the channel model from block runs and compare it at code 8").parse_args()
     try:
         for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
             if not os.environ.get(name):
@@ -254,14 +255,12 @@ def main():
         lines = [f"{name} {value:.9g}" for name, value in params.items()]
         params_path = folder / "model_params.txt"
         params_path.write_text("\n".join(lines) + "\n")
-        if args.params:
-            Path(args.params).write_text(params_path.read_text())
 
         text = spice(folder, "channel", "model channel: code 8 on transistors", CHANNEL)
         op_check(text, "channel.sp")
         transistors = dict(tagged(text, "chan8_gain", 2))
         model = model_gains(folder, params_path)
-    except (RecordError, OSError, AttributeError) as error:
+    except (RecordError, OSError, ValueError) as error:
         print(f"bench.py: error: {error}", file=sys.stderr)
         return 1
 

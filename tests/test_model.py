@@ -216,6 +216,8 @@ class Log(unittest.TestCase):
             bench.op_check(text.replace("-0.8", "-181"), "deck")
         with self.assertRaises(RecordError):
             bench.op_check("op_dev_mv = 0.3\n", "deck")
+        with self.assertRaises(RecordError):
+            bench.op_check(text.replace("0.001", "nan"), "deck")
 
 
 # ---- the model in Icarus -----------------------------------------------------------------
