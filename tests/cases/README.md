@@ -1,6 +1,6 @@
 # Test records
 
-The inputs of tests/test_measure.py, in the wrdata layout of the benches (a header of vector names, then one row a time step).
+The inputs of tests/test_measure.py and tests/test_model.py. Records are in the wrdata layout of the benches (a header of vector names, then one row a time step).
 
 | File | Contents |
 |---|---|
@@ -8,3 +8,4 @@ The inputs of tests/test_measure.py, in the wrdata layout of the benches (a head
 | garbled_record.csv | Written by hand: a record with a broken number and a nan, which every measurement must refuse |
 | ctrl_route.json | Written by hand: a detailed router's metrics with 3 violations left after its last pass, for tests/test_flow_report.py |
 | ctrl_slack.rpt | Written by hand: a slack report of flow/report.tcl with a negative hold slack at the slow corner, for tests/test_flow_report.py |
+| model_params_garbled.txt | Written by hand: a model parameter file with a misspelt name, which the model must refuse |
