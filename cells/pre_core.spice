@@ -73,10 +73,10 @@ XS2N  x    rn  inn  x    sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=
 XSX   vmid rp  x    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42       $ holds x, on after S2 is off
 
 * ---- reference switch ---------------------------------------------------------
-* Both bodies on vmid, the nfet in an isolated p-well on deep n-well, so no
-* junction on inp is biased. XSIN is sized as S2.
+* Body on vmid, the nfet in an isolated p-well on deep n-well, so no
+* junction on inp is biased. XSIN is sized as S2, so that the release leaves equal
+* charge on inp and inn.
 XSIN  vmid rn  inp  vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ as XS2N
-XSIP  vmid rp  inp  vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ kept, the offset spread grew without it
 
 .ends pre_network
 

@@ -654,7 +654,6 @@ SWITCHES = [
     ("XMQS",  "p", 0.42, 4.0,  "qs",       "vbp",      "vdd",  "vdd"),
     ("XMQB",  "p", 0.42, 4.0,  "vbp",      "vbp",      "vdd",  "vdd"),
     ("XS1P",  "p", 1.5,  0.5,  "out",      "rp",       "x",    "vdd"),
-    ("XSIP",  "p", 0.42, 0.5,  "vmid",     "rp",       "inp",  "vmid"),
     ("XS2N",  "n", 0.42, 0.5,  "x",        "rn",       "inn",  "x"),
     ("XSIN",  "n", 0.42, 0.5,  "vmid",     "rn",       "inp",  "vmid"),
 ]
