@@ -140,9 +140,9 @@ offset_spread missed by 16 mV (mean minus three sigma -166 mV over the 25 sample
 
 - ota_vga resized for 0.74 mV sigma (note 21), which made its share small and left the row missed.
 - chan_gain at gmin 1e-14, which lost the operating point at ss_cold and sf_cold at every code (commit d429251, option changed by hand).
-- S2 as an nfet alone. By hand on the four samples the preamplifier output moved from 7.40, -2.72, 4.46 and -6.79 mV to 0.39, 0.41, 1.42 and 0.56 mV. An nfet dummy in the pfet's place made it worse (8.52 to -12.22 mV), and so did removing the reference switch's pfet as well (down to -4.37 mV), so the reference switch keeps both halves.
+- S2 as an nfet alone. By hand on the four samples the preamplifier output moved from 7.40, -2.72, 4.46 and -6.79 mV to 0.39, 0.41, 1.42 and 0.56 mV, and an nfet dummy in the pfet's place made it worse (8.52 to -12.22 mV). On commit 7169797 (drawn and matched by LVS) chan_gain over the 25 samples at tt gave -126.6 mV and +59.8 mV, but the CI run on commit ef29a38 failed three rows that had been met: well_offset read -862 mV at ff_hot, because inp kept two leaking junctions to vmid and inn only one; tran_dc read -59 mV at ff_hot, because the release of S2N was no longer balanced on inp; and pre_pm lost its operating point at ss_cold.
 
-With S2 an nfet alone (commit 7169797, drawn and matched by LVS), chan_gain over the 25 samples at tt gives -126.6 mV and +59.8 mV (sigma 31.1 mV), and offset_all reads -21.1 mV at tt, -6.4 mV at ss_cold and -1.1 mV at ff_hot. The release of S2 is no longer charge-compensated on inn.
+The fix kept is both switches as nfets alone, S2 on inn and XSIN on inp, so that both inputs see the same junctions and the same release charge (commit 5b4472b). By hand the four samples read 2.04, 2.02, -0.12 and -4.37 mV. chan_gain over the 25 samples at tt gives -82.9 mV and +76.1 mV (sigma 26.5 mV), and offset_all reads +10.5 mV at tt. well_offset reads -4.7 mV at ff_hot, pre_pm 93.2 degrees at ss_cold, and tran_dc -4.4 mV at tt and -2.2 mV at ff_hot (single-bench runs on commit 5b4472b, extracted core).
 
 27. Open: sensor signal at the release of settle
 ================================================

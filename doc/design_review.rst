@@ -9,7 +9,7 @@ himpreamp design review
 1. Findings
 ===========
 
-The plan was read before any design work by reviewers who had no part in it. They worked concrete cases by hand from the specification, the plan, the locked limits and the kit's model files, and ran no simulation. A second reading of the plan added S1 and S2. Figures in this table come from run 4, the whole sign-off run of the README, on the schematic netlists, unless they say otherwise. The table below gives each failing case with its severity, the fix taken into the design, and the bench or row that covers it. A row that is not met yet is in signoff/pending with its best figure.
+The plan was read before any design work by reviewers who had no part in it. They worked concrete cases by hand from the specification, the plan, the locked limits and the kit's model files, and ran no simulation. A second reading of the plan added S1 and S2. Figures in this table come from the whole sign-off runs of the README, section 1, unless they say otherwise. The table below gives each failing case with its severity, the fix taken into the design, and the bench or row that covers it. A row that is not met yet is in signoff/pending with its best figure.
 
 .. list-table::
    :header-rows: 1
@@ -28,8 +28,8 @@ The plan was read before any design work by reviewers who had no part in it. The
    * - R2
      - A model fitted at code 1 and scaled by code read high by 21·Ron/(8R) because code 1 and code 8 both carried three bypass gates, and a slip in the middle segments could not move it.
      - Blocks model_agree at ss_cold
-     - No gate is in series with the feedback. Each leg's gate error is fixed by its own leg. The model's correction is to be fitted on codes 1 to 7, and the model-moving fault is a slip in the MSB leg.
-     - The model and its fault are not built yet (signoff/pending)
+     - No gate is in series with the feedback. Each leg's gate error is fixed by its own leg. The model's correction is fitted on codes 1 to 7, and the model-moving fault is a slip in the MSB leg.
+     - The model bench at every corner (locked row model_agree, run G), and the planted fault msb_leg_unit (one of the MSB leg's two units left out), which fails model_agree and chan_gain in run G
    * - R3
      - The node between the sensor's 100 pF and C1 touches only capacitors, so every operating point is singular. A global rshunt of 1e12 pulls the pseudo-resistor nodes and inp to about 0.16 V.
      - Blocks every preamplifier and channel row
@@ -63,8 +63,8 @@ The plan was read before any design work by reviewers who had no part in it. The
    * - R9
      - A code captured bit by bit can pass through 15 or 0 on a change from 7 to 8, and the control logic never acts in a transistor run.
      - Risks the main function once the logic exists
-     - The control logic is to capture g[3:0] and sel in one register on the sample clock and to run inside chan_tran.
-     - Not built yet (signoff/pending)
+     - rtl/ctrl.sv captures g[3:0] and sel in one register on the falling edge of the ADC clock, and chan_tran runs its gate netlist through d_cosim, clocked and reset, inside the transistor run.
+     - ctrl_bench drives bit skew from 20 ns before to 20 ns after the edge (locked rows logic_bench and logic_reset, run G); the planted fault ctrl_sel_late fails logic_bench; chan_tran with the logic at every corner (func, run G)
    * - R10
      - At code 0 the VGA runs at a feedback factor near 1 into 10 pF with less margin than at gain 1, and no bench looked there.
      - Risks ringing at mute
@@ -103,7 +103,7 @@ The plan was read before any design work by reviewers who had no part in it. The
    * - S1
      - The pseudo-resistor wells leak to the substrate, which the MOS model does not simulate. A preamplifier's reference and feedback paths drop alike, so its output returns near Vmid, but a VGA reference without a matching drop leaves the output low by (1 + code) times the drop, about 320 mV at code 15 for 20 mV.
      - Risks clipping at 1.62 V
-     - Fixed in the second cut (section 3, C4): vmid_f is filtered by one pair whose well sits on vmid, and the kit's n-well junctions are simulated in well_leak. The first cut's figures were 53 mV low at ss_cold and 66 mV low at ss_hot at code 15 (run 4, schematic).
+     - Fixed in the second cut (section 3, C4): vmid_f is filtered by one pair whose well sits on vmid, and the kit's n-well junctions are simulated in well_leak. The first cut's figures were 53 mV low at ss_cold and 66 mV low at ss_hot at code 15 (the first cut's whole sign-off run, schematic).
      - offset_all (met, -24.0 mV worst, README run A on the extracted core) and well_leak at ss_hot and ff_hot
    * - S2
      - The return follower ota_ret is a feedback amplifier with no phase-margin bench, and its load changes with code and channel. An underdamped follower shows in no 1 kHz row.
