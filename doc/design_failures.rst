@@ -118,10 +118,15 @@ With the long mirror load of the new ota_vga, an output device of 24/0.5 um left
 
 The drawn core leaves the feedback chain's inner nodes about 37 mV below vmid at the end of the supply ramp, because they have capacitance to the substrate and to in that the C2 segments do not hold, and the elements take seconds to pull them back. After release the preamplifier output drifts about 1.6 mV/ms, and the code-15 output misses powerup_settle by up to 526 mV (tt, 1.98 V, extracted core). Switches on the inner nodes (note 14), switches on the wells and a gmin of 1e-15 were tried and did not close it. The row stays in signoff/pending.
 
-23. Open: step rows at the resolution of the operating point
-============================================================
+23. Open: step rows
+===================
 
-chan_step compares the output 1 ms after a step with a separate operating point of the new state. The transient's own operating point and the separate one put the preamplifier output up to about 1 mV apart at reltol 1e-3, which code 15 multiplies by 15, and a tighter reltol loses the operating point at the cold corners. step_code and step_sel stay in signoff/pending with their best figures.
+chan_step compares the output 1 ms after a step (code 0 to 15, then channel A to B at code 15) with a separate operating point of the new state. At tt the step rows miss, and the attempts were:
+
+- reltol 1e-4 and then 3e-4 in place of 1e-3, which lost the operating point at the cold corners.
+- abstol 1e-15 in place of 1e-12 (commit 4d51a2d, option changed by hand), which left step_code at -11.1 mV and step_sel at -9.8 mV at tt, so the miss is not the solver's tolerance on the femtoampere currents of the pseudo-resistor nodes.
+
+The output is therefore still settling 1 ms after the step, on the time constants of the pseudo-resistor nodes, which are seconds at tt and below in simulation. The switch changes of note 26 moved step_code at tt between -1.7 mV and -11.1 mV without any change to the step itself. Both rows are met at ss_cold, ss_hot, ff_hot and sf_cold in run G and stay in signoff/pending.
 
 24. Voltage across the element at the output, on the drawn core
 ================================================================
