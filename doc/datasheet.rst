@@ -87,12 +87,12 @@ The figures of this section come from the runs below.
 =====  ============================================================================================================
 Run    What was run
 =====  ============================================================================================================
-CI     ``bash .ci/run`` on a clean clone of commit 635d0e9: every row at tt, ss_cold, ss_hot, ff_hot and sf_cold, and the 25-sample mismatch run at tt
-P      ``make plots`` on commit 637cb78: plot_gain, plot_noise and plot_spectrum at tt (section 5)
-D      ``signoff run signoff/pre_core.toml`` on the final core cells (README, section 1, run D)
+CI     ``bash .ci/run`` on a clean clone of commit 4d51a2d: every row at tt, ss_cold, ss_hot, ff_hot and sf_cold, the 25-sample mismatch run at tt, the planted faults and signoff/pre_core.toml
+P      ``make plots`` on commit 9dde425: plot_gain, plot_noise and plot_spectrum at tt (section 7)
+H      Single-bench runs of ``signoff sim`` named in the design failures, notes 23 to 26
 =====  ============================================================================================================
 
-signoff's values file labels every figure "schematic". In fact every channel bench simulates the extracted pre_core, probing its extracted net names (such as xnet_fb1), with the other blocks as hand-written schematics that carry estimated wire loads. The phase-margin benches pre_pm and settle_pm open the preamplifier's loop on its schematic. bias_start, switch_ron and vga_offset simulate schematics only. The Netlist column below says which applies. The channel benches run at gmin 1e-13 (section 8).
+signoff's values file labels every figure "schematic". In fact every channel bench simulates the extracted pre_core, probing its extracted net names (such as xnet_fb1), with the other blocks as hand-written schematics that carry estimated wire loads. The phase-margin benches pre_pm and settle_pm open the preamplifier's loop on its schematic. bias_start, switch_ron and vga_offset simulate schematics only. The Netlist column below says which applies. The channel benches run at gmin 1e-13 (section 10).
 
 In the tables, a limit marked (S) is the specification's, (St) is the specification's stretch row, and (P) is a row of the project's own. Worst is the figure nearest its limit over the five corners, and Typical is the figure at tt. Where a bench prints several values (two preamplifiers, fifteen codes), the range is given.
 
@@ -105,20 +105,20 @@ The preamplifier rows are taken from the sensor source to each preamplifier outp
 =============================================  ===================  ====================  ============  ==============  ===
 Parameter                                      Limit                Worst (corner)        Typical (tt)  Netlist         Run
 =============================================  ===================  ====================  ============  ==============  ===
-Mid-band gain at 1 kHz                         39.5 to 40.5 dB (S)  40.37 dB (ff_hot)     40.07 dB      extracted core  CI
-                                                                    39.72 dB (sf_cold)
+Mid-band gain at 1 kHz                         39.5 to 40.5 dB (S)  40.37 dB (ff_hot)     40.08 dB      extracted core  CI
+                                                                    39.73 dB (sf_cold)
 Low -3 dB corner                               20 Hz max (S)        0.256 Hz (ff_hot)     0.0085 Hz     extracted core  CI
-High -3 dB corner                              20 kHz min (S)       32.4 kHz (sf_cold)    40.2 kHz      extracted core  CI
+High -3 dB corner                              20 kHz min (S)       32.4 kHz (sf_cold)    40.1 kHz      extracted core  CI
 Input-referred noise, 20 Hz to 20 kHz, .noise  10 uVrms max (S)     5.60 uVrms (ff_hot)   5.23 uVrms    extracted core  CI
-Pseudo-resistor noise, estimate beside .noise  0.8 uVrms max (P)    0.337 uVrms (ff_hot)  0.064 uVrms   extracted core  CI
+Pseudo-resistor noise, estimate beside .noise  0.8 uVrms max (P)    0.335 uVrms (ff_hot)  0.064 uVrms   extracted core  CI
 Noise with the estimate in quadrature          10 uVrms max (P)     5.61 uVrms (ff_hot)   5.23 uVrms    extracted core  CI
-PSRR at 1 kHz, input-referred                  60 dB min (St)       62.8 dB (sf_cold)     68.9 dB       extracted core  CI
-OTA phase margin in its own loop               55 deg min (S)       93.8 deg (ss_cold)    94.6 deg      schematic       CI
-Settle-loop phase margin, switch closed        45 deg min (P)       51.7 deg (ff_hot)     57.6 deg      schematic       CI
-Peak across each feedback element at 1 Vpp     0.15 V max (P)       0.1507 V (ff_hot)     0.144 V       extracted core  CI
+PSRR at 1 kHz, input-referred                  60 dB min (St)       63.0 dB (sf_cold)     68.7 dB       extracted core  CI
+OTA phase margin in its own loop               55 deg min (S)       93.2 deg (ss_cold)    94.6 deg      schematic       CI
+Settle-loop phase margin, switch closed        45 deg min (P)       52.1 deg (ss_cold)    57.8 deg      schematic       CI
+Peak across each feedback element at 1 Vpp     0.15 V max (P)       0.1488 V (ff_hot)     0.143 V       extracted core  CI
 =============================================  ===================  ====================  ============  ==============  ===
 
-The low corner at tt and below is set by gmin in simulation (section 8). The peak across the feedback elements misses its row at ff_hot (section 10).
+The low corner at tt and below is set by gmin in simulation (section 10). The peak across the feedback elements is met since the C2 block sits one row lower in C1's array, with shorter exits (design failures, note 24).
 
 4.3 Channel
 -----------
@@ -128,20 +128,21 @@ The channel rows are taken from the sensor source to out, through the ADC load.
 ================================================  ================  ====================  ===================  ==============  ===
 Parameter                                         Limit             Worst (corner)        Typical (tt)         Netlist         Run
 ================================================  ================  ====================  ===================  ==============  ===
-Gain error, codes 1 to 15, each channel           +-0.7 dB (S)      +0.362 dB (ff_hot)    +0.027 to +0.066 dB  extracted core  CI
-Gain error, 25 mismatch samples at tt             +-0.7 dB (S)      +0.093 dB (sample 3)  +0.008 to +0.093 dB  extracted core  CI
+Gain error, codes 1 to 15, each channel           +-0.7 dB (S)      +0.363 dB (ff_hot)    +0.033 to +0.072 dB  extracted core  CI
+Gain error, 25 mismatch samples at tt             +-0.7 dB (S)      +0.097 dB (no. 14)    +0.014 to +0.097 dB  extracted core  CI
 THD, 1 kHz, 10 mVpp in, code 1                    0.5 % max (S)     0.022 % (ss_hot)      0.020 %              extracted core  CI
-THD, 1 kHz, 1 Vpp out, code 15                    0.5 % max (St)    0.013 % (sf_cold)     0.0077 %             extracted core  CI
-Tone at the ADC in a transient, each channel      +-0.7 dB (S)      +0.354 dB (ff_hot)    +0.049 to +0.055 dB  extracted core  CI
-Output DC in that transient, against vmid         +-50 mV (P)       -3.2 mV (tt)          -3.2 to +3.0 mV      extracted core  CI
-Code 0 below code 1 at 1 kHz                      60 dB min (P)     94.5 dB (ff_hot)      96.2 dB              extracted core  CI
+THD, 1 kHz, 1 Vpp out, code 15                    0.5 % max (St)    0.014 % (sf_cold)     0.0090 %             extracted core  CI
+Tone at the ADC in a transient, each channel      +-0.7 dB (S)      +0.355 dB (ff_hot)    +0.059 to +0.061 dB  extracted core  CI
+Output DC in that transient, against vmid         +-50 mV (P)       -6.1 mV (sf_cold)     -4.4 to -4.1 mV      extracted core  CI
+Code 0 below code 1 at 1 kHz                      60 dB min (P)     94.5 dB (ff_hot)      96.1 dB              extracted core  CI
 Separation between channels, 1 kHz, code 15       60 dB min (P)     94.1 dB (ff_hot)      95.7 dB              extracted core  CI
-Code-15 offset from vmid, channel A               +-50 mV (P)       -24.0 mV (ss_cold)    -18.7 mV             extracted core  CI
+Code-15 offset from vmid, channel A               +-50 mV (P)       +10.5 mV (tt)         +10.5 mV             extracted core  CI
 VGA OTA phase margin, codes 1 and 0               55 deg min (S)    70.4 deg (ff_hot)     72.5 to 75.7 deg     extracted core  CI
-Return follower phase margin, codes 0 and 15      55 deg min (P)    64.8 deg (ff_hot)     68.8 to 73.4 deg     extracted core  CI
+Return follower phase margin, codes 0 and 15      55 deg min (P)    64.8 deg (ff_hot)     68.8 to 73.3 deg     extracted core  CI
 Return follower loop gain at 1 Hz                 40 dB min (P)     60.0 dB (sf_cold)     63.2 to 68.2 dB      extracted core  CI
 Gate resistance at vmid, ladders and multiplexer  2500 Ohm max (P)  2014 Ohm (ss_cold)    361 to 540 Ohm       schematic       CI
 VGA OTA offset sigma, follower of vmid_f          1 mV max (P)      0.74 mV (25 samples)  -                    schematic       CI
+Code-15 offset, mean -3 and +3 sigma, 25 samples  +-150 mV (P)      -82.9 mV, +76.1 mV    -                    extracted core  CI
 ================================================  ================  ====================  ===================  ==============  ===
 
 4.4 Reference and start-up
@@ -156,9 +157,77 @@ Reference current after the ramps, against its op  +-10 % (S)    -0.071 % (tt, 1
 Reference output current, designed 2 uA            1 uA min (P)  1.60 uA (sf_cold, 1.62 V)  1.98 to 2.00 uA      schematic  CI
 =================================================  ============  =========================  ===================  =========  ===
 
-The start-up fault planted in bias_bm (the start-up on a wrong node) was caught by the reference row in run CI, at -100 %.
+The start-up fault planted in bias_bm (the start-up on a wrong node) was caught by the reference row in run CI.
 
-5. Typical performance curves
+5. Control logic
+================
+
+The control logic (rtl/ctrl.sv) sits between the implant's controller and the channel's control pins. It captures g[3:0] and sel together in one register on the falling edge of the ADC sample clock, where the ADC ends its track and holds its sample, so that no code is applied half-changed and each new code has a whole conversion to settle. After reset it mutes the channel, selects channel A and holds settle high for 32 clocks, then releases settle and applies the captured code. Synthesised on the kit's tt Liberty it takes 30 cells (13 flip-flops) and 459 um2.
+
+The ports of ctrl are listed below.
+
+=========  =========  ===========================================================================
+Port       Direction  Function
+=========  =========  ===========================================================================
+clk        input      ADC sample clock, 31.25 us, high (track) for 2 us; every register runs on its falling edge
+rst_n      input      Reset, asserted low asynchronously and released through a two-flop synchroniser
+g_in[3:0]  input      Requested gain code, sampled with sel_in at every falling edge of clk
+sel_in     input      Requested channel, low for channel A
+g[3:0]     output     Gain code to the channel, straight from flip-flops
+sel        output     Channel to the channel, from the same register as g
+settle     output     High from reset until the settle count ends, from a flip-flop
+=========  =========  ===========================================================================
+
+The timing after the release of rst_n is given below, in falling edges of clk.
+
+=====================================  ===========  =================
+Event                                  Edge         Time at 32 kS/s
+=====================================  ===========  =================
+Reset synchroniser released            2            62.5 us
+settle falls (32-clock count ends)     34           1.06 ms
+First captured code and channel out    35           1.09 ms
+Later codes                            each edge    every 31.25 us
+=====================================  ===========  =================
+
+The settle count covers the clamped nodes, which reach vmid within tens of microseconds (the slowest is vmid_f, 22 pF behind the divider's 150 kOhm). The preamplifier keeps 100 times the sensor's value at the instant settle is released as a DC offset, which decays only through the pseudo-resistors (seconds at 27 C and below). A live sensor of 10 mVpp at power-up can leave up to 0.5 V at the preamplifier output and clip the output at the higher codes until it decays, so the system should release settle while the sensor is quiet or hold a low code for the first seconds. chan_tran starts its tones after the release for that reason.
+
+The checks of the logic are listed below, from run CI.
+
+===============================================  ================  ================================================  ======================
+Check                                            Limit             Result                                            Netlist
+===============================================  ================  ================================================  ======================
+Testbench failures (ctrl_bench, 2243 checks)     0 (S)             0                                                 RTL and gate netlist
+Outputs unknown after reset                      0 (S)             0                                                 RTL and gate netlist
+Router violations (ctrl_flow)                    0 (S)             0                                                 routed, sky130hd
+Setup slack, slow and fast corners, 5 % derate   0 ns min (S)      30247.2 ns (slow), 30248.8 ns (fast)              routed, sky130hd
+Hold slack, slow and fast corners, 5 % derate    0 ns min (S)      0.820 ns (slow), 0.092 ns (fast)                  routed, sky130hd
+Planted fault (sel captured a clock late)        caught            caught by the testbench                           RTL
+===============================================  ================  ================================================  ======================
+
+ctrl_bench runs a self-checking testbench in Icarus Verilog around ctrl and the channel model. It changes g_in and sel_in from 20 ns before to 20 ns after the sampling edge, checks every clock period that the model's output follows the captured code on the captured channel, checks the mute and settle sequence after reset and after a reset asserted mid-period, and samples the outputs for unknown values every 250 ns. It runs once on the RTL and once on the gate netlist on the kit's functional cell models. ctrl_flow takes ctrl through the stock OpenROAD flow on sky130hd with the ss 100 C 1.60 V and ff -40 C 1.95 V Liberty, and times the routed design at each corner alone with a 5 % derate.
+
+In chan_tran the same gate netlist runs through ngspice's d_cosim in Icarus Verilog, clocked by the ADC clock, reset at the start, with its inputs through 1 kOhm and 10 ns edges and its outputs on the channel's control pins. On the kit's standard cells the same run took 15 min a corner against 1.5 min through d_cosim (design failures, note 28).
+
+6. Behavioural model
+====================
+
+model/himpreamp.sv is a real-number SystemVerilog model of the channel pair for Icarus Verilog. It is written as the channel's equations: the preamplifier's gain Cser/C2 with its loop error, its band edges as first-order poles, the VGA gain as the sum over the set bits of each leg's weight against Rf, with a correction for gate resistance and loop gain, the VGA's own pole, input-referred noise from a seeded source shaped to the white level and flicker corner of .noise, and clipping at the output levels that the transistors reach. The model bench fits every parameter from its own block runs at its corner (the preamplifier's gain, band and noise, the ladder and VGA at codes 1 to 7, the output's clipping levels), runs the model at code 8, and compares it with the transistor channel at code 8. Codes 1 to 7 use no MSB leg, so a slip in that leg moves the transistors and not the model.
+
+The table gives the model's agreement at code 8 in run CI, on the extracted core.
+
+=======  ===================  ===============================
+Corner   Transistors, code 8  Model less transistors, A and B
+=======  ===================  ===============================
+tt       58.107 dB            +0.0035 dB, +0.0084 dB
+ss_cold  57.752 dB            +0.0032 dB, +0.0079 dB
+ss_hot   57.788 dB            +0.0035 dB, +0.0086 dB
+ff_hot   58.406 dB            +0.0038 dB, +0.0090 dB
+sf_cold  57.742 dB            +0.0032 dB, +0.0080 dB
+=======  ===================  ===============================
+
+The planted fault msb_leg_unit (one of the MSB leg's two units left out) reads about -6 dB at code 8 and fails both model_agree and chan_gain in run CI. The model's sweeps over the full band at every code and on a 10 s multi-tone record at 32 kS/s, with their results, are in the model-sweep document (``make model-sweeps``, outside CI).
+
+7. Typical performance curves
 =============================
 
 The curves below were drawn by benches/plot_sheet.py from run P, at tt, on the extracted pre_core with the other blocks as schematics. ``make plots`` makes them again.
@@ -167,7 +236,7 @@ The curves below were drawn by benches/plot_sheet.py from run P, at tt, on the e
 
    Channel A gain from the sensor source at codes 1, 2, 4, 8 and 15 (plot_gain, .ac).
 
-At 1 kHz the gain reads 40.07 dB at code 1 and 63.55 dB at code 15, which is +0.066 dB and +0.027 dB against 40 dB plus 20log10(code), as chan_gain reads at tt. The upper -3 dB corner falls from about 40 kHz at code 1 to about 32 kHz at code 15, where the VGA's loop runs at a feedback factor of 1/16. The low corner at tt lies near 0.01 Hz because gmin sets it (section 8).
+At 1 kHz the gain reads 40.07 dB at code 1 and 63.55 dB at code 15, which is +0.072 dB and +0.033 dB against 40 dB plus 20log10(code), as chan_gain reads at tt. The upper -3 dB corner falls from about 40 kHz at code 1 to about 32 kHz at code 15, where the VGA's loop runs at a feedback factor of 1/16. The low corner at tt lies near 0.01 Hz because gmin sets it (section 10).
 
 .. figure:: preamp_noise.png
 
@@ -179,9 +248,9 @@ The density is 290 nV/sqrt(Hz) at 20 Hz, 56.5 nV/sqrt(Hz) at 1 kHz and 26.9 nV/s
 
    Output spectrum at code 15, 1 kHz and 1 Vpp, Hann window over ten periods (plot_spectrum).
 
-plot_spectrum is chan_thd15 run over ten periods, because the two periods that chan_thd15 keeps give 500 Hz bins in which the window's skirt of the fundamental lies above the second harmonic. The harmonics read -89.2 dBV (second) and -95.5 dBV (third) against -6.0 dBV at 1 kHz. thd.py reads 0.0077 % from the same record, as chan_thd15 reads at tt in run CI.
+plot_spectrum is chan_thd15 run over ten periods, because the two periods that chan_thd15 keeps give 500 Hz bins in which the window's skirt of the fundamental lies above the second harmonic. The harmonics read -87.7 dBV (second) and -95.1 dBV (third) against -6.0 dBV at 1 kHz. thd.py reads 0.0090 % from the same record, as chan_thd15 reads at tt in run CI.
 
-6. Power
+8. Power
 ========
 
 The channel draws 288 uW (160 uA) at tt, 1.8 V and 27 C, against the specification's 500 uW. chan_power takes it as the mean supply current of a transient with a tone, on the extracted core (run CI). The row holds at tt alone, so no other corner was run. The split below is the design budget of the architecture, not a measurement.
@@ -196,10 +265,10 @@ Mid-rail divider                              3 uA
 Total (budget)                                157 uA
 ============================================  =======
 
-7. Design choices
+9. Design choices
 =================
 
-7.1 Headroom at 1.62 V
+9.1 Headroom at 1.62 V
 ----------------------
 
 At ss, 0 C and 1.62 V a pfet input pair leaves its tail no headroom, and a pfet reaches gm/ID of 20 only below about 2 nA per square (the device characterisation, section 2), so a pfet pair at 11 uA would need a W/L of several thousand. ota_pre therefore has an nfet pair, two 320/5 um devices at 11 uA each with gm/ID near 23. Its pfet mirror load must drop under 1.1 V of source-gate voltage at ss_cold, which set its W/L at 10 (40/4 um, six in parallel).
@@ -209,112 +278,109 @@ The channel swings 1 Vpp around vmid at both OTA outputs, from 0.31 V to 1.31 V 
 =========================================  ==============  =================  =================
 Row                                        Limit           ss_cold            sf_cold
 =========================================  ==============  =================  =================
-Preamplifier gain at 1 kHz                 39.5 dB min     39.76 dB           39.72 dB
+Preamplifier gain at 1 kHz                 39.5 dB min     39.77 dB           39.73 dB
 Preamplifier high corner                   20 kHz min      33.6 kHz           32.4 kHz
-Preamplifier OTA phase margin              55 deg min      93.8 deg           94.5 deg
-Settle-loop phase margin                   45 deg min      52.2 deg           59.6 deg
-THD at 1 Vpp out, code 15                  0.5 % max       0.0076 %           0.013 %
+Preamplifier OTA phase margin              55 deg min      93.2 deg           94.1 deg
+Settle-loop phase margin                   45 deg min      52.1 deg           59.6 deg
+THD at 1 Vpp out, code 15                  0.5 % max       0.0092 %           0.014 %
 Gate resistance at vmid                    2500 Ohm max    2014 Ohm           986 Ohm
-Code-15 offset from vmid                   50 mV max       -24.0 mV           -8.8 mV
+Code-15 offset from vmid                   50 mV max       +3.7 mV            -2.7 mV
 Reference output current at 1.62 V         1 uA min        1.65 uA            1.60 uA
 =========================================  ==============  =================  =================
 
 At fs, 0 C and 1.62 V the gate resistance reads 2350 Ohm, 94 % of its row (make crossings on commit 2201622).
 
-7.2 SKY130 flicker noise
+9.2 SKY130 flicker noise
 ------------------------
 
 SKY130's nfet has about 990 nV*um/sqrt(Hz) of flicker noise at 1 kHz, scaled to one square micron, at L = 5 um (the device characterisation, section 3). Each input device has 1600 um2 of gate (320/5 um in 16 fingers), which gives about 25 nV/sqrt(Hz) a device at 1 kHz and about 4 pF of input capacitance. That capacitance and C2 add to the series capacitance of the sensor and C1 (19.9 pF), which raises the input-referred noise by their ratio, so the gate area is a trade between flicker noise and this penalty.
 
 In the first cut the pfet mirror load (10/1 um, six in parallel, 60 um2 a side) gave 64 % of the input-referred noise power at ff, 70 C and 1.62 V, and pre_noise read 8.2 uVrms there on the schematic (the design review, section 3, C1). The load is now 40/4 um, six in parallel, 960 um2 a side at the same W/L, and the second stage was re-ratioed to it. The pfet has about half the nfet's flicker per unit area, but its low gm/ID keeps it out of the input pair.
 
-The noise rows now read 5.23 uVrms at tt and 5.60 uVrms at ff_hot, the worst corner, on the extracted core (run CI), against the specification's 10 uVrms. The density of section 5 shows flicker noise above the white floor up to about 5 kHz.
+The noise rows now read 5.23 uVrms at tt and 5.60 uVrms at ff_hot, the worst corner, on the extracted core (run CI), against the specification's 10 uVrms. The density of section 7 shows flicker noise above the white floor up to about 5 kHz.
 
-7.3 Pseudo-resistor leakage when hot
+9.3 Pseudo-resistor leakage when hot
 ------------------------------------
 
 Each pseudo-resistor element is two 0.42/0.5 um pfets back to back, both n-wells on the shared middle node. Each element's well leaks to the substrate through the kit's n-well junction (sky130_fd_pr__model__parasitic__diode_ps2nw, 6 um2 with 10 um of edge). A well of 3 um2 leaks about 15 fA at 70 C and under 0.1 fA at 27 C, and the drawn wells are about twice that area. An element carries less current than its well leaks when hot, so three choices keep the DC of the channel at mid-rail:
 
 - The reference chain on inp copies the feedback chain, segments included, so the two chains drop alike and the preamplifier output stays at vmid.
 - vmid_f is filtered by one element whose well, and the settle switch's bodies, sit on vmid, so the junctions on vmid_f are at zero bias and nothing pulls vmid_f from vmid.
-- Each settle switch on a filtered node has its bodies on vmid (the nfet in an isolated p-well), or is a T-switch held at vmid.
+- Each settle switch on a filtered node has its bodies on vmid (the nfet in an isolated p-well), or is a T-switch held at vmid. The switches on inp and inn are nfets alone, so that both inputs see the same junctions and the same release charge. A pfet half on inn alone raised the DC gain of ota_pre's offset to about ten (design failures, note 26).
 
 Magic extracts no well diode, so the extracted core carries none. The well_leak bench hangs the kit's junction on each extracted well net, runs at gmin 1e-15 so that the junctions and not gmin set the leakage, and is held at the hot corners. The table gives its rows, and two rows that the elements' conductance sets when hot, in run CI.
 
 =======================================  ==============  ============  ============
 Row                                      Limit           ss_hot        ff_hot
 =======================================  ==============  ============  ============
-Code-15 output offset, channel A         +-150 mV (P)    -4.8 mV       -6.5 mV
-inp against vmid, each preamplifier      +-100 mV (P)    -10.8 mV      -10.8 mV
+Code-15 output offset, channel A         +-150 mV (P)    -2.7 mV       -4.7 mV
+inp against vmid, each preamplifier      +-100 mV (P)    -16.0 mV      -16.0 mV
 Preamplifier low -3 dB corner            20 Hz max       0.181 Hz      0.256 Hz
-Pseudo-resistor noise estimate           0.8 uVrms max   0.258 uVrms   0.337 uVrms
+Pseudo-resistor noise estimate           0.8 uVrms max   0.257 uVrms   0.335 uVrms
 =======================================  ==============  ============  ============
 
 The low corner and the pseudo-resistor noise are taken without the junctions, at gmin 1e-13. The elements' own conductance rises when hot, which moves the low corner up to 0.256 Hz at ff_hot, far inside its row. The elements are 0.5 um long because at 0.27 um the eight elements gave 1.19 uVrms of noise at ff_hot (design failures, note 17).
 
-8. Figures that rest on gmin
-============================
+10. Figures that rest on gmin
+=============================
 
 ngspice puts gmin across each junction, so a pseudo-resistor element in simulation has gmin's path in parallel with it. At gmin 1e-15 the operating point is lost at ss_cold and sf_cold, so the channel benches run at gmin 1e-13. Each element then has about 10 TOhm of gmin across it, which at 27 C and below conducts more than the device itself. The figures below rest on that path:
 
-- The preamplifier's low corner at tt, ss_cold and sf_cold (0.0085 Hz, 0.0056 Hz and 0.0056 Hz in run CI) is set by gmin. In silicon it lies lower. At ss_hot and ff_hot the elements conduct far more than gmin, so those corners (0.181 Hz and 0.256 Hz) are the device's, and they bound the row.
-- The DC of the pseudo-resistor nodes at the cold corners is held by gmin. Each channel bench prints both preamplifier outputs and vmid_f against vmid after its operating point, held within 20 mV by a row of its own. In run CI the worst is 7.6 mV (pre_pm at sf_cold), except vga_pm at sf_cold (section 10).
-- The leakage rows of section 7.3 run at gmin 1e-15 and at the hot corners only.
+- The preamplifier's low corner at tt, ss_cold and sf_cold (0.0085 Hz, 0.0057 Hz and 0.0056 Hz in run CI) is set by gmin. In silicon it lies lower. At ss_hot and ff_hot the elements conduct far more than gmin, so those corners (0.181 Hz and 0.256 Hz) are the device's, and they bound the row.
+- The DC of the pseudo-resistor nodes at the cold corners is held by gmin. Each channel bench prints both preamplifier outputs and vmid_f against vmid after its operating point, held within 20 mV by a row of its own. In run CI the worst is -9.5 mV (pre_pm at ss_cold).
+- The leakage rows of section 9.3 run at gmin 1e-15 and at the hot corners only.
 
 The loss of the operating point at gmin 1e-15 at ss_cold and sf_cold is listed in signoff/pending as settle_convergence.
 
-9. Untrimmed offset
-===================
+11. Untrimmed offset
+====================
 
 The output offset is untrimmed. At code 15 it is the preamplifier's DC output error times 15 and the VGA OTA's offset times 16. The table gives the code-15 offset of channel A from vmid at each corner in run CI, against the project's 50 mV row.
 
 =======  ========
 Corner   Offset
 =======  ========
-tt       -18.7 mV
-ss_cold  -24.0 mV
-ss_hot   -6.3 mV
-ff_hot   -5.5 mV
-sf_cold  -8.8 mV
+tt       +10.5 mV
+ss_cold  +3.7 mV
+ss_hot   -0.2 mV
+ff_hot   -0.6 mV
+sf_cold  -2.7 mV
 =======  ========
 
-Over the 25 mismatch samples at tt (run CI) the code-15 offset has a mean of -3.6 mV and a sigma of 54.1 mV, and the samples span -82.4 mV to +133.6 mV. The mean minus and plus three sigma is -166.0 mV and +158.8 mV, which misses the project's 150 mV row (offset_spread). The VGA OTA's own offset sigma is 0.74 mV (vga_offset, schematic), about 12 mV at the output, so most of the spread is the preamplifier's DC output, about 3.5 mV sigma multiplied by 15. A part at the three-sigma offset takes a 1 Vpp output at code 15 beyond the 0.31 V to 1.31 V range at 1.62 V, so the system should trim the offset or use a lower code at full input.
+Over the 25 mismatch samples at tt (run CI) the code-15 offset has a mean of -3.4 mV and a sigma of 26.5 mV, and the samples span -63.1 mV to +48.1 mV. The mean minus and plus three sigma is -82.9 mV and +76.1 mV, inside the project's 150 mV row (offset_spread). The VGA OTA's own offset sigma is 0.74 mV (vga_offset, schematic), about 12 mV at the output. The rest is the preamplifier's DC output, which follows ota_pre's own offset through the feedback chain at DC, and which the junctions of the settle switches on inn once multiplied by about ten (design failures, note 26). A part at the three-sigma offset keeps a 1 Vpp output at code 15 inside the 0.31 V to 1.31 V range at 1.62 V with about 0.4 V of margin at each rail.
 
-10. Rows not met
+12. Rows not met
 ================
 
 The rows below miss their limits in run CI, as signoff/pending lists them. Each gives its worst figure, and the corners where it is met.
 
-==============  ==============  ============================================  =========================================================================================================================================================================================================
+==============  ==============  ============================================  ========================================================================================================================================
 Row             Limit           Figure (run CI, extracted core)               Cause
-==============  ==============  ============================================  =========================================================================================================================================================================================================
-step_code       +-5 mV (P)      -7.98 mV (ss_cold), met at the other corners  The bench compares the output 1 ms after a step with a separate operating point, and the two operating points put the preamplifier output up to 1 mV apart at reltol 1e-3, which code 15 multiplies by 15
-step_sel        +-5 mV (P)      +17.3 mV (tt), -10.3 mV (ss_cold)             As step_code
-pr_swing        0.15 V max (P)  0.1507 V (ff_hot), met at the other corners   The exits of the feedback chain run on met5 over C1 and add about 30 fF each, so the element at the output takes the largest share
-powerup_settle  +-10 mV (P)     -498 mV (tt, 1.98 V), missed at every corner  The feedback chain's inner nodes end the supply ramp about 37 mV below vmid and take seconds to return, so the output drifts after settle is released
-offset_spread   +-150 mV (P)    -166.0 mV and +158.8 mV (25 samples, tt)      The preamplifier's DC output spreads with about 3.5 mV sigma (section 9)
-op_vga_pm       +-20 mV (P)     -181 mV (sf_cold), met at the other corners   vga_pm's own operating point at sf_cold converges only by ngspice's transient fallback, so its 74 deg margin there rests on an unsettled operating point
-==============  ==============  ============================================  =========================================================================================================================================================================================================
+==============  ==============  ============================================  ========================================================================================================================================
+step_code       +-5 mV (P)      -11.1 mV (tt), met at the other corners       1 ms after a code step from 0 to 15 the output is still settling on the time constants of the pseudo-resistor nodes, seconds at tt in simulation
+step_sel        +-5 mV (P)      -9.8 mV (tt), met at the other corners        As step_code, for a channel switch at code 15
+powerup_settle  +-10 mV (P)     -521 mV (tt, 1.98 V), missed at every corner  The feedback chain's inner nodes end the supply ramp below vmid and take seconds to return, so the output drifts after settle is released
+==============  ==============  ============================================  ========================================================================================================================================
 
-Two further items stand open. At the crossed corner fs_cold (fs, 0 C, 1.62 V, passives high) the operating point of channel A is lost at nine codes of chan_gain and in vga_pm (crossings). The operating point is lost at gmin 1e-15 at ss_cold and sf_cold (settle_convergence, section 8).
+Tighter reltol and abstol were tried on the step rows, and switches on the wells and on the inner nodes and gmin 1e-15 on powerup_settle (design failures, notes 14, 22 and 23). Two further items stand open. At the crossed corner fs_cold (fs, 0 C, 1.62 V, passives high) the operating point of channel A is lost at six codes of chan_gain (crossings, run on commit 1263209 before the last switch change). The operating point is lost at gmin 1e-15 at ss_cold and sf_cold (settle_convergence, section 10).
 
-11. Drawn core
+13. Drawn core
 ==============
 
-pre_core is drawn by layout/pre_core.py with klayout.db. Its bounding box is 538.55 um by 254.21 um, 136,905 um2 (core_area, runs CI and D). The input pair is a common-centroid array of the two devices' fingers with dummy fingers at both ends. C1, the C2 segments, the reference segments and the 20 pF decoupling on inp are arrays of equal MIM units of 0.2 pF with a ring of dummies, and the inn and out wires are kept apart, because every fF between them adds to C2. The other blocks are not drawn.
+pre_core is drawn by layout/pre_core.py with klayout.db. Its bounding box is 538.55 um by 254.21 um, 136,905 um2 (core_area, run CI). The input pair is a common-centroid array of the two devices' fingers with dummy fingers at both ends. C1, the C2 segments, the reference segments and the 20 pF decoupling on inp are arrays of equal MIM units of 0.2 pF with a ring of dummies, the C2 block inside C1's array, and the inn and out wires are kept apart, because every fF between them adds to C2. The other blocks are not drawn.
 
 .. figure:: pre_core_layout.png
 
    The drawn pre_core (``make snapshot``).
 
-The table gives the checks of the drawn core alone in run D.
+The table gives the checks of the drawn core alone in run CI (signoff/pre_core.toml, SIGNOFF PASS).
 
 ============================================  =================  =======================
 Check                                         Limit              Result
 ============================================  =================  =======================
 DRC, KLayout and Magic decks                  no error           met
 LVS against the schematic less well diodes    match              met
-Gain at 1 kHz, extracted core alone           39.5 to 40.5 dB    39.71 to 40.35 dB
-Output against vmid at its operating point    +-20 mV (P)        met
+Gain at 1 kHz, extracted core alone           39.5 to 40.5 dB    39.73 to 40.37 dB
+Output against vmid at its operating point    +-20 mV (P)        -1.4 to +0.6 mV
 Planted fault (a C2 segment unit), by LVS     caught             caught
 ============================================  =================  =======================
