@@ -6,7 +6,7 @@
 himpreamp design failures
 ========================
 
-Each note gives a failure met while the first cut was designed, its cause and its fix. Every figure comes from a single-bench run of ``signoff sim`` on the schematic netlists at the corner named, made while the block was designed, unless it names run 4 (the whole sign-off run of README section 1).
+Each note gives a failure met while the design was built, its cause and its fix. Every figure comes from a single-bench run of ``signoff sim`` at the corner named, made while the block was designed, on the schematic netlists for notes 1 to 18 and on the extracted core from note 19 on, unless it names a commit's CI run or run 4 (the first cut's whole sign-off run).
 
 1. Pseudo-resistor with its wells on the outer terminals
 ========================================================

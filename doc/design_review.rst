@@ -79,7 +79,7 @@ The plan was read before any design work by reviewers who had no part in it. The
      - .noise cannot see the pseudo-resistors' noise. At 70 C the reference path behind 2 pF of decoupling would add 2.4 to 2.9 uVrms at the source.
      - Risks pre_noise in silicon
      - At least 20 pF of decoupling on inp, and an estimate of the pseudo-resistor term beside .noise.
-     - pre_noise prints the estimate (pr_noise, at most 0.8 uVrms, 0.34 uVrms worst in README run A, extracted core)
+     - pre_noise prints the estimate (pr_noise, at most 0.8 uVrms, 0.335 uVrms worst in README run G, extracted core)
    * - R13
      - At 27 C and below gmin makes a simulated pseudo-resistor pair about 2 TOhm against about 80 TOhm in silicon, so the low corner follows gmin.
      - Minor, misleads the datasheet
@@ -104,7 +104,7 @@ The plan was read before any design work by reviewers who had no part in it. The
      - The pseudo-resistor wells leak to the substrate, which the MOS model does not simulate. A preamplifier's reference and feedback paths drop alike, so its output returns near Vmid, but a VGA reference without a matching drop leaves the output low by (1 + code) times the drop, about 320 mV at code 15 for 20 mV.
      - Risks clipping at 1.62 V
      - Fixed in the second cut (section 3, C4): vmid_f is filtered by one pair whose well sits on vmid, and the kit's n-well junctions are simulated in well_leak. The first cut's figures were 53 mV low at ss_cold and 66 mV low at ss_hot at code 15 (the first cut's whole sign-off run, schematic).
-     - offset_all (met, -24.0 mV worst, README run A on the extracted core) and well_leak at ss_hot and ff_hot
+     - offset_all (met, +10.5 mV worst, README run G on the extracted core) and well_leak at ss_hot and ff_hot
    * - S2
      - The return follower ota_ret is a feedback amplifier with no phase-margin bench, and its load changes with code and channel. An underdamped follower shows in no 1 kHz row.
      - Risks the specification's phase-margin row
@@ -119,7 +119,7 @@ The reviewers also worked the following cases and found that the plan held: the 
 3. Review of the first cut
 ===========================
 
-The first cut was run at the locked corners, at seven crossed corners, at gmin from 1e-13 to 1e-16 and with the kit's n-well junctions, and its repairs were read again. Its cases keep their labels (C1 to C10, S1 to S5), which are separate from those of section 1. Runs A to D are those of the README, section 1. The table below gives each case with its fix and the run that covers it.
+The first cut was run at the locked corners, at seven crossed corners, at gmin from 1e-13 to 1e-16 and with the kit's n-well junctions, and its repairs were read again. Its cases keep their labels (C1 to C10, S1 to S5), which are separate from those of section 1. Runs G and H are those of the README, section 1, and the figures of the first cut come from its own whole sign-off run. The table below gives each case with its fix and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -134,12 +134,12 @@ The first cut was run at the locked corners, at seven crossed corners, at gmin f
      - The mirror load of ota_pre gave 64% of the input-referred noise power at ff, 70 C, 1.62 V (8.2 uVrms).
      - Costs 40% of the noise margin
      - Mirror load 40/4, six in parallel, second stage re-ratioed (13 units).
-     - pre_noise at every corner: 5.60 uVrms at worst on the extracted core (run A)
+     - pre_noise at every corner: 5.60 uVrms at worst on the extracted core (run G)
    * - C2
      - Settle switches put junctions to vss and vdd on nodes that a pseudo-resistor holds, so vmid_f fell and code 15 made -66 mV.
      - Blocks offset_all, step_sel
-     - Static switches with both bodies on vmid (nfet in an isolated p-well on deep n-well), the output-to-inn switch a T-switch.
-     - offset_all met at every corner (-24.0 mV worst, run A); step_sel still missed (signoff/pending)
+     - Static switches with their bodies on vmid (nfet in an isolated p-well on deep n-well), the output-to-inn switch a T-switch. The switches on inp and inn are nfets alone (design failures, note 26).
+     - offset_all met at every corner (+10.5 mV worst, run G); step_sel still missed at tt (signoff/pending)
    * - C3
      - Settle closed only the chains' ends, so inner nodes charged for seconds after release.
      - Blocks powerup_settle
@@ -149,27 +149,27 @@ The first cut was run at the locked corners, at seven crossed corners, at gmin f
      - With the kit's n-well junctions, vmid_f fell 50 mV at ss_hot and the code-15 output reached the rail.
      - Blocks chan_gain at code 15 when hot
      - vmid_f is filtered by one pair whose well, and the settle switch's bodies, sit on vmid, so every junction on vmid_f is at zero bias.
-     - well_leak at ss_hot and ff_hot with the junctions on the extracted well nets (well_offset -6.5 mV, well_inp -10.8 mV, run A)
+     - well_leak at ss_hot and ff_hot with the junctions on the extracted well nets (well_offset -4.7 mV, well_inp -16.0 mV, run G)
    * - C5
      - Below gmin 1e-13 the cold operating point fails and ngspice silently falls back to a transient one.
      - A silent wrong operating point can pass or fail any row
      - Every channel bench prints both preamplifier outputs and vmid_f against vmid after its operating point, held at 20 mV by a row of each bench.
-     - op_* rows at every corner (5.2 mV worst, runs A and C); gmin 1e-15 still fails at ss_cold (signoff/pending, settle_convergence)
+     - op_* rows at every corner (-9.5 mV worst, pre_pm at ss_cold, run G); gmin 1e-15 still fails at ss_cold (signoff/pending, settle_convergence)
    * - C6
      - The code-15 offset sigma was about 73 mV, mostly ota_vga's own offset, and m= copies carried one unit's mismatch.
      - Clips a 1 Vpp output in many parts
-     - ota_vga pair 80/2 and load 16/4 (0.74 mV sigma); mult equal to m on every m= copy of a kit device.
-     - vga_offset met; offset_spread -166/+159 mV against 150 mV, missed (run B, signoff/pending)
+     - ota_vga pair 80/2 and load 16/4 (0.74 mV sigma); mult equal to m on every m= copy of a kit device. The settle switches on inp and inn became nfets alone, which cut the DC gain of ota_pre's offset (design failures, note 26).
+     - vga_offset met; offset_spread -82.9/+76.1 mV against 150 mV, met (run G)
    * - C7
      - ota_ret had 19 to 25 dB of loop gain into the ladders.
      - Minor
      - A two-stage Miller follower.
-     - ret_loop_gain at least 40 dB (60.0 dB worst, run A)
+     - ret_loop_gain at least 40 dB (60.0 dB worst, run G)
    * - C8
      - switch_ron read 2350 Ohm at fs_cold and pre_psrr 53.6 dB at sf_cold.
      - Minor
      - sf_cold is a corner of the sign-off. A reference segment on vmid later cost 23 dB of PSRR and was moved onto inp.
-     - switch_ron 2014 Ohm worst (run A), 2350 Ohm at fs_cold (make crossings); pre_psrr 62.8 dB worst (run A)
+     - switch_ron 2014 Ohm worst (run G), 2350 Ohm at fs_cold (make crossings); pre_psrr 63.0 dB worst (run G)
    * - C9
      - Supply dips restarted bias_bm at three corners.
      - Held
@@ -179,17 +179,17 @@ The first cut was run at the locked corners, at seven crossed corners, at gmin f
      - chan_tran started channel B's tone at 63 degrees, a step the preamplifier stored as an offset that tone_err_db did not see.
      - Hides DC errors
      - Every tone starts at zero phase; chan_tran prints the output DC over each channel's last periods.
-     - tran_dc within 50 mV (3.2 mV worst, run A)
+     - tran_dc within 50 mV (-6.1 mV worst, run G, with the logic inside chan_tran)
    * - S1
      - A settle switch from the output to inn with bodies on either side forward-biases on the swing.
      - Would block chan_thd
      - T-switch: out, S1 (bodies on the rails), x held at vmid, S2 (bodies on x).
-     - chan_thd 0.022 % and chan_thd15 0.013 % worst (run A)
+     - chan_thd 0.022 % and chan_thd15 0.014 % worst (run G)
    * - S2
      - The ps2nw junction is not in the combined library and would enter the drawn core's LVS source.
      - Would stop CI or LVS
      - cells/nwell_junction.spice wraps the kit's model; the LVS source is made without the junction subcircuit.
-     - pre_core.toml LVS match (run D); well_leak
+     - pre_core.toml LVS match (run G); well_leak
    * - S3
      - Real well leakage drops vmid_f below the preamplifier output.
      - Blocks code-15 swing when hot
@@ -199,7 +199,7 @@ The first cut was run at the locked corners, at seven crossed corners, at gmin f
      - The settle loop (ota_pre at unity gain through the switch into 24 pF) had 12 to 16 degrees.
      - Would block power-up
      - A 45 um nulling resistor and small switches; a new bench opens that loop.
-     - settle_pm at least 45 degrees (51.7 degrees worst, run A)
+     - settle_pm at least 45 degrees (52.1 degrees worst, run G)
    * - S5
      - Every added settle switch adds release charge.
      - Would block powerup_settle
