@@ -3,7 +3,7 @@ chan_tran: whole channel and its control logic in a transient, ADC sampled, chan
 * chan_tran.sp    channel tones read at the ADC hold instants
 * ------------------------------------------------------------------------------
 
-.include ../cells/himpreamp.spice
+.include channel.spice
 .option gmin=1e-13
 
 * Code 4 and 2 mVpp put 0.8 Vpp at the ADC. Reset is asserted at 1 ns and
@@ -14,16 +14,12 @@ chan_tran: whole channel and its control logic in a transient, ADC sampled, chan
 * ---- supply ------------------------------------------------------------------
 vdd vdd 0 {vdd}
 
-* ---- sensors, 1 kHz on A and 1.25 kHz on B: a source behind 100 pF --------------
+* ---- sensors, 1 kHz on A and 1.25 kHz on B --------------------------------------
 * The tones start at zero phase once the settle release ramp is over. A source
 * that is not at zero when settle opens leaves 100 times its value at the
 * preamplifier output, which decays only through the pseudo-resistors.
 vsa  src_a 0 dc 0 sin(0 1m 1k {ttone})
 vsb  src_b 0 dc 0 sin(0 1m 1.25k {ttone})
-csa  src_a in_a 100p
-rsa  src_a in_a 100G
-csb  src_b in_b 100p
-rsb  src_b in_b 100G
 
 * ---- ADC sample clock: track while high, hold from the falling edge ----------------
 * Each hold starts 1 us before a multiple of the sample period, so the record's
@@ -34,19 +30,19 @@ vclk clk 0 pulse(0 {vdd} 28.25u 10n 10n 2u 31.25u)
 * Reset falls at 1 ns rather than sitting low from the start, because the
 * co-simulated flip-flops clear on a falling reset and never see a level that
 * was there at time 0.
-vg0  g0d  0 0
-vg1  g1d  0 0
-vg2  g2d  0 {vdd}
-vg3  g3d  0 0
-vsel seld 0 pwl(0 0 {tswitch} 0 {tswitch+10n} {vdd})
-vrst rstd 0 pwl(0 {vdd} 1n {vdd} 11n 0 {treset} 0 {treset+10n} {vdd})
-rg0  g0d  g_in0  1k
-rg1  g1d  g_in1  1k
-rg2  g2d  g_in2  1k
-rg3  g3d  g_in3  1k
-rsel seld sel_in 1k
-rrst rstd rst_n  1k
-rclk clk  clk_in 1k
+vq0   q0d   0 0
+vq1   q1d   0 0
+vq2   q2d   0 {vdd}
+vq3   q3d   0 0
+vqsel qseld 0 pwl(0 0 {tswitch} 0 {tswitch+10n} {vdd})
+vrst  rstd  0 pwl(0 {vdd} 1n {vdd} 11n 0 {treset} 0 {treset+10n} {vdd})
+rq0   q0d   g_in0  1k
+rq1   q1d   g_in1  1k
+rq2   q2d   g_in2  1k
+rq3   q3d   g_in3  1k
+rqsel qseld sel_in 1k
+rrst  rstd  rst_n  1k
+rclk  clk   clk_in 1k
 
 * ---- control logic, synthesised on the kit's cells --------------------------------
 * The gate netlist runs in Icarus Verilog through d_cosim. On the cells' own
@@ -54,31 +50,19 @@ rclk clk  clk_in 1k
 * The input bridge has one threshold at half the supply, because a band between
 * two thresholds reads as unknown, and an unknown clock sets every flip-flop to
 * unknown. The output bridge drives the channel's control pins rail to rail
-* with 1 ns edges. Vectors run MSB first, as the ports do.
+* with 1 ns edges, and the channel's own 1 kOhm resistors lie between them and
+* the pins. Vectors run MSB first, as the ports do.
 .model logic_in  adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 .model ctrl_gates d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/ctrl_gates.vvp"]
 ain   [clk_in rst_n g_in3 g_in2 g_in1 g_in0 sel_in] [dclk drst dg3 dg2 dg1 dg0 dsel] logic_in
 actrl [dclk drst dg3 dg2 dg1 dg0 dsel] [qg3 qg2 qg1 qg0 qsel qsettle] ctrl_gates
-aout  [qg3 qg2 qg1 qg0 qsel qsettle] [g3 g2 g1 g0 sel settle] logic_out
-
-* ---- channel -------------------------------------------------------------------
-xdut in_a in_b out vmid sel g0 g1 g2 g3 settle vdd 0 himpreamp
+aout  [qg3 qg2 qg1 qg0 qsel qsettle] [g3d g2d g1d g0d seld setd] logic_out
 
 * ---- ADC: 10 pF behind a 1 kOhm switch, 2 us track at 32 kS/s ----------------
 sadc out held clk 0 adcswitch
 cadc held 0 10p
 .model adcswitch sw vt={vdd/2} vh=0.05 ron=1k roff=1e12
-
-* ---- starting guesses ------------------------------------------------------------
-* The pseudo-resistor nodes carry femtoamps, so Newton's first step from zero
-* fails there. Mid-rail guesses and the reference's on-state halve the op time.
-.nodeset v(xdut.xbias.vn)=0.52 v(xdut.xbias.vd)=0.51 v(xdut.xbias.vs)=0.07
-.nodeset v(xdut.xbias.vp)={vdd-1.14} v(xdut.xbias.vc)={vdd-0.6}
-.nodeset v(xdut.vmid_f)={vdd/2} v(xdut.pre_a)={vdd/2} v(xdut.pre_b)={vdd/2}
-.nodeset v(xdut.xpre_a.inp)={vdd/2} v(xdut.xpre_a.inn)={vdd/2}
-.nodeset v(xdut.xpre_b.inp)={vdd/2} v(xdut.xpre_b.inn)={vdd/2}
-.nodeset v(xdut.xmid.fmid)={vdd/2}
 
 .control
 save held src_a src_b sel g0 g1 g2 g3 settle vdd xdut.pre_a xdut.pre_b xdut.vmid_f vmid

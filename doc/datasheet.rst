@@ -204,7 +204,7 @@ Hold slack, slow and fast corners, 5 % derate    0 ns min (S)      0.820 ns (slo
 Planted fault (sel captured a clock late)        caught            caught by the testbench                           RTL
 ===============================================  ================  ================================================  ======================
 
-ctrl_bench runs a self-checking testbench in Icarus Verilog around ctrl and the channel model. It changes g_in and sel_in from 20 ns before to 20 ns after the sampling edge, checks every clock period that the model's output follows the captured code on the captured channel, checks the mute and settle sequence after reset and after a reset asserted mid-period, and samples the outputs for unknown values every 250 ns. It runs once on the RTL and once on the gate netlist on the kit's functional cell models. ctrl_flow takes ctrl through the stock OpenROAD flow on sky130hd with the ss 100 C 1.60 V and ff -40 C 1.95 V Liberty, and times the routed design at each corner alone with a 5 % derate.
+ctrl_bench runs a self-checking testbench in Icarus Verilog around ctrl and the channel model. It changes g_in and sel_in from 20 ns before to 20 ns after the sampling edge, checks every clock period that the model's output follows the captured code on the captured channel, checks the mute and settle sequence after reset and after a reset asserted mid-period, and samples the outputs for unknown values every 250 ns. It runs once on the RTL and once on the gate netlist on the kit's functional cell models. ctrl_flow takes ctrl through the stock OpenROAD flow on sky130hd with the ss 100 C 1.60 V and ff -40 C 1.95 V Liberty, and times the routed design with its extracted parasitics at both corners with a 5 % derate.
 
 In chan_tran the same gate netlist runs through ngspice's d_cosim in Icarus Verilog, clocked by the ADC clock, reset at the start, with its inputs through 1 kOhm and 10 ns edges and its outputs on the channel's control pins. On the kit's standard cells the same run took 15 min a corner against 1.5 min through d_cosim (design failures, note 28).
 

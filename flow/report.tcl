@@ -9,12 +9,12 @@ read_liberty -corner slow $::env(SLOW_LIB_FILES)
 read_liberty -corner fast $::env(FAST_LIB_FILES)
 read_db $results/6_final.odb
 read_sdc $::env(SDC_FILE)
-if { [file exists $results/6_final.spef] } {
-    read_spef $results/6_final.spef
-} else {
-    puts "report.tcl: no 6_final.spef, so wires are estimated"
-    estimate_parasitics -placement
+# The routed parasitics must be there; an estimate would time another design.
+if { ![file exists $results/6_final.spef] } {
+    puts stderr "report.tcl: no 6_final.spef in $results"
+    exit 1
 }
+read_spef $results/6_final.spef
 set_propagated_clock [all_clocks]
 
 # ---- worst slack at each corner --------------------------------------------------

@@ -23,13 +23,6 @@ TONE = 0.5e-3
 SETTLE = 1e-3
 STRETCH = 20e-3
 
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
-
 # ---- decks --------------------------------------------------------------------------
 
 TOP = """{title}
@@ -241,11 +234,10 @@ def model_gains(folder, params_path):
 def main():
     argparse.ArgumentParser(description="fit the channel model from block runs and compare it at code 8").parse_args()
     try:
-        for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SPICE_USERINIT_DIR"):
             if not os.environ.get(name):
                 raise RecordError(f"{name} is not set")
         folder = Path(os.environ["SIGNOFF_DIR"])
-        (folder / ".spiceinit").write_text(SPICEINIT)
         (folder / "levels.spice").write_text(levels_text())
 
         text = spice(folder, "blocks", "model blocks: preamplifier, ladder and VGA, clipping", BLOCKS)
