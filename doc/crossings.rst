@@ -139,4 +139,4 @@ Three later attempts were run on chan_gain at fs_cold alone, on commit 1263209 (
      - none; gain error -0.33 dB worst, code-15 offset -18.3 mV
      - no, because a larger gmin moves the simulated leakage further from the junctions it stands in for
 
-The case stays in signoff/pending (crossings).
+A rerun of ``make crossings`` on commit d629c06, with the settle switches on inp and inn as nfets alone, meets every row of chan_gain at fs_cold (gain error -0.324 dB worst, operating point within 0.92 mV, code-15 offset -15.1 mV). vga_pm still loses its operating point there (-104 mV to -263 mV off vmid after ngspice's transient fallback), so its margin is not measured. Every other row is met at every crossed corner in that run. The closest figure is pre_pm's operating point at ss_cold_plow, -19.6 mV against 20 mV. The case stays in signoff/pending (crossings).

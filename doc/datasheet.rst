@@ -362,7 +362,7 @@ step_sel        +-5 mV (P)      -9.8 mV (tt), met at the other corners        As
 powerup_settle  +-10 mV (P)     -521 mV (tt, 1.98 V), missed at every corner  The feedback chain's inner nodes end the supply ramp below vmid and take seconds to return, so the output drifts after settle is released
 ==============  ==============  ============================================  ========================================================================================================================================
 
-Tighter reltol and abstol were tried on the step rows, and switches on the wells and on the inner nodes and gmin 1e-15 on powerup_settle (design failures, notes 14, 22 and 23). Two further items stand open. At the crossed corner fs_cold (fs, 0 C, 1.62 V, passives high) the operating point of channel A is lost at six codes of chan_gain (crossings, run on commit 1263209 before the last switch change). The operating point is lost at gmin 1e-15 at ss_cold and sf_cold (settle_convergence, section 10).
+Tighter reltol and abstol were tried on the step rows, and switches on the wells and on the inner nodes and gmin 1e-15 on powerup_settle (design failures, notes 14, 22 and 23). Two further items stand open. At the crossed corner fs_cold (fs, 0 C, 1.62 V, passives high) the operating point of vga_pm is lost, so its margin is not measured there (crossings, make crossings on commit d629c06). chan_gain is met there. The operating point is lost at gmin 1e-15 at ss_cold and sf_cold (settle_convergence, section 10).
 
 13. Drawn core
 ==============

@@ -64,7 +64,7 @@ The table gives each row's worst figure in run G.
 | Drawn core alone, gain at 1 kHz (pre_core.toml) | 39.5 to 40.5 dB | 39.73 to 40.37 dB | sf_cold, ff_hot | met | extracted core |
 | Drawn core, bounding box (stretch) | no limit | 136,905 um2 | - | measured | layout |
 
-Every planted fault was caught in run G: a start-up injector on the wrong node (bias_startup), one unit left out of the MSB ladder leg (model_agree and chan_gain), sel captured a clock late in ctrl.sv (logic_bench), and a C2 segment drawn with five units (LVS of pre_core). The crossed corners (make crossings, doc/crossings.rst) meet every row but at fs_cold, where the operating point of channel A is lost at six codes of chan_gain.
+Every planted fault was caught in run G: a start-up injector on the wrong node (bias_startup), one unit left out of the MSB ladder leg (model_agree and chan_gain), sel captured a clock late in ctrl.sv (logic_bench), and a C2 segment drawn with five units (LVS of pre_core). The crossed corners (make crossings on commit d629c06, doc/crossings.rst) meet every row but vga_pm at fs_cold, whose operating point is lost, so its margin is not measured there.
 
 Rows not met, with their best figures, reasons and attempts, are listed in signoff/pending, which CI prints.
 
