@@ -87,7 +87,7 @@ The figures of this section come from the runs below.
 =====  ============================================================================================================
 Run    What was run
 =====  ============================================================================================================
-CI     ``bash .ci/run`` on a clean clone of commit 4d51a2d: every row at tt, ss_cold, ss_hot, ff_hot and sf_cold, the 25-sample mismatch run at tt, the planted faults and signoff/pre_core.toml
+CI     ``bash .ci/run`` on a clean clone of commit 1071c4f: every row at tt, ss_cold, ss_hot, ff_hot and sf_cold, the 25-sample mismatch run at tt, the planted faults and signoff/pre_core.toml
 P      ``make plots`` on commit 9dde425: plot_gain, plot_noise and plot_spectrum at tt (section 7)
 H      Single-bench runs of ``signoff sim`` named in the design failures, notes 23 to 26
 =====  ============================================================================================================
@@ -133,7 +133,7 @@ Gain error, 25 mismatch samples at tt             +-0.7 dB (S)      +0.097 dB (n
 THD, 1 kHz, 10 mVpp in, code 1                    0.5 % max (S)     0.022 % (ss_hot)      0.020 %              extracted core  CI
 THD, 1 kHz, 1 Vpp out, code 15                    0.5 % max (St)    0.014 % (sf_cold)     0.0090 %             extracted core  CI
 Tone at the ADC in a transient, each channel      +-0.7 dB (S)      +0.355 dB (ff_hot)    +0.059 to +0.061 dB  extracted core  CI
-Output DC in that transient, against vmid         +-50 mV (P)       -6.1 mV (sf_cold)     -4.4 to -4.1 mV      extracted core  CI
+Output DC in that transient, against vmid         +-50 mV (P)       -6.1 mV (sf_cold)     -4.4 to -4.2 mV      extracted core  CI
 Code 0 below code 1 at 1 kHz                      60 dB min (P)     94.5 dB (ff_hot)      96.1 dB              extracted core  CI
 Separation between channels, 1 kHz, code 15       60 dB min (P)     94.1 dB (ff_hot)      95.7 dB              extracted core  CI
 Code-15 offset from vmid, channel A               +-50 mV (P)       +10.5 mV (tt)         +10.5 mV             extracted core  CI

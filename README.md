@@ -20,7 +20,7 @@ The preamplifier core is drawn (layout/pre_core.py) and extracted by signoff, an
 
 | Run | What was run |
 |---|---|
-| G | `bash .ci/run` on a clean clone of commit 4d51a2d with an empty HOME: 101 tests passed, SIGNOFF OPEN for himpreamp (every failed row is on signoff/pending), SIGNOFF PASS for pre_core, exit 0, about 12 minutes on 8 cores. Every row at tt, ss_cold, ss_hot, ff_hot and sf_cold, the 25-sample mismatch run at tt, and the planted faults. The same command on a clean clone of commit 09a248e (documents only since 4d51a2d) gave the same verdicts and the same worst figure for every row, in about 14 minutes |
+| G | `bash .ci/run` on a clean clone of commit 1071c4f with an empty HOME: 101 tests passed, SIGNOFF OPEN for himpreamp (every failed row is on signoff/pending), SIGNOFF PASS for pre_core, exit 0, about 15 minutes on 8 cores. Every row at tt, ss_cold, ss_hot, ff_hot and sf_cold, the 25-sample mismatch run at tt, and the planted faults. The same command on commits 4d51a2d and 09a248e, before chan_tran took the channel's shared netlist, gave the same verdicts and the same worst figures but for chan_tran's operating point |
 | H | `signoff sim` single-bench runs named in doc/design_failures.rst (notes 23 to 26) and doc/crossings.rst |
 
 The table gives each row's worst figure in run G.
