@@ -26,7 +26,7 @@ vsb  src_b 0 dc 0 sin(0 1m 1.25k {ttone})
 * points, from time 0, land on hold instants.
 vclk clk 0 pulse(0 {vdd} 28.25u 10n 10n 2u 31.25u)
 
-* ---- logic inputs through 1 kOhm, 10 ns edges --------------------------------------
+* ---- logic inputs, 10 ns edges, and the logic --------------------------------------
 * Reset falls at 1 ns rather than sitting low from the start, because the
 * co-simulated flip-flops clear on a falling reset and never see a level that
 * was there at time 0.
@@ -36,28 +36,8 @@ vq2   q2d   0 {vdd}
 vq3   q3d   0 0
 vqsel qseld 0 pwl(0 0 {tswitch} 0 {tswitch+10n} {vdd})
 vrst  rstd  0 pwl(0 {vdd} 1n {vdd} 11n 0 {treset} 0 {treset+10n} {vdd})
-rq0   q0d   g_in0  1k
-rq1   q1d   g_in1  1k
-rq2   q2d   g_in2  1k
-rq3   q3d   g_in3  1k
-rqsel qseld sel_in 1k
-rrst  rstd  rst_n  1k
-rclk  clk   clk_in 1k
 
-* ---- control logic, synthesised on the kit's cells --------------------------------
-* The gate netlist runs in Icarus Verilog through d_cosim. On the cells' own
-* transistors chan_tran took 15 minutes a corner against 1 minute without them.
-* The input bridge has one threshold at half the supply, because a band between
-* two thresholds reads as unknown, and an unknown clock sets every flip-flop to
-* unknown. The output bridge drives the channel's control pins rail to rail
-* with 1 ns edges, and the channel's own 1 kOhm resistors lie between them and
-* the pins. Vectors run MSB first, as the ports do.
-.model logic_in  adc_bridge in_low={vdd/2} in_high={vdd/2}
-.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
-.model ctrl_gates d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/ctrl_gates.vvp"]
-ain   [clk_in rst_n g_in3 g_in2 g_in1 g_in0 sel_in] [dclk drst dg3 dg2 dg1 dg0 dsel] logic_in
-actrl [dclk drst dg3 dg2 dg1 dg0 dsel] [qg3 qg2 qg1 qg0 qsel qsettle] ctrl_gates
-aout  [qg3 qg2 qg1 qg0 qsel qsettle] [g3d g2d g1d g0d seld setd] logic_out
+.include logic.spice
 
 * ---- ADC: 10 pF behind a 1 kOhm switch, 2 us track at 32 kS/s ----------------
 sadc out held clk 0 adcswitch

@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import loop  # noqa: E402
 import thd  # noqa: E402
 import tone  # noqa: E402
+import tone_window  # noqa: E402
 import waves  # noqa: E402
 
 
@@ -185,6 +186,90 @@ class Tone(unittest.TestCase):
         self.assertNotEqual(done.returncode, 0)
         self.assertNotIn("tone_err_db", done.stdout)
 
+
+
+# ---- gain and THD over a window ------------------------------------------------
+
+class ToneWindow(unittest.TestCase):
+    start, stop = 151e-3, 153e-3
+
+    def record(self, gain=1.0, code=15, third=0.0, amplitude=0.3e-3):
+        # ngspice's own uneven time points, with the tone only in the last milliseconds
+        steps = np.random.default_rng(3).uniform(2e-6, 9e-6, 2000)
+        time = 148e-3 + np.concatenate([[0.0], np.cumsum(steps)])
+        time = time[time < 153.5e-3]
+        phase = 2 * math.pi * 1000 * (time - 151e-3)
+        source = np.where(time >= 151e-3, amplitude * np.sin(phase), 0.0)
+        swing = gain * 100 * code * source
+        out = 0.9 + swing + third * (np.abs(swing).max() or 1) * np.sin(3 * phase) * (time >= 151e-3)
+        return {"time": time, "out": out, "src_a": source}
+
+    def measure(self, table, code=15, start=None, stop=None):
+        time, columns = tone_window.resample(table, start or self.start, stop or self.stop, ("out", "src_a"))
+        error, frequency = tone_window.gain_error_db(time, columns["out"], columns["src_a"], code)
+        return error, frequency, thd.thd_pct(time, columns["out"])[0]
+
+    def test_exact_gain_reads_zero(self):
+        error, frequency, distortion = self.measure(self.record())
+        self.assertAlmostEqual(error, 0.0, delta=0.005)
+        self.assertAlmostEqual(frequency, 1000, delta=0.5)
+        self.assertLess(distortion, 0.01)
+
+    def test_gain_errors_in_both_directions(self):
+        self.assertAlmostEqual(self.measure(self.record(gain=2.0))[0], 6.0206, delta=0.01)
+        self.assertAlmostEqual(self.measure(self.record(gain=0.5))[0], -6.0206, delta=0.01)
+
+    def test_code_sets_the_expected_gain(self):
+        self.assertAlmostEqual(self.measure(self.record(code=1), code=1)[0], 0.0, delta=0.005)
+        self.assertAlmostEqual(self.measure(self.record(code=1), code=15)[0], -20 * math.log10(15), delta=0.01)
+
+    def test_known_third_harmonic(self):
+        self.assertAlmostEqual(self.measure(self.record(third=0.02))[2], 2.0, delta=0.05)
+
+    def test_window_outside_the_record_fails(self):
+        with self.assertRaises(waves.RecordError):
+            self.measure(self.record(), start=152e-3, stop=154e-3)
+
+    def test_swapped_window_fails(self):
+        with self.assertRaises(waves.RecordError):
+            self.measure(self.record(), start=self.stop, stop=self.start)
+
+    def test_window_before_the_tone_fails(self):
+        with self.assertRaises(waves.RecordError):
+            self.measure(self.record(), start=148.5e-3, stop=150.5e-3)
+
+    def test_code_zero_fails(self):
+        with self.assertRaises(waves.RecordError):
+            self.measure(self.record(), code=0)
+
+    def test_command_prints_figures(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "tone.csv"
+            write(path, self.record(gain=0.5, code=1, third=0.01))
+            done = run("tone_window.py", path, "--code", 1, "--start", self.start, "--stop", self.stop)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        found = figures(done.stdout)
+        self.assertAlmostEqual(found["gain_err_db"][0], -6.0206, delta=0.01)
+        self.assertAlmostEqual(found["thd_pct"][0], 1.0, delta=0.05)
+
+    def test_missing_file_fails(self):
+        done = run("tone_window.py", CASES / "no_such_record.csv", "--code", 1, "--start", 1e-3, "--stop", 2e-3)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertNotIn("gain_err_db", done.stdout)
+
+    def test_garbled_file_fails(self):
+        done = run("tone_window.py", CASES / "garbled_record.csv", "--code", 1, "--start", 1e-3, "--stop", 2e-3)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertNotIn("gain_err_db", done.stdout)
+
+    def test_missing_column_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "tone.csv"
+            table = self.record()
+            write(path, {"time": table["time"], "out": table["out"]})
+            done = run("tone_window.py", path, "--code", 15, "--start", self.start, "--stop", self.stop)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertNotIn("gain_err_db", done.stdout)
 
 
 # ---- loop gain and phase margin ----------------------------------------------
