@@ -22,6 +22,9 @@ rset setd  settle  1k
 xdut in_a in_b out vmid sel g0 g1 g2 g3 settle vdd 0 himpreamp
 
 * ---- starting guesses ------------------------------------------------------------
+* Newton gets 300 iterations before gmin stepping: with the input clamp's gate on
+* femtoamps, the 20 of the default lost power_up's operating point at tt and 1.98 V.
+.option itl1=300
 * The pseudo-resistor nodes carry femtoamps, so Newton's first step from zero
 * fails there. Mid-rail guesses and the reference's on-state halve the op time.
 .nodeset v(xdut.xbias.vn)=0.52 v(xdut.xbias.vd)=0.51 v(xdut.xbias.vs)=0.07

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# pr_noise.py    pseudo-resistor noise estimate, referred to the source
+# pr_noise.py    pseudo-resistor and input clamp noise estimate
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -18,9 +18,13 @@ BAND = (20.0, 20e3)
 SIGNAL = 1e3
 
 
+CLAMP = "clamp"
+
+
 def elements(names):
-    """Element names that have both a conductance and a transimpedance column."""
+    """Pseudo-resistor element names that have both a conductance and a transimpedance column."""
     found = sorted(name[2:] for name in names if name.startswith("g_") and f"z_{name[2:]}" in names)
+    found = [name for name in found if name != CLAMP]
     if not found:
         raise RecordError("the record holds no element (columns g_NAME and z_NAME)")
     return found
@@ -43,8 +47,9 @@ def band_power(frequency, density):
     return float(np.sum(0.5 * (weighted[1:] + weighted[:-1]) * np.diff(logs)))
 
 
-def estimate(table):
-    """(pseudo-resistor noise in uVrms at the source, .noise figure, quadrature sum)."""
+def estimate(table, clamp=False):
+    """(pseudo-resistor noise, input clamp noise, .noise figure, quadrature sum of the three),
+    in uVrms at the source. The clamp term is zero unless clamp is set, and then it must be there."""
     frequency = table["frequency"]
     if len(frequency) < 4 or np.any(np.diff(frequency) <= 0):
         raise RecordError("the sweep is not rising in frequency")
@@ -54,33 +59,45 @@ def estimate(table):
     gain = float(np.interp(math.log10(SIGNAL), np.log10(frequency), table["gain"]))
     if gain <= 0:
         raise RecordError("the signal gain at 1 kHz is not positive")
-    density = np.zeros_like(frequency)
-    for name in elements(table.keys()):
-        conductance = constant(table, f"g_{name}")
-        if conductance < 0:
-            raise RecordError(f"element {name} has a negative conductance")
-        density += 4 * BOLTZMANN * kelvin * conductance * table[f"z_{name}"] ** 2
-    estimate_uv = 1e6 * math.sqrt(band_power(frequency, density)) / gain
+
+    def referred_uv(names):
+        density = np.zeros_like(frequency)
+        for name in names:
+            conductance = constant(table, f"g_{name}")
+            if conductance < 0:
+                raise RecordError(f"element {name} has a negative conductance")
+            density += 4 * BOLTZMANN * kelvin * conductance * table[f"z_{name}"] ** 2
+        return 1e6 * math.sqrt(band_power(frequency, density)) / gain
+
+    estimate_uv = referred_uv(elements(table.keys()))
+    clamp_uv = 0.0
+    if clamp:
+        if f"g_{CLAMP}" not in table or f"z_{CLAMP}" not in table:
+            raise RecordError("the record holds no input clamp (columns g_clamp and z_clamp)")
+        clamp_uv = referred_uv([CLAMP])
     simulated_uv = constant(table, "vn_in_uvrms")
     if simulated_uv <= 0:
         raise RecordError("the .noise figure is not positive")
-    return estimate_uv, simulated_uv, math.hypot(estimate_uv, simulated_uv)
+    return estimate_uv, clamp_uv, simulated_uv, math.sqrt(estimate_uv ** 2 + clamp_uv ** 2 + simulated_uv ** 2)
 
 
 def main():
     parser = argparse.ArgumentParser(description="pseudo-resistor noise of each record, in the order given")
     parser.add_argument("records", nargs="+")
+    parser.add_argument("--clamp", action="store_true", help="each record must hold the input clamp's term")
     args = parser.parse_args()
     found = []
     try:
         for record in args.records:
             table = read_table(record, scale="frequency", needed=("temp_k", "gain", "vn_in_uvrms"))
-            found.append(estimate(table))
+            found.append(estimate(table, args.clamp))
     except RecordError as error:
         print(f"pr_noise.py: error: {error}", file=sys.stderr)
         return 1
-    for estimate_uv, _, total_uv in found:
+    for estimate_uv, clamp_uv, _, total_uv in found:
         print(f"pr_noise_uvrms = {estimate_uv:.6g}")
+        if args.clamp:
+            print(f"clamp_noise_uvrms = {clamp_uv:.6g}")
         print(f"vn_total_uvrms = {total_uv:.6g}")
     return 0
 

@@ -39,6 +39,8 @@ ipr_b_ref1 vmid                  xdut.xpre_b.xnet_ref1 dc 0 ac 0
 ipr_b_ref2 xdut.xpre_b.xnet_ref1 xdut.xpre_b.xnet_ref2 dc 0 ac 0
 ipr_b_ref3 xdut.xpre_b.xnet_ref2 xdut.xpre_b.xnet_ref3 dc 0 ac 0
 ipr_b_ref4 xdut.xpre_b.xnet_ref3 xdut.xpre_b.inp       dc 0 ac 0
+ipr_a_clamp 0                     in_a                  dc 0 ac 0
+ipr_b_clamp 0                     in_b                  dc 0 ac 0
 
 * rtemp only reports the simulation temperature
 rtemp tnode 0 1k
@@ -52,6 +54,9 @@ rtemp tnode 0 1k
 * driven across one element returns through that element alone. The element's
 * conductance is then the real part of the admittance across it at 1 uHz, where
 * its capacitor segment adds under 1e-17 S.
+*
+* The input clamp is estimated the same way from in to vss, less the sensor's
+* 100 GOhm, whose noise .noise already has.
 .control
 save all
 
@@ -162,6 +167,16 @@ let z = mag(v(xdut.pre_a))
 set plot_ref4 = $curplot
 alter ipr_a_ref4 acmag = 0
 
+* input clamp
+alter ipr_a_clamp acmag = 1
+ac lin 1 1e-6 1e-6
+let admittance = real(1 / v(in_a)) - 1e-11
+set g_clamp = $&admittance
+ac dec 20 20 20k
+let z = mag(v(xdut.pre_a))
+set plot_clamp = $curplot
+alter ipr_a_clamp acmag = 0
+
 * record for pr_noise.py
 setplot $signal
 let gain = mag(v(xdut.pre_a))
@@ -183,9 +198,11 @@ let g_ref3 = 0 * gain + $g_ref3
 let z_ref3 = {$plot_ref3}.z
 let g_ref4 = 0 * gain + $g_ref4
 let z_ref4 = {$plot_ref4}.z
+let g_clamp = 0 * gain + $g_clamp
+let z_clamp = {$plot_clamp}.z
 set wr_singlescale
 set wr_vecnames
-wrdata pr_a.csv gain temp_k vn_in_uvrms g_fb1 z_fb1 g_fb2 z_fb2 g_fb3 z_fb3 g_fb4 z_fb4 g_ref1 z_ref1 g_ref2 z_ref2 g_ref3 z_ref3 g_ref4 z_ref4
+wrdata pr_a.csv gain temp_k vn_in_uvrms g_fb1 z_fb1 g_fb2 z_fb2 g_fb3 z_fb3 g_fb4 z_fb4 g_ref1 z_ref1 g_ref2 z_ref2 g_ref3 z_ref3 g_ref4 z_ref4 g_clamp z_clamp
 
 * ---- preamplifier B ----------------------------------------------------------
 alter vsa acmag = 0
@@ -283,6 +300,16 @@ let z = mag(v(xdut.pre_b))
 set plot_ref4 = $curplot
 alter ipr_b_ref4 acmag = 0
 
+* input clamp
+alter ipr_b_clamp acmag = 1
+ac lin 1 1e-6 1e-6
+let admittance = real(1 / v(in_b)) - 1e-11
+set g_clamp = $&admittance
+ac dec 20 20 20k
+let z = mag(v(xdut.pre_b))
+set plot_clamp = $curplot
+alter ipr_b_clamp acmag = 0
+
 * record for pr_noise.py
 setplot $signal
 let gain = mag(v(xdut.pre_b))
@@ -304,9 +331,11 @@ let g_ref3 = 0 * gain + $g_ref3
 let z_ref3 = {$plot_ref3}.z
 let g_ref4 = 0 * gain + $g_ref4
 let z_ref4 = {$plot_ref4}.z
+let g_clamp = 0 * gain + $g_clamp
+let z_clamp = {$plot_clamp}.z
 set wr_singlescale
 set wr_vecnames
-wrdata pr_b.csv gain temp_k vn_in_uvrms g_fb1 z_fb1 g_fb2 z_fb2 g_fb3 z_fb3 g_fb4 z_fb4 g_ref1 z_ref1 g_ref2 z_ref2 g_ref3 z_ref3 g_ref4 z_ref4
+wrdata pr_b.csv gain temp_k vn_in_uvrms g_fb1 z_fb1 g_fb2 z_fb2 g_fb3 z_fb3 g_fb4 z_fb4 g_ref1 z_ref1 g_ref2 z_ref2 g_ref3 z_ref3 g_ref4 z_ref4 g_clamp z_clamp
 .endc
 
 .end

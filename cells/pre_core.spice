@@ -78,6 +78,18 @@ XSX   vmid rp  x    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0
 * charge on inp and inn.
 XSIN  vmid rn  inp  vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ as XS2N
 
+* ---- input clamp ----------------------------------------------------------------
+* settle holds in at vss, its DC after release, so that neither the supply ramp
+* nor a live sensor leaves charge on C1. XMCP holds cg at vdd until rp is most of
+* the way up, after the T-switch has opened. cg then discharges through the
+* replica XMCR alone, whose current falls as 1/t, so the clamp's conductance
+* falls as 1/t and in's DC follows the source's mean through the release.
+XMCP  cg   rp   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4    nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42               $ long, so little leaks into cg
+XME   ce   rp   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42               $ replica off during settle
+XMCR  cg   cg   ce   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4    nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42               $ replica, one clamp finger
+XCT   cg   vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=40 mult=40                                                   $ 8 pF, sets the pace with the ratio
+XMC   in   cg   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4    nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=10 mult=10  $ clamp, ten replica fingers
+
 .ends pre_network
 
 .subckt pre_core in out vmid settle ib vdd vss

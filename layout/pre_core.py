@@ -657,6 +657,15 @@ SWITCHES = [
     ("XS2N",  "n", 0.42, 0.5,  "x",        "rn",       "inn",  "x"),
     ("XSIN",  "n", 0.42, 0.5,  "vmid",     "rn",       "inp",  "vmid"),
 ]
+# input clamp: the replica and the ten fingers of the clamp are equal devices, so
+# their ratio holds whatever the narrow-channel effect
+CLAMP = [
+    ("XMCP",  "p", 0.42, 4.0,  "cg",       "rp",       "vdd",  "vdd"),
+    ("XME",   "n", 0.42, 0.15, "ce",       "rp",       "vss",  "vss"),
+    ("XMCR",  "n", 0.42, 4.0,  "cg",       "cg",       "ce",   "vss"),
+] + [(f"XMC{finger}", "n", 0.42, 4.0, "in", "cg", "vss", "vss") for finger in range(10)]
+CT_SHAPE    = (10, 4)           # clamp capacitor XCT, inner rows and columns
+
 # pseudo_res chains, the feedback one under the exits of its capacitor segments
 FEEDBACK_CHAIN  = (["inn", "fb3", "fb2", "fb1", "out"], {"fb1", "fb2", "fb3"})
 REFERENCE_CHAIN = (["vmid", "ref1", "ref2", "ref3", "inp"], {"ref1", "ref2", "ref3"})
@@ -676,7 +685,7 @@ C1_SHAPE    = (10, 14)
 C2_ROW      = 2                 # lowest inner row of the C2 block, low to keep its exits short
 
 # channel tracks from the bottom up; out and inn are kept at opposite ends
-TRACKS = ["out", "vdd", "z", "d2", "d1", "tail", "ib", "settle", "settle_b", "rs", "rt",
+TRACKS = ["out", "vdd", "in", "ce", "cg", "z", "d2", "d1", "tail", "ib", "settle", "settle_b", "rs", "rt",
           "qs", "qt", "vbp", "rn", "rp", "x", "vmid", "ref1", "ref2", "ref3", "fb1", "fb2", "fb3",
           "vss", "inp", "inn"]
 PORTS = ["out", "vmid", "settle", "ib", "vdd", "vss"]
@@ -768,6 +777,7 @@ def feedback_array(layout):
     links = [(row + 1, first_column + 1 + index) for row in range(first_row, first_row + C2_UNITS) for index in range(1, 4)]
     bottom_row = first_row + 1
     exits = [(nets["c2" + segment][0], bottom_row, first_column + 1 + index) for index, segment in enumerate(segments)]
+    exits.append(("in", 1, 1))
     canvas, width, height = cap_array(layout, "c1_c2", roles, nets, links=links, exits=exits, plates=[("inn", 1, 2)])
 
     # the in port, on met5 over a C1 unit of the top inner row
@@ -778,13 +788,21 @@ def feedback_array(layout):
     return canvas, width, height
 
 
+def clamp_array(layout):
+    """XCT, one block of units inside a ring of dummies."""
+    rows, columns = CT_SHAPE
+    roles = ringed(rows, columns, lambda row, column: "ct")
+    canvas, width, height = cap_array(layout, "ct", roles, {"ct": ("cg", "vss")}, exits=[("cg", 1, 1)])
+    return canvas, width, height
+
+
 def draw(path):
     layout = db.Layout()
     layout.dbu = 0.001
     top = Canvas(layout, "pre_core")
     placed = []
 
-    arrays = [decoupling_array(layout), feedback_array(layout), compensation_array(layout)]
+    arrays = [decoupling_array(layout), feedback_array(layout), compensation_array(layout), clamp_array(layout)]
     blocks = [
         input_pair(layout, PAIR_UNITS, PAIR_W, PAIR_L),
         nfet_islands(layout, NMOS, NMOS_L)[0],
@@ -792,6 +810,7 @@ def draw(path):
         switch_block(layout, "t_switch", [device for device in SWITCHES if device[0].startswith("XS")])[0],
         pseudo_block(layout, "pseudo_fb", *FEEDBACK_CHAIN, WELL_SWITCH)[0],
         switch_block(layout, "release_ramp", [device for device in SWITCHES if not device[0].startswith("XS")])[0],
+        switch_block(layout, "input_clamp", CLAMP)[0],
         pmos_block(layout, PMOS_MIRROR, PMOS_SECOND)[0],
         resistor_block(layout, "d2", "z", RZ_L),
     ]

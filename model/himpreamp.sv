@@ -15,18 +15,19 @@ module himpreamp_model #(
     parameter real c_sensor       = 100e-12,   // F, sensor capacitance in series with C1
     parameter real c1             = 24.8e-12,  // F, 124 units
     parameter real c2             = 0.2e-12,   // F
-    parameter real pre_loop_error = -15.2e-3,  // fraction of Cser/C2 lost to the loop, negative when gained
-    parameter real f_low          = 8.44e-3,   // Hz, high-pass corner
-    parameter real f_high         = 40.2e3,    // Hz, low-pass corner
+    parameter real pre_loop_error = -13.5e-3,  // fraction of Cser/C2 lost to the loop, negative when gained
+    parameter real f_low          = 0.211,     // Hz, high-pass corner
+    parameter real f_high         = 40.3e3,    // Hz, low-pass corner
+    parameter real release_k      = 1.04,      // in's time constant over the time since release
     parameter real pre_low        = 0.010,     // V, preamplifier output clip
-    parameter real pre_high       = 1.777,     // V
+    parameter real pre_high       = 1.776,     // V
 
     // ---- ladder and VGA ----------------------------------------------------------
     parameter real vga_scale      = 1.00012,   // Rf against 16 units of R
     parameter real gate_error     = 1.68e-4,   // gate resistance against 16 units of R
     parameter real vga_loop_error = 2.67e-4,   // inverse loop gain, per unit of noise gain
     parameter real f_vga          = 82.4e3,    // Hz, VGA pole
-    parameter real out_low        = -0.001,    // V, output clip
+    parameter real out_low        = -0.0014,   // V, output clip
     parameter real out_high       = 1.785,     // V
 
     // ---- noise, input-referred -----------------------------------------------------
@@ -38,7 +39,7 @@ module himpreamp_model #(
     input  real       src_b,    // sensor B source, V
     input  wire       sel,      // 0 selects channel A
     input  wire [3:0] g,        // gain code, 0 mutes
-    input  wire       settle,   // held high: preamplifier inputs clamped to vmid
+    input  wire       settle,   // held high: in clamped to vss, inn and inp to vmid
     output real       out       // ADC input, V
 );
 
@@ -52,7 +53,7 @@ module himpreamp_model #(
 
     // ---- working values, overridden by +model_params -----------------------------
     real step, mid;
-    real cs, cap1, cap2, pre_err, fl, fh, pre_lo, pre_hi;
+    real cs, cap1, cap2, pre_err, fl, fh, rk, pre_lo, pre_hi;
     real scale, gate_err, vga_err, fv, out_lo, out_hi;
     real white, corner;
     integer seed;
@@ -61,7 +62,7 @@ module himpreamp_model #(
         step = time_step;        mid = vmid;
         cs = c_sensor;           cap1 = c1;            cap2 = c2;
         pre_err = pre_loop_error;
-        fl = f_low;              fh = f_high;
+        fl = f_low;              fh = f_high;          rk = release_k;
         pre_lo = pre_low;        pre_hi = pre_high;
         scale = vga_scale;       gate_err = gate_error;  vga_err = vga_loop_error;
         fv = f_vga;              out_lo = out_low;       out_hi = out_high;
@@ -91,6 +92,7 @@ module himpreamp_model #(
             else if (name == "pre_loop_error") pre_err = value;
             else if (name == "f_low"         ) fl = value;
             else if (name == "f_high"        ) fh = value;
+            else if (name == "release_k"     ) rk = value;
             else if (name == "pre_low"       ) pre_lo = value;
             else if (name == "pre_high"      ) pre_hi = value;
             else if (name == "vga_scale"     ) scale = value;
@@ -139,6 +141,7 @@ module himpreamp_model #(
     real hp_in[2], hp_out[2], lp_in[2], lp_out[2], pre[2];
     real flicker[2][FLICKER_POLES];
     real vga_in, vga_out;
+    real released;              // s since settle fell
 
     // ---- coefficients, set once the parameters are known ----------------------------------
     real k_low, k_high, k_vga, gain_pre, sigma_white;
@@ -163,7 +166,8 @@ module himpreamp_model #(
 
     // ---- one time step ----------------------------------------------------------------
     task automatic advance();
-        real source, noise, x;
+        real source, noise, x, k_now;
+        released = settle ? 0.0 : released + step;
         for (int ch = 0; ch < 2; ch++) begin
             source = (ch == 0) ? src_a : src_b;
 
@@ -175,12 +179,17 @@ module himpreamp_model #(
             end
             x = source + noise;
 
-            // high-pass at f_low: C1 charges to the source while settle is held
+            // high-pass at f_low. settle holds in, so nothing reaches the preamplifier.
+            // After the release the input clamp's conductance falls as 1/t, which
+            // keeps the corner at 1/(2*pi*rk*t) until it reaches f_low.
             if (settle) begin
                 hp_in[ch]  = x;
                 hp_out[ch] = 0.0;
             end else begin
-                hp_out[ch] = ((x - hp_in[ch]) - (k_low - 1.0) * hp_out[ch]) / (1.0 + k_low);
+                k_now = k_low;
+                if (released * 2.0 * PI * rk * fl < 1.0)
+                    k_now = warp(1.0 / (2.0 * PI * rk * (released > 4.0 * step ? released : 4.0 * step)));
+                hp_out[ch] = ((x - hp_in[ch]) - (k_now - 1.0) * hp_out[ch]) / (1.0 + k_now);
                 hp_in[ch]  = x;
             end
 
@@ -221,6 +230,10 @@ module himpreamp_model #(
         end
         vga_in = 0.0;  vga_out = 0.0;
         out = mid;
+
+        // A run that starts with settle low starts from the operating point, as
+        // the transistor benches do.
+        released = 1.0e9;
 
         forever begin
             #(step * 1.0e9);

@@ -228,16 +228,16 @@ class Model(unittest.TestCase):
     params = {"noise_white": 0.0, "pre_loop_error": 0.01, "vga_scale": 1.002, "gate_error": 1e-3,
               "vga_loop_error": 5e-4, "f_low": 0.01, "f_high": 40e3, "f_vga": 80e3}
 
-    def run_model(self, folder, params_text, code=5, sel=0):
+    def run_model(self, folder, params_text, code=5, sel=0, tones="1000 0.2e-3\n", release=0.001, length=0.012):
         folder = Path(folder)
         (folder / "params.txt").write_text(params_text)
-        (folder / "tones.txt").write_text("1000 0.2e-3\n")
-        (folder / "schedule.txt").write_text(f"0 {sel} {code} 1\n0.001 {sel} {code} 0\n")
+        (folder / "tones.txt").write_text(tones)
+        (folder / "schedule.txt").write_text(f"0 {sel} {code} 1\n{release} {sel} {code} 0\n")
         build = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "m.vvp"), str(ROOT / "model/himpreamp.sv"),
                                 str(ROOT / "model/stimulus.sv")], capture_output=True, text=True)
         self.assertEqual(build.returncode, 0, build.stderr)
         return subprocess.run(["vvp", "-n", str(folder / "m.vvp"), "+model_params=params.txt", "+tones=tones.txt",
-                               "+schedule=schedule.txt", "+record=model.csv", "+length=0.012", "+sample=5e-6"],
+                               "+schedule=schedule.txt", "+record=model.csv", f"+length={length}", "+sample=5e-6"],
                               cwd=folder, capture_output=True, text=True)
 
     def expected(self, code):
@@ -257,6 +257,23 @@ class Model(unittest.TestCase):
                 table = fit.read_table(Path(folder) / "model.csv", needed=("out",))
             gain = fit.record_gain(table, "b" if sel else "a", code, 1e3, 2e-3)
             self.assertAlmostEqual(gain / self.expected(code), 1.0, delta=2e-4)
+
+    def release_offset(self, release_k):
+        # 2 mVpp at code 1, released at the tone's peak; the output's mean 50 ms later
+        text = "".join(f"{name} {value}\n" for name, value in self.params.items()) + f"release_k {release_k}\n"
+        with tempfile.TemporaryDirectory() as folder:
+            done = self.run_model(folder, text, code=1, tones="1000 1e-3\n", release=0.00125, length=0.052)
+            self.assertEqual(done.returncode, 0, done.stdout + done.stderr)
+            table = fit.read_table(Path(folder) / "model.csv", needed=("out",))
+        late = table["time"] >= 0.05
+        return float(np.mean(table["out"][late])) - 0.9
+
+    def test_release_follows_the_source_mean(self):
+        self.assertLess(abs(self.release_offset(1.04)), 0.001)
+
+    def test_slow_release_keeps_the_source_value(self):
+        # A clamp ten thousand times too weak freezes C1 at the peak: Cser/C2 (1 - 0.01) times -1 mV.
+        self.assertAlmostEqual(self.release_offset(1.04e4), -0.0984, delta=0.002)
 
     def test_unknown_parameter_fails(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -50,32 +50,54 @@ def expected_uv(resistance, capacitance, kelvin=300.0, gain=1.0):
 class Estimate(unittest.TestCase):
 
     def test_known_resistor_and_capacitor(self):
-        value, _, _ = pr_noise.estimate(record([("fb1", 1e12, 1e-12)]))
+        value, _, _, _ = pr_noise.estimate(record([("fb1", 1e12, 1e-12)]))
         answer = 1e6 * math.sqrt(4 * BOLTZMANN * 300 / (1e12 * (2 * math.pi * 1e-12) ** 2 * 20))
         self.assertAlmostEqual(value, answer, delta=0.01 * answer)
 
     def test_gain_refers_to_the_source(self):
-        value, _, _ = pr_noise.estimate(record([("fb1", 1e12, 1e-12)], gain=100))
+        value, _, _, _ = pr_noise.estimate(record([("fb1", 1e12, 1e-12)], gain=100))
         self.assertAlmostEqual(value, expected_uv(1e12, 1e-12, gain=100), delta=0.005 * value)
 
     def test_elements_add_in_power(self):
-        single, _, _ = pr_noise.estimate(record([("fb1", 1e12, 1e-12)]))
-        both, _, _ = pr_noise.estimate(record([("fb1", 1e12, 1e-12), ("ref1", 1e12, 1e-12)]))
+        single, _, _, _ = pr_noise.estimate(record([("fb1", 1e12, 1e-12)]))
+        both, _, _, _ = pr_noise.estimate(record([("fb1", 1e12, 1e-12), ("ref1", 1e12, 1e-12)]))
         self.assertAlmostEqual(both, math.sqrt(2) * single, delta=0.001 * both)
 
     def test_half_the_resistance_doubles_the_power(self):
-        high, _, _ = pr_noise.estimate(record([("fb1", 2e12, 1e-12)]))
-        low, _, _ = pr_noise.estimate(record([("fb1", 1e12, 1e-12)]))
+        high, _, _, _ = pr_noise.estimate(record([("fb1", 2e12, 1e-12)]))
+        low, _, _, _ = pr_noise.estimate(record([("fb1", 1e12, 1e-12)]))
         self.assertAlmostEqual(low / high, math.sqrt(2), delta=0.001)
 
     def test_temperature_counts(self):
-        cold, _, _ = pr_noise.estimate(record([("fb1", 1e12, 1e-12)], kelvin=273.15))
+        cold, _, _, _ = pr_noise.estimate(record([("fb1", 1e12, 1e-12)], kelvin=273.15))
         self.assertAlmostEqual(cold, expected_uv(1e12, 1e-12, kelvin=273.15), delta=0.005 * cold)
 
     def test_sum_with_the_simulated_noise(self):
-        value, simulated, total = pr_noise.estimate(record([("fb1", 1e12, 1e-12)], simulated=5.0))
+        value, clamp, simulated, total = pr_noise.estimate(record([("fb1", 1e12, 1e-12)], simulated=5.0))
         self.assertEqual(simulated, 5.0)
+        self.assertEqual(clamp, 0.0)
         self.assertAlmostEqual(total, math.hypot(value, 5.0), delta=1e-9)
+
+    def test_clamp_is_a_term_of_its_own(self):
+        columns = record([("fb1", 1e12, 1e-12), ("clamp", 4e12, 1e-12)], simulated=5.0)
+        value, clamp, _, total = pr_noise.estimate(columns, clamp=True)
+        self.assertAlmostEqual(value, expected_uv(1e12, 1e-12), delta=0.005 * value)
+        self.assertAlmostEqual(clamp, expected_uv(4e12, 1e-12), delta=0.005 * clamp)
+        self.assertAlmostEqual(total, math.sqrt(value ** 2 + clamp ** 2 + 25.0), delta=1e-9)
+
+    def test_clamp_and_element_in_both_orders(self):
+        first = pr_noise.estimate(record([("fb1", 1e12, 1e-12), ("clamp", 4e12, 1e-12)]), clamp=True)
+        second = pr_noise.estimate(record([("fb1", 4e12, 1e-12), ("clamp", 1e12, 1e-12)]), clamp=True)
+        self.assertAlmostEqual(first[0], second[1], delta=1e-6 * first[0])
+        self.assertAlmostEqual(first[1], second[0], delta=1e-6 * first[1])
+
+    def test_missing_clamp_fails_when_asked(self):
+        with self.assertRaises(RecordError):
+            pr_noise.estimate(record([("fb1", 1e12, 1e-12)]), clamp=True)
+
+    def test_clamp_alone_is_no_element(self):
+        with self.assertRaises(RecordError):
+            pr_noise.estimate(record([("clamp", 1e12, 1e-12)]), clamp=True)
 
     def test_record_without_elements_fails(self):
         columns = record([])
@@ -118,6 +140,26 @@ class Command(unittest.TestCase):
         self.assertAlmostEqual(estimates[1], expected_uv(4e12, 1e-12, gain=100), delta=0.005 * estimates[1])
         self.assertAlmostEqual(totals[0], math.hypot(estimates[0], 5.0), delta=1e-4)
         self.assertAlmostEqual(totals[1], math.hypot(estimates[1], 6.0), delta=1e-4)
+
+    def test_clamp_figure_printed_when_asked(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "pr_a.csv"
+            write(path, record([("fb1", 1e12, 1e-12), ("clamp", 2e12, 1e-12)], gain=100, simulated=5.0))
+            done = run("--clamp", path)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        lines = dict(line.split(" = ") for line in done.stdout.splitlines())
+        clamp = float(lines["clamp_noise_uvrms"])
+        self.assertAlmostEqual(clamp, expected_uv(2e12, 1e-12, gain=100), delta=0.005 * clamp)
+        self.assertAlmostEqual(float(lines["vn_total_uvrms"]),
+                               math.sqrt(float(lines["pr_noise_uvrms"]) ** 2 + clamp ** 2 + 25.0), delta=1e-4)
+
+    def test_missing_clamp_fails_the_command(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "pr_a.csv"
+            write(path, record([("fb1", 1e12, 1e-12)], gain=100))
+            done = run("--clamp", path)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertNotIn("vn_total_uvrms", done.stdout)
 
     def test_missing_file_fails(self):
         done = run(CASES / "no_such_record.csv")
