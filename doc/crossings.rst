@@ -9,7 +9,7 @@ himpreamp crossed corners
 1. Run
 ======
 
-``make crossings`` runs each block's shortest bench (pre_ac, pre_pm, vga_pm, ret_pm, switch_ron, bias_start and chan_gain) once at the six crossed corners of benches/crossings.toml, outside CI. The table below is its run on commit 2201622 with the guard rows of the next commit, on the extracted preamplifier core and the schematics of the other blocks. The corners are ss at 0 C and 1.98 V (ss_cold_hv), ss at 0 C and 1.62 V with passives low (ss_cold_plow), ff at 0 C and at 70 C with 1.62 V and passives low (ff_cold_lv, ff_hot_lv), ff at 70 C and 1.98 V with passives high (ff_hot_phigh), and fs at 0 C and 1.62 V with passives high (fs_cold). sf at 0 C and 1.62 V is a corner of the sign-off (sf_cold).
+``make crossings`` runs each block's shortest bench (pre_ac, pre_pm, vga_pm, ret_pm, switch_ron, bias_start and chan_gain) once at the six crossed corners of benches/crossings.toml, outside CI. The table below is its run on commit 9741346, with the input clamp, on the extracted preamplifier core and the schematics of the other blocks. The corners are ss at 0 C and 1.98 V (ss_cold_hv), ss at 0 C and 1.62 V with passives low (ss_cold_plow), ff at 0 C and at 70 C with 1.62 V and passives low (ff_cold_lv, ff_hot_lv), ff at 70 C and 1.98 V with passives high (ff_hot_phigh), and fs at 0 C and 1.62 V with passives high (fs_cold). sf at 0 C and 1.62 V is a corner of the sign-off (sf_cold).
 
 2. Results
 ==========
@@ -27,40 +27,40 @@ The table gives each row's worst figure over the six corners, as signoff sim pri
      - Status
    * - Preamplifier mid-band gain at 1 kHz, from the sensor source, each preamplifier
      - at least 39.5, at most 40.5
-     - 40.328
+     - 40.309
      - dB
      - ff_hot_lv
      - met
    * - Preamplifier low -3 dB corner, each preamplifier
      - at most 20
-     - 0.25471
+     - 0.92761
      - Hz
-     - ff_hot_lv
+     - ss_cold_hv
      - met
    * - Preamplifier high -3 dB corner, each preamplifier
      - at least 20000
-     - 32194
+     - 32211
      - Hz
      - ff_hot_phigh
      - met
    * - Channel gain error against 40 dB + 20log10(code), codes 1 to 15, each channel
      - at least -0.7, at most 0.7
-     - -87.976
+     - -86.535
      - dB
      - fs_cold
      - missed
    * - Preamplifier OTA phase margin in its own loop, each preamplifier
      - at least 55
-     - 93.143
+     - 92.618
      - deg
      - ss_cold_plow
      - met
    * - VGA OTA phase margin in its own loop at gain 1, with the ADC load
      - at least 55
-     - none
+     - 69.96
      - deg
-     - -
-     - not measured
+     - ss_cold_plow
+     - met
    * - Reference current after slow and fast supply ramps, against its on-state operating point
      - at least -10, at most 10
      - -0.059643
@@ -81,37 +81,61 @@ The table gives each row's worst figure over the six corners, as signoff sim pri
      - met
    * - Code 0 below code 1 at 1 kHz
      - at least 60
-     - 93.394
+     - 93.396
      - dB
      - ff_cold_lv
      - met
    * - Separation between channels at 1 kHz, code 15
      - at least 60
-     - 92.975
+     - 92.976
      - dB
      - ff_cold_lv
      - met
    * - Output offset from the mid-rail at code 15, channel A, every corner
      - at least -50, at most 50
-     - -25.693
+     - -809.6
      - mV
-     - ss_cold_hv
-     - met
+     - fs_cold
+     - missed
    * - Return follower phase margin in its own loop, codes 0 and 15
      - at least 55
-     - 65.783
+     - 65.79
      - deg
      - ff_hot_lv
      - met
    * - Preamplifier outputs and vmid_f against vmid at the operating point of pre_ac
      - at least -20, at most 20
-     - 2.2394
+     - 1.3881
      - mV
-     - ff_cold_lv
+     - fs_cold
+     - met
+   * - Preamplifier outputs and vmid_f against vmid at the operating point of chan_gain
+     - at least -20, at most 20
+     - 1.3881
+     - mV
+     - fs_cold
+     - met
+   * - Preamplifier outputs and vmid_f against vmid at the operating point of pre_pm
+     - at least -20, at most 20
+     - -20.616
+     - mV
+     - ss_cold_plow
+     - missed
+   * - Preamplifier outputs and vmid_f against vmid at the operating point of vga_pm
+     - at least -20, at most 20
+     - -393.67
+     - mV
+     - fs_cold
+     - missed
+   * - Preamplifier outputs and vmid_f against vmid at the operating point of ret_pm
+     - at least -20, at most 20
+     - 1.9615
+     - mV
+     - fs_cold
      - met
    * - Return follower loop gain at 1 Hz, codes 0 and 15, each channel
      - at least 40
-     - 61.053
+     - 61.054
      - dB
      - ss_cold_plow
      - met
@@ -139,4 +163,6 @@ Three later attempts were run on chan_gain at fs_cold alone, on commit 1263209 (
      - none; gain error -0.33 dB worst, code-15 offset -18.3 mV
      - no, because a larger gmin moves the simulated leakage further from the junctions it stands in for
 
-A rerun of ``make crossings`` on commit d629c06, with the settle switches on inp and inn as nfets alone, meets every row of chan_gain at fs_cold (gain error -0.324 dB worst, operating point within 0.92 mV, code-15 offset -15.1 mV). vga_pm still loses its operating point there (-104 mV to -263 mV off vmid after ngspice's transient fallback), so its margin is not measured. Every other row is met at every crossed corner in that run. The closest figure is pre_pm's operating point at ss_cold_plow, -19.6 mV against 20 mV. The case stays in signoff/pending (crossings).
+A rerun of ``make crossings`` on commit d629c06, with the settle switches on inp and inn as nfets alone, met every row of chan_gain at fs_cold (gain error -0.324 dB worst, operating point within 0.92 mV, code-15 offset -15.1 mV). vga_pm still lost its operating point there (-104 mV to -263 mV off vmid after ngspice's transient fallback), so its margin was not measured. The closest figure was pre_pm's operating point at ss_cold_plow, -19.6 mV against 20 mV.
+
+In the run of section 2, with the input clamp, channel A's operating point is lost again at six codes of chan_gain at fs_cold (codes 5, 8, 9, 10, 11 and 15 read -67.8 dB to -86.5 dB, and the code-15 offset -809.6 mV), while channel B holds at every code. vga_pm loses its operating point there as before (-393.7 mV), so the margin that it prints at fs_cold rests on a wrong operating point and is not a measurement. pre_pm's operating point at ss_cold_plow reads -20.6 mV, just outside its 20 mV guard. Two attempts on chan_gain at fs_cold, with its run deck edited by hand, lost the same codes: starting guesses of 0.15 V at both clamps' gates, and the same with guesses of 0 V at in_a, in_b and the replicas' enable nodes. The cases stay in signoff/pending (crossings).

@@ -2,9 +2,9 @@
 .. design_failures.rst    design failures met and their fixes
 .. ------------------------------------------------------------------------------
 
-========================
+=========================
 himpreamp design failures
-========================
+=========================
 
 Each note gives a failure met while the design was built, its cause and its fix. Every figure comes from a single-bench run of ``signoff sim`` at the corner named, made while the block was designed, on the schematic netlists for notes 1 to 18 and on the extracted core from note 19 on, unless it names a commit's CI run or run 4 (the first cut's whole sign-off run).
 
@@ -152,7 +152,7 @@ The fix kept is both switches as nfets alone, S2 on inn and XSIN on inp, so that
 27. Open: sensor signal at the release of settle
 ================================================
 
-With the sensor tones running through settle, chan_tran's output DC read +159 mV and +394 mV at tt after the logic released settle. C1 holds the source's value at the instant of release, so the preamplifier keeps 100 times that value as a DC offset, which decays only through the pseudo-resistors (seconds at tt and below). A live sensor of 10 mVpp at power-up can leave up to 0.5 V at the preamplifier output, which clips the output at the higher codes until it decays. chan_tran now starts its tones at zero phase at 1.25 ms, after the release ramp. The channel itself is not changed, and the datasheet states the limitation.
+With the sensor tones running through settle, chan_tran's output DC read +159 mV and +394 mV at tt after the logic released settle. C1 holds the source's value at the instant of release, so the preamplifier keeps 100 times that value as a DC offset, which decays only through the pseudo-resistors (seconds at tt and below). A live sensor of 10 mVpp at power-up can leave up to 0.5 V at the preamplifier output, which clips the output at the higher codes until it decays. chan_tran now starts its tones at zero phase at 1.25 ms, after the release ramp. The channel itself is not changed, and the datasheet states the limitation. The input clamp of note 30 mends the channel itself.
 
 28. Standard cells inside the transistor run
 ============================================
@@ -163,3 +163,18 @@ ctrl's gate netlist on the kit's cells inside chan_tran released settle after 17
 ====================
 
 The first noise deck saved only its DC nodes, and ngspice stopped with "no data saved for Noise analysis", so plot_noise saves every node before .noise as pre_noise does. chan_thd15 keeps two periods, so its spectrum has 500 Hz bins in which the window's skirt of the fundamental (-81 dBV at 2 kHz) lies above the second harmonic (-89 dBV). plot_spectrum runs the same circuit over ten periods, and the plot script removes the mean before the window, whose skirt would otherwise read about -75 dBV at 2 kHz.
+
+30. Input node left charged by settle
+=====================================
+
+While settle was high the T-switch held inn near vmid, and nothing held in, the node between the sensor's 100 pF and C1. The supply ramp lifted in by about 190 mV through C1, and in then drained through the sensor's own 100 GOhm with a time constant of about 12.5 s, which the loop integrated on C2. With the sensors quiet, preamplifier A read +186 mV 100 ms after release and +890 mV 1 s after, and the power-up rows read -85.6 dB at code 15 (150 ms) and -53.0 dB at code 1 (1 s). A 10 mVpp tone whose peak fell in the release left its instantaneous value on C1 as well, and release_thd read 63.0 % at code 1 150 ms later (single-bench runs at tt on commit a353c62, extracted core). The channel benches had not shown it, because they start from an operating point or read within milliseconds of the release.
+
+The fix holds in at vss, its DC after release, and lets it go slowly. Ten nfet fingers of 0.42/4 um (XMC) clamp in, with their junctions at zero bias. XMCP holds their gate at vdd until rp is most of the way up, after the T-switch has opened, and the gate's 8 pF then discharges through one finger of the same size (XMCR). A diode discharging a capacitor passes a current that falls as 1/t, so the clamp's conductance falls as 1/t and in's time constant stays about the time since release (1.04 times it at tt, schematic). in's DC then follows the source's mean through the release. The attempts before it were:
+
+- A 0.42/0.15 um clamp against a replica of two 0.42/8 um devices in series and 2 pF. in froze 3.7 mV off at the live release and the preamplifier sat 458 mV high, because the thresholds of the two lengths differ and the conductance ratio fell far below W/L. Equal devices mend it.
+- XCT of 4 pF: the preamplifier was still 18 mV off 16 ms after the live release, against -13 mV with 8 pF.
+- XMCP of 0.42/1 um: its leakage into the gate at ff_hot put the clamp's own corner at about 0.9 Hz and its noise near 1.3 uVrms. At 0.42/4 um the clamp's estimate reads 0.92 uVrms at ff_hot.
+
+All three were single-bench runs on the schematic. With the 8 pF clamp, in's mean settled 0.12 mV above vss under the 10 mVpp tone and the preamplifier's mean 13 mV below vmid, because a device in weak inversion conducts more when its drain goes below its source than above it, and in's mean moves until the clamp carries no net current. The offset grows with the square of the input. .noise does not see the clamp's conductance, so pre_noise estimates its noise beside .noise as it does each element's. With the default 20 Newton iterations the operating point of power_up at tt and 1.98 V fell back to a transient one once the clamp was in, so the channel benches give Newton 300.
+
+After the fix, the power-up rows read +0.011 dB (tt) to -0.361 dB (sf_cold) at code 15 and -0.300 dB to +0.343 dB at code 1, and release_live 0.020 % to 0.027 % and -0.303 dB to +0.340 dB (single-bench runs at the five corners on commit 4a846d9, extracted core). What remains after power-up is the inner-node drift of note 22: preamplifier A moves by up to +36.8 mV 150 ms after release and +74.7 mV 1 s after at ff_hot, so at code 15 a 0.9 Vpp output clips there 150 ms after release (THD 1.9 %, gain +0.17 dB).

@@ -205,3 +205,28 @@ The first cut was run at the locked corners, at seven crossed corners, at gmin f
      - Would block powerup_settle
      - Release ramps of about 150 us made inside the cell, complementary halves; the remaining error is a drift of the inner nodes, not the release.
      - power_up, still missed (signoff/pending)
+
+4. Faults found after the drawn core
+====================================
+
+These faults were found in whole-channel runs from power-up, with the sensor model's 100 GOhm, ctrl driving the control pins and the ADC load, which no bench of the earlier rows made. The fix of each is in the design failures, note 30.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Settle held inn, not in: the supply ramp lifted in 190 mV, and its drain through the sensor railed the preamplifier within a second.
+     - Gain fails after power-up
+     - settle clamps in to vss, released as 1/t
+     - powerup_gain15, powerup_gain1
+   * - P2
+     - C1 kept a live sensor's value at the release; 10 mVpp clipped code 1 (THD 63 % at tt).
+     - THD and gain fail after a release
+     - As P1; in's DC follows the source's mean
+     - release_thd, release_gain
