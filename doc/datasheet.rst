@@ -42,12 +42,12 @@ vmid       output     VDD/2, 150 kOhm source impedance            Driven by the 
 sel        input      CMOS, low selects channel A                 One minimum inverter in tgmux2
 g0 to g3   input      CMOS, code = g3 g2 g1 g0, code 0 mutes      Two NAND gates a pin, one in each ladder
 settle     input      CMOS, high closes the settle switches       The release-ramp inverters of both pre_core and the switch of midrail
-                      and the input clamps
+                                                                  and the input clamps
 vdd        supply     1.62 to 1.98 V                              160 uA at tt, 1.8 V and 27 C
 vss        ground     0 V                                         Substrate, and the nfet bodies outside the isolated p-wells
 =========  =========  ==========================================  ====================================================================
 
-Inside the IP, vmid also feeds both preamplifiers' reference chains and the settle switches, which draw no DC current. settle is held high after power-up while vdd and the reference settle (for 1 ms after the supply ramp in the power_up bench, 32 clocks of ctrl). While it is high, each pre_core clamps its in node to vss through ten 0.42/4 um nfet fingers, whose junctions sit at zero bias, so that neither the supply ramp nor the sensor's signal leaves charge on C1. On release, each pre_core opens its switches over about 130 us on internal ramps, so that the loop takes up their channel charge. The clamp's gate (8 pF) then discharges through one equal finger, whose current falls as 1/t, so the clamp's conductance falls as 1/t and in's time constant stays about the time since release (1.04 times it at tt). The low corner of the in node is therefore about 100 Hz 1.5 ms after release, 10 Hz at 15 ms and 1 Hz at 150 ms, and in's DC follows the sensor's mean through the release. Once the release has run its course, in's DC path is the sensor's own leakage and the clamp's residual conductance, 0.09 nS to 0.35 nS over the corners in run CI, which sets the preamplifier's low corner (section 10).
+Inside the IP, vmid also feeds both preamplifiers' reference chains and the settle switches, which draw no DC current. settle is held high after power-up while vdd and the reference settle (for 1 ms after the supply ramp in the power_up bench, 32 clocks of ctrl). While it is high, each pre_core clamps its in node to vss through ten 0.42/4 um nfet fingers, whose junctions sit at zero bias, so that neither the supply ramp nor the sensor's signal leaves charge on C1. On release, each pre_core opens its switches over about 130 us on internal ramps, so that the loop takes up their channel charge. The clamp's gate (8 pF) then discharges through one equal finger, whose current falls as 1/t, so the clamp's conductance falls as 1/t and in's time constant stays about the time since release (1.04 times it at tt on the schematic, design failures, note 30). The low corner of the in node is therefore about 100 Hz 1.5 ms after release, 10 Hz at 15 ms and 1 Hz at 150 ms, and in's DC follows the sensor's mean through the release. Once the release has run its course, in's DC path is the sensor's own leakage and the clamp's residual conductance, 0.09 nS to 0.35 nS over the corners in run CI, which sets the preamplifier's low corner (section 10).
 
 3. Operating conditions
 =======================
