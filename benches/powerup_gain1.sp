@@ -25,7 +25,7 @@ foreach at 10m 100m 300m 1
 end
 set wr_singlescale
 set wr_vecnames
-wrdata tone.csv out src_a
+wrdata tone.csv out src_a settle
 .endc
 
 .end

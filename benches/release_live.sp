@@ -25,7 +25,7 @@ foreach mean pre_10 pre_100 pre_150
 end
 set wr_singlescale
 set wr_vecnames
-wrdata tone.csv out src_a
+wrdata tone.csv out src_a settle
 .endc
 
 .end

@@ -16,6 +16,7 @@ from waves import RecordError, fit, read_table, tone_frequency  # noqa: E402
 
 PREAMPLIFIER_GAIN = 100.0
 STEP = 1e-6
+RELEASE_TOLERANCE = 1e-6
 
 
 def resample(table, start, stop, columns):
@@ -29,6 +30,23 @@ def resample(table, start, stop, columns):
         raise RecordError("the record's time runs backwards")
     grid = start + STEP * np.arange(int(round((stop - start) / STEP)) + 1)
     return grid, {name: np.interp(grid, time, table[name]) for name in columns}
+
+
+def release_time(table, expected):
+    """The first fall of settle through half its high level, which must lie within 1 us of expected:
+    the decks start their tones from the release that ctrl's timing gives."""
+    time, settle = table["time"], table["settle"]
+    half = 0.5 * float(np.max(settle))
+    if half <= 0:
+        raise RecordError("settle is never high")
+    falls = np.flatnonzero((settle[:-1] >= half) & (settle[1:] < half))
+    if len(falls) == 0:
+        raise RecordError("settle never falls")
+    k = falls[0]
+    found = time[k] + (half - settle[k]) * (time[k + 1] - time[k]) / (settle[k + 1] - settle[k])
+    if abs(found - expected) > RELEASE_TOLERANCE:
+        raise RecordError(f"settle falls at {found:.7g} s, not at {expected:.7g} s")
+    return float(found)
 
 
 def gain_error_db(time, out, source, code):
@@ -46,15 +64,17 @@ def gain_error_db(time, out, source, code):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="gain error and THD of 'out' against 'src_a' over a window")
+    parser = argparse.ArgumentParser(description="gain error and THD of 'out' against 'src_a' over a window after the release")
     parser.add_argument("record")
     parser.add_argument("--code", type=int, required=True)
-    parser.add_argument("--start", type=float, required=True, help="window start, s")
-    parser.add_argument("--stop", type=float, required=True, help="window end, s")
+    parser.add_argument("--release", type=float, required=True, help="time at which settle must fall, s")
+    parser.add_argument("--after", type=float, required=True, help="window start after the release, s")
+    parser.add_argument("--length", type=float, default=2e-3, help="window length, s")
     args = parser.parse_args()
     try:
-        table = read_table(args.record, needed=("time", "out", "src_a"))
-        time, columns = resample(table, args.start, args.stop, ("out", "src_a"))
+        table = read_table(args.record, needed=("time", "out", "src_a", "settle"))
+        start = release_time(table, args.release) + args.after
+        time, columns = resample(table, start, start + args.length, ("out", "src_a"))
         error, frequency = gain_error_db(time, columns["out"], columns["src_a"], args.code)
         distortion, _ = thd_pct(time, columns["out"])
     except RecordError as error:

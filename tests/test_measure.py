@@ -191,23 +191,31 @@ class Tone(unittest.TestCase):
 # ---- gain and THD over a window ------------------------------------------------
 
 class ToneWindow(unittest.TestCase):
-    start, stop = 151e-3, 153e-3
+    release = 1.0615e-3
+    start, stop = 151.0615e-3, 153.0615e-3
 
-    def record(self, gain=1.0, code=15, third=0.0, amplitude=0.3e-3):
-        # ngspice's own uneven time points, with the tone only in the last milliseconds
+    def record(self, gain=1.0, code=15, third=0.0, amplitude=0.3e-3, falls=1.0615e-3):
+        # The release on a 1 us grid, then ngspice's own uneven time points up to the tone
         steps = np.random.default_rng(3).uniform(2e-6, 9e-6, 2000)
-        time = 148e-3 + np.concatenate([[0.0], np.cumsum(steps)])
+        time = np.concatenate([np.arange(0, 2e-3, 1e-6), 148e-3 + np.concatenate([[0.0], np.cumsum(steps)])])
         time = time[time < 153.5e-3]
-        phase = 2 * math.pi * 1000 * (time - 151e-3)
-        source = np.where(time >= 151e-3, amplitude * np.sin(phase), 0.0)
+        phase = 2 * math.pi * 1000 * (time - self.start)
+        source = np.where(time >= self.start, amplitude * np.sin(phase), 0.0)
         swing = gain * 100 * code * source
-        out = 0.9 + swing + third * (np.abs(swing).max() or 1) * np.sin(3 * phase) * (time >= 151e-3)
-        return {"time": time, "out": out, "src_a": source}
+        out = 0.9 + swing + third * (np.abs(swing).max() or 1) * np.sin(3 * phase) * (time >= self.start)
+        settle = np.interp(time, [0, falls, falls + 10e-9, 1], [1.8, 1.8, 0.0, 0.0])
+        return {"time": time, "out": out, "src_a": source, "settle": settle}
 
     def measure(self, table, code=15, start=None, stop=None):
         time, columns = tone_window.resample(table, start or self.start, stop or self.stop, ("out", "src_a"))
         error, frequency = tone_window.gain_error_db(time, columns["out"], columns["src_a"], code)
         return error, frequency, thd.thd_pct(time, columns["out"])[0]
+
+    def command(self, table, *options):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "tone.csv"
+            write(path, table)
+            return run("tone_window.py", path, *options)
 
     def test_exact_gain_reads_zero(self):
         error, frequency, distortion = self.measure(self.record())
@@ -242,32 +250,48 @@ class ToneWindow(unittest.TestCase):
         with self.assertRaises(waves.RecordError):
             self.measure(self.record(), code=0)
 
+    def test_release_found_on_the_falling_edge(self):
+        found = tone_window.release_time(self.record(), self.release)
+        self.assertAlmostEqual(found, self.release + 5e-9, delta=1e-8)
+
+    def test_late_or_early_release_fails(self):
+        for falls in (self.release + 3e-6, self.release - 3e-6):
+            with self.assertRaises(waves.RecordError):
+                tone_window.release_time(self.record(falls=falls), self.release)
+
+    def test_rising_settle_is_no_release(self):
+        table = self.record()
+        table["settle"] = 1.8 - table["settle"]
+        with self.assertRaises(waves.RecordError):
+            tone_window.release_time(table, self.release)
+
     def test_command_prints_figures(self):
-        with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder) / "tone.csv"
-            write(path, self.record(gain=0.5, code=1, third=0.01))
-            done = run("tone_window.py", path, "--code", 1, "--start", self.start, "--stop", self.stop)
+        done = self.command(self.record(gain=0.5, code=1, third=0.01),
+                            "--code", 1, "--release", self.release, "--after", 150e-3)
         self.assertEqual(done.returncode, 0, done.stderr)
         found = figures(done.stdout)
         self.assertAlmostEqual(found["gain_err_db"][0], -6.0206, delta=0.01)
         self.assertAlmostEqual(found["thd_pct"][0], 1.0, delta=0.05)
 
+    def test_command_with_a_late_release_fails(self):
+        done = self.command(self.record(falls=1.2e-3), "--code", 15, "--release", self.release, "--after", 150e-3)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertNotIn("gain_err_db", done.stdout)
+
     def test_missing_file_fails(self):
-        done = run("tone_window.py", CASES / "no_such_record.csv", "--code", 1, "--start", 1e-3, "--stop", 2e-3)
+        done = run("tone_window.py", CASES / "no_such_record.csv", "--code", 1, "--release", 1e-3, "--after", 1e-3)
         self.assertNotEqual(done.returncode, 0)
         self.assertNotIn("gain_err_db", done.stdout)
 
     def test_garbled_file_fails(self):
-        done = run("tone_window.py", CASES / "garbled_record.csv", "--code", 1, "--start", 1e-3, "--stop", 2e-3)
+        done = run("tone_window.py", CASES / "garbled_record.csv", "--code", 1, "--release", 1e-3, "--after", 1e-3)
         self.assertNotEqual(done.returncode, 0)
         self.assertNotIn("gain_err_db", done.stdout)
 
-    def test_missing_column_fails(self):
-        with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder) / "tone.csv"
-            table = self.record()
-            write(path, {"time": table["time"], "out": table["out"]})
-            done = run("tone_window.py", path, "--code", 15, "--start", self.start, "--stop", self.stop)
+    def test_missing_settle_column_fails(self):
+        table = self.record()
+        del table["settle"]
+        done = self.command(table, "--code", 15, "--release", self.release, "--after", 150e-3)
         self.assertNotEqual(done.returncode, 0)
         self.assertNotIn("gain_err_db", done.stdout)
 
