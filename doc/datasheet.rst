@@ -88,7 +88,7 @@ The figures of this section come from the runs below.
 =====  ============================================================================================================
 Run    What was run
 =====  ============================================================================================================
-CI     ``bash .ci/run`` on a clean clone of commit 9741346 (run J of the README): every row at tt, ss_cold, ss_hot, ff_hot and sf_cold, the 25-sample mismatch run at tt, the planted faults and signoff/pre_core.toml
+CI     ``bash .ci/run`` on a clean clone of commit 5e2899f (run K of the README): every row at tt, ss_cold, ss_hot, ff_hot and sf_cold, the 25-sample mismatch run at tt, the planted faults and signoff/pre_core.toml
 P      ``make plots`` on commit 9741346: plot_gain, plot_noise and plot_spectrum at tt (section 7)
 H      Single-bench runs of ``signoff sim`` named in the design failures, notes 23 to 26 and 30
 =====  ============================================================================================================

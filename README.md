@@ -22,11 +22,12 @@ The preamplifier core is drawn (layout/pre_core.py) and extracted by signoff, an
 
 | Run | What was run |
 |---|---|
-| J | `bash .ci/run` on a clean clone of commit 9741346 with an empty HOME: 121 tests passed, SIGNOFF OPEN for himpreamp (every failed row is on signoff/pending), SIGNOFF PASS for pre_core, exit 0, about 18 minutes on 8 cores. Every row at tt, ss_cold, ss_hot, ff_hot and sf_cold, the 25-sample mismatch run at tt, and the planted faults |
-| I | The same command on commit 4a846d9, which carries the same circuits and benches: the same figures, but SIGNOFF FAIL, because step_sel was met and its pending row had not been removed (exit 2, 18 minutes) |
+| K | `bash .ci/run` on a clean clone of commit 5e2899f with an empty HOME: 125 tests passed, SIGNOFF OPEN for himpreamp (every failed row is on signoff/pending), SIGNOFF PASS for pre_core, exit 0, about 20 minutes on 8 cores. Every row at tt, ss_cold, ss_hot, ff_hot and sf_cold, the 25-sample mismatch run at tt, and the planted faults |
+| J | The same command on commit 9741346, before the power-up and release posts checked the release time: exit 0, the same figures to the digits printed here (121 tests) |
+| I | The same command on commit 4a846d9, which carries the same circuits: the same figures as run J, but SIGNOFF FAIL, because step_sel was met and its pending row had not been removed (exit 2, 18 minutes) |
 | H | `signoff sim` single-bench runs named in doc/design_failures.rst (notes 23 to 26 and 30) and `make crossings` (doc/crossings.rst) |
 
-The table gives each row's worst figure in run J.
+The table gives each row's worst figure in run K.
 
 | Row | Limit | Worst figure | Where | Status | Netlist |
 |---|---|---|---|---|---|
@@ -71,7 +72,7 @@ The table gives each row's worst figure in run J.
 
 The channel gain and THD rows from the operating point hold after power-up as well: the power-up and release rows above read the channel 150 ms and 1 s after ctrl releases settle, with the sensor quiet and with a 10 mVpp tone running through the release.
 
-Every planted fault was caught in run J: a start-up injector on the wrong node (bias_startup), one unit left out of the MSB ladder leg (model_agree and chan_gain), sel captured a clock late in ctrl.sv (logic_bench), and a C2 segment drawn with five units (LVS of pre_core). The crossed corners (make crossings on commit 9741346, doc/crossings.rst) meet every row but three: at fs_cold channel A's operating point is lost at six codes of chan_gain, and vga_pm's too, and at ss_cold_plow pre_pm's operating point reads -20.6 mV against its 20 mV guard.
+Every planted fault was caught in run K: a start-up injector on the wrong node (bias_startup), one unit left out of the MSB ladder leg (model_agree and chan_gain), sel captured a clock late in ctrl.sv (logic_bench), and a C2 segment drawn with five units (LVS of pre_core). The crossed corners (make crossings on commit 9741346, doc/crossings.rst) meet every row but three: at fs_cold channel A's operating point is lost at six codes of chan_gain, and vga_pm's too, and at ss_cold_plow pre_pm's operating point reads -20.6 mV against its 20 mV guard.
 
 Rows not met, with their best figures, reasons and attempts, are listed in signoff/pending, which CI prints.
 
