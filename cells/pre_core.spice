@@ -19,10 +19,10 @@ XC2a  out  fb1  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4 mult=4                 
 XC2b  fb1  fb2  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4 mult=4                                           $ 0.8 pF segment
 XC2c  fb2  fb3  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4 mult=4                                           $ 0.8 pF segment
 XC2d  fb3  inn  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4 mult=4                                           $ 0.8 pF segment
-xfb1  out  fb1  vdd  vss  pseudo_res
-xfb2  fb1  fb2  vdd  vss  pseudo_res
-xfb3  fb2  fb3  vdd  vss  pseudo_res
-xfb4  fb3  inn  vdd  vss  pseudo_res
+xfb1  out  fb1  rp  vdd  vss  pseudo_res
+xfb2  fb1  fb2  rp  vdd  vss  pseudo_res
+xfb3  fb2  fb3  rp  vdd  vss  pseudo_res
+xfb4  fb3  inn  rp  vdd  vss  pseudo_res
 
 * ---- reference path -----------------------------------------------------------
 * A copy of the feedback stack, segments included, so that leakage drops and
@@ -36,10 +36,10 @@ XCRa  inp  ref1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4 mult=4                 
 XCRb  ref1 ref2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4 mult=4                                           $ as XC2b
 XCRc  ref2 ref3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4 mult=4                                           $ as XC2c
 XCRd  ref3 inp  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4 mult=4                                           $ as XC2d
-xref1 vmid  ref1 vdd  vss  pseudo_res
-xref2 ref1  ref2 vdd  vss  pseudo_res
-xref3 ref2  ref3 vdd  vss  pseudo_res
-xref4 ref3  inp  vdd  vss  pseudo_res
+xref1 vmid  ref1  rp  vdd  vss  pseudo_res
+xref2 ref1  ref2  rp  vdd  vss  pseudo_res
+xref3 ref2  ref3  rp  vdd  vss  pseudo_res
+xref4 ref3  inp   rp  vdd  vss  pseudo_res
 XCD   inp   vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=100 mult=100                                      $ 20 pF, as seen at inn
 
 * ---- settle release ramp ------------------------------------------------------

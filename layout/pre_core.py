@@ -389,11 +389,11 @@ def pmos_block(layout, mirror, second):
     return canvas, right
 
 
-def element(canvas, x, y, a, b, mid, well_switch=False):
+def element(canvas, x, y, a, b, mid):
     """One pseudo_res element: two pfets of w=0.42 l=0.5 sharing the drain strip mid,
-    each gate on its outer strip, and an n tap on mid in the element's own well. With
-    well_switch, an nfet of w=0.42 l=0.5 below the well joins mid to the vmid bus, gated
-    from the rn bus (pseudo_res_set)."""
+    each gate on its outer strip, and an n tap on mid in the element's own well. Below
+    the tap, in the same well, the settle pfet of w=0.42 l=0.15 joins a and b, its
+    strips brought out to the element's on li and its gate padded downwards."""
     w, l = 0.42, 0.5
     centres, pads = mos(canvas, "p", x, y, w, l, [a, b], [a, mid, b], ["top", "top"])
     pad_a, pad_b = pads
@@ -410,7 +410,18 @@ def element(canvas, x, y, a, b, mid, well_switch=False):
     middle = (tap[1] + tap[3]) / 2
     canvas.rect("licon", centres[1] - 0.085, middle - 0.085, centres[1] + 0.085, middle + 0.085)
     canvas.rect("li", centres[1] - 0.085, middle - 0.165, centres[1] + 0.085, y + 0.1)
-    canvas.rect("nwell", x - WELL - 0.1, tap[1] - WELL - 0.1, x + 2 * STRIP + 2 * l + STRIP + WELL + 0.1, pad_a[3] + 0.2)
+
+    # settle pfet under the tap
+    hold_l = 0.15
+    low = tap[1] - 0.47 - w
+    left = centres[1] - (hold_l + 2 * STRIP) / 2
+    hold_centres, hold_pads = mos(canvas, "p", left, low, w, hold_l, ["hold_b"], [a, b], ["bottom"])
+    jog = low + w + 0.05
+    for outer, inner in ((centres[0], hold_centres[0]), (centres[2], hold_centres[1])):
+        canvas.rect("li", inner - 0.085, low + 0.1, inner + 0.085, jog + 0.17)
+        canvas.rect("li", min(outer, inner) - 0.085, jog, max(outer, inner) + 0.085, jog + 0.17)
+        canvas.rect("li", outer - 0.085, jog, outer + 0.085, y + 0.1)
+    canvas.rect("nwell", x - WELL - 0.1, low - WELL - 0.1, x + 2 * STRIP + 2 * l + STRIP + WELL + 0.1, pad_a[3] + 0.2)
 
     # met1 on each outer terminal, over the gate pads
     ends = []
@@ -418,31 +429,18 @@ def element(canvas, x, y, a, b, mid, well_switch=False):
         canvas.rect("mcon", centre - 0.085, pad[1] + 0.08, centre + 0.085, pad[1] + 0.25)
         canvas.rect("met1", centre - 0.15, pad[1] + 0.02, centre + 0.15, pad[1] + 0.31)
         ends.append((centre, pad[1] + 0.165))
-
-    if well_switch:
-        bottom = tap[1] - WELL - 0.1 - 0.4 - 0.42
-        left = centres[1] - STRIP / 2
-        switch_centres, switch_pads = mos(canvas, "n", left, bottom, 0.42, 0.5, ["rn"], [mid, "vmid"], ["bottom"])
-        canvas.rect("li", centres[1] - 0.085, bottom + 0.1, centres[1] + 0.085, middle)
-        pad = switch_pads[0]
-        gate = (pad[0] + pad[2]) / 2
-        canvas.rect("mcon", gate - 0.085, pad[1] + 0.08, gate + 0.085, pad[1] + 0.25)
-        canvas.rect("met1", gate - 0.15, WELL_BUSES["rn"] - 0.3, gate + 0.15, pad[3] - 0.02)
-        canvas.cuts("via1", gate - 0.075, WELL_BUSES["rn"] - 0.2, gate + 0.075, WELL_BUSES["rn"] + 0.2)
-        drain = switch_centres[1] + 0.145
-        canvas.rect("met1", drain - 0.145, WELL_BUSES["vmid"] - 0.3, drain + 0.145, bottom + 0.3)
-        canvas.cuts("via1", drain - 0.075, WELL_BUSES["vmid"] - 0.2, drain + 0.075, WELL_BUSES["vmid"] + 0.2)
-    return ends
+    return ends, hold_pads
 
 
-def pseudo_block(layout, name, nets, pinned, well_switch=False):
-    """An element chain in one row, each element in its own well, each junction on met1.
-    nets run from one end of the chain to the other."""
+def pseudo_block(layout, name, nets, pinned):
+    """An element chain in one row, each element in its own well, each junction on met1,
+    and the settle pairs' gates on a met2 bus below. nets run from one end of the chain
+    to the other."""
     canvas = Canvas(layout, name)
     spacing = 4.0
-    x, previous = 0.0, None
+    x, previous, bus_top = 0.0, None, None
     for index in range(len(nets) - 1):
-        a_end, b_end = element(canvas, x, 0, nets[index], nets[index + 1], f"mid{index}", well_switch)
+        (a_end, b_end), hold_pads = element(canvas, x, 0, nets[index], nets[index + 1], f"mid{index}")
         if previous is None:
             met1_pin(canvas, nets[0], a_end[0] - 1.0, a_end[1])
             canvas.rect("met1", a_end[0] - 1.2, a_end[1] - 0.145, a_end[0], a_end[1] + 0.145)
@@ -451,18 +449,19 @@ def pseudo_block(layout, name, nets, pinned, well_switch=False):
             if nets[index] in pinned:
                 met1_pin(canvas, nets[index], (previous[0] + a_end[0]) / 2, a_end[1])
         previous = b_end
+
+        # gate bar of the settle pair, down to the bus
+        bar = gate_bar(canvas, hold_pads)
+        bus_top = bar[1] - 0.6
+        middle = (bar[0] + bar[2]) / 2
+        canvas.rect("met1", middle - 0.15, bus_top - 0.6, middle + 0.15, bar[3] - 0.02)
+        canvas.cuts("via1", middle - 0.075, bus_top - 0.5, middle + 0.075, bus_top - 0.1)
         x += spacing
     met1_pin(canvas, nets[-1], previous[0] + 1.0, previous[1])
     canvas.rect("met1", previous[0], previous[1] - 0.145, previous[0] + 1.2, previous[1] + 0.145)
 
-    # well switch buses, and a substrate tap for their nfets
-    if well_switch:
-        for net, level in WELL_BUSES.items():
-            canvas.rect("met2", -3.2, level - 0.3, x - 0.3, level + 0.3)
-        met2_pin(canvas, "rn", -3.0, WELL_BUSES["rn"])
-        met2_pin(canvas, "vmid", x - 0.5, WELL_BUSES["vmid"])
-        tap_bar(canvas, "p", -4.8, WELL_BUSES["vmid"] - 1.4, x - 2.0, WELL_BUSES["vmid"] - 0.8)
-        met1_pin(canvas, "vss", -4.4, WELL_BUSES["vmid"] - 1.1)
+    canvas.rect("met2", -1.2, bus_top - 0.6, x - 1.6, bus_top)
+    met2_pin(canvas, "rp", 1.0, bus_top - 0.3)
     return canvas, x
 
 
@@ -670,8 +669,6 @@ CT_SHAPE    = (10, 4)           # clamp capacitor XCT, inner rows and columns
 FEEDBACK_CHAIN  = (["inn", "fb3", "fb2", "fb1", "out"], {"fb1", "fb2", "fb3"})
 REFERENCE_CHAIN = (["vmid", "ref1", "ref2", "ref3", "inp"], {"ref1", "ref2", "ref3"})
 CHAIN_AT        = {"pseudo_fb": 245.0}
-WELL_SWITCH     = False         # pseudo_res_set: an nfet sets each well to vmid in settle
-WELL_BUSES      = {"rn": -3.0, "vmid": -4.0}
 
 # capacitor arrays, inner rows and columns
 C1_UNITS    = 124
@@ -806,9 +803,9 @@ def draw(path):
     blocks = [
         input_pair(layout, PAIR_UNITS, PAIR_W, PAIR_L),
         nfet_islands(layout, NMOS, NMOS_L)[0],
-        pseudo_block(layout, "pseudo_ref", *REFERENCE_CHAIN, WELL_SWITCH)[0],
+        pseudo_block(layout, "pseudo_ref", *REFERENCE_CHAIN)[0],
         switch_block(layout, "t_switch", [device for device in SWITCHES if device[0].startswith("XS")])[0],
-        pseudo_block(layout, "pseudo_fb", *FEEDBACK_CHAIN, WELL_SWITCH)[0],
+        pseudo_block(layout, "pseudo_fb", *FEEDBACK_CHAIN)[0],
         switch_block(layout, "release_ramp", [device for device in SWITCHES if not device[0].startswith("XS")])[0],
         switch_block(layout, "input_clamp", CLAMP)[0],
         pmos_block(layout, PMOS_MIRROR, PMOS_SECOND)[0],
