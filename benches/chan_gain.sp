@@ -7,7 +7,7 @@ chan_gain: channel gain at every code, both channels
 * Newton gets 300 iterations before gmin stepping. At the cold corners the
 * last gmin step failed at some codes otherwise, and the op fell back to a
 * transient one with the filtered nodes far from mid-rail.
-.option gmin=1e-13 itl1=300
+.option gmin=1e-13
 
 .param b0=1 b1=0 b2=0 b3=0 bsel=0 aca=1 acb=0
 

@@ -4,7 +4,7 @@ chan_step: output DC shift after a code step and a channel switch
 * ------------------------------------------------------------------------------
 
 .include channel.spice
-.option gmin=1e-13 itl1=300
+.option gmin=1e-13
 
 * code steps to 15 at tcode, sel to B at tsel; final=1 holds the end state for the op
 .param tcode=0.5m tsel=3m final=0 selstart=0 selend=1

@@ -22,9 +22,10 @@ rset setd  settle  1k
 xdut in_a in_b out vmid sel g0 g1 g2 g3 settle vdd 0 himpreamp
 
 * ---- starting guesses ------------------------------------------------------------
-* Newton gets 300 iterations before gmin stepping: with the input clamp's gate on
-* femtoamps, the 20 of the default lost power_up's operating point at tt and 1.98 V.
-.option itl1=300
+* Newton gets 1000 iterations before gmin stepping. The pseudo-resistor nodes
+* converge slowly: with 300, chan_gain fell back to a transient operating point
+* in 6 of the 25 mismatch samples at tt, and with 100 in more.
+.option itl1=1000
 * The pseudo-resistor nodes carry femtoamps, so Newton's first step from zero
 * fails there. Mid-rail guesses and the reference's on-state halve the op time.
 .nodeset v(xdut.xbias.vn)=0.52 v(xdut.xbias.vd)=0.51 v(xdut.xbias.vs)=0.07
@@ -35,3 +36,10 @@ xdut in_a in_b out vmid sel g0 g1 g2 g3 settle vdd 0 himpreamp
 .nodeset v(xdut.xmid.fmid)={vdd/2}
 .nodeset v(xdut.sum)={vdd/2} v(out)={vdd/2} v(xdut.vret)={vdd/2}
 .nodeset v(xdut.col_a)={vdd/2} v(xdut.col_b)={vdd/2}
+* The elements' wells hold the settle pfets' bodies. Without guesses there, and
+* with 300 iterations, chan_gain fell back to a transient operating point in 10
+* of the 25 mismatch samples at tt.
+.nodeset v(xdut.xpre_a.xnet_xfb1_mid)={vdd/2} v(xdut.xpre_a.xnet_xfb2_mid)={vdd/2} v(xdut.xpre_a.xnet_xfb3_mid)={vdd/2} v(xdut.xpre_a.xnet_xfb4_mid)={vdd/2}
+.nodeset v(xdut.xpre_a.xnet_xref1_mid)={vdd/2} v(xdut.xpre_a.xnet_xref2_mid)={vdd/2} v(xdut.xpre_a.xnet_xref3_mid)={vdd/2} v(xdut.xpre_a.xnet_xref4_mid)={vdd/2}
+.nodeset v(xdut.xpre_b.xnet_xfb1_mid)={vdd/2} v(xdut.xpre_b.xnet_xfb2_mid)={vdd/2} v(xdut.xpre_b.xnet_xfb3_mid)={vdd/2} v(xdut.xpre_b.xnet_xfb4_mid)={vdd/2}
+.nodeset v(xdut.xpre_b.xnet_xref1_mid)={vdd/2} v(xdut.xpre_b.xnet_xref2_mid)={vdd/2} v(xdut.xpre_b.xnet_xref3_mid)={vdd/2} v(xdut.xpre_b.xnet_xref4_mid)={vdd/2}
