@@ -47,7 +47,7 @@ vdd        supply     1.62 to 1.98 V                              160 uA at tt, 
 vss        ground     0 V                                         Substrate, and the nfet bodies outside the isolated p-wells
 =========  =========  ==========================================  ====================================================================
 
-Inside the IP, vmid also feeds both preamplifiers' reference chains and the settle switches, which draw no DC current. settle is held high after power-up while vdd and the reference settle (for 1 ms after the supply ramp in the power_up bench, 32 clocks of ctrl). While it is high, each pre_core clamps its in node to vss through ten 0.42/4 um nfet fingers, whose junctions sit at zero bias, so that neither the supply ramp nor the sensor's signal leaves charge on C1. On release, each pre_core opens its switches over about 130 us on internal ramps, so that the loop takes up their channel charge. The clamp's gate (8 pF) then discharges through one equal finger, whose current falls as 1/t, so the clamp's conductance falls as 1/t and in's time constant stays about the time since release (1.04 times it at tt on the schematic, design failures, note 30). The low corner of the in node is therefore about 100 Hz 1.5 ms after release, 10 Hz at 15 ms and 1 Hz at 150 ms, and in's DC follows the sensor's mean through the release. Once the release has run its course, in's DC path is the sensor's own leakage and the clamp's residual conductance, 0.09 nS to 0.35 nS over the corners in run CI, which sets the preamplifier's low corner (section 10).
+Inside the IP, vmid also feeds both preamplifiers' reference chains and the settle switches, which draw no DC current. settle is held high after power-up while vdd and the reference settle (for 1 ms after the supply ramp in the power_up bench, 32 clocks of ctrl). While it is high, each pre_core clamps its in node to vss through ten 0.42/4 um nfet fingers, whose junctions sit at zero bias, so that neither the supply ramp nor the sensor's signal leaves charge on C1, and a 0.42/0.15 um pfet across each pseudo-resistor element joins the feedback chain's and the reference chain's nodes, so that the ramp leaves no charge on their inner nodes either. On release, each pre_core opens its switches over about 130 us on internal ramps, so that the loop takes up their channel charge. The clamp's gate (8 pF) then discharges through one equal finger, whose current falls as 1/t, so the clamp's conductance falls as 1/t and in's time constant stays about the time since release (1.04 times it at tt on the schematic, design failures, note 30). The low corner of the in node is therefore about 100 Hz 1.5 ms after release, 10 Hz at 15 ms and 1 Hz at 150 ms, and in's DC follows the sensor's mean through the release. Once the release has run its course, in's DC path is the sensor's own leakage and the clamp's residual conductance, 0.09 nS to 0.35 nS over the corners in run CI, which sets the preamplifier's low corner (section 10).
 
 3. Operating conditions
 =======================
@@ -88,9 +88,9 @@ The figures of this section come from the runs below.
 =====  ============================================================================================================
 Run    What was run
 =====  ============================================================================================================
-CI     ``bash .ci/run`` on a clean clone of commit 5e2899f (run K of the README): every row at tt, ss_cold, ss_hot, ff_hot and sf_cold, the 25-sample mismatch run at tt, the planted faults and signoff/pre_core.toml
-P      ``make plots`` on commit 9741346: plot_gain, plot_noise and plot_spectrum at tt (section 7)
-H      Single-bench runs of ``signoff sim`` named in the design failures, notes 23 to 26 and 30
+CI     ``bash .ci/run`` on a clean clone of commit 6af0880 (run M of the README), whose figures run N on commit 0edc61e repeats: every row at tt, ss_cold, ss_hot, ff_hot and sf_cold, the 25-sample mismatch run at tt, the planted faults and signoff/pre_core.toml
+P      ``make plots`` on commit 6af0880: plot_gain, plot_noise and plot_spectrum at tt (section 7)
+H      Single-bench runs of ``signoff sim`` named in the design failures, notes 23 to 26, 30 and 31
 =====  ============================================================================================================
 
 signoff's values file labels every figure "schematic". In fact every channel bench simulates the extracted pre_core, probing its extracted net names (such as xnet_fb1), with the other blocks as hand-written schematics that carry estimated wire loads. The phase-margin benches pre_pm and settle_pm open the preamplifier's loop on its schematic. bias_start, switch_ron and vga_offset simulate schematics only. The Netlist column below says which applies. The channel benches run at gmin 1e-13 (section 10).
@@ -105,21 +105,21 @@ The preamplifier rows are taken from the sensor source to each preamplifier outp
 =============================================  ===================  ====================  ============  ==============  ===
 Parameter                                      Limit                Worst (corner)        Typical (tt)  Netlist         Run
 =============================================  ===================  ====================  ============  ==============  ===
-Mid-band gain at 1 kHz                         39.5 to 40.5 dB (S)  40.35 dB (ff_hot)     40.06 dB      extracted core  CI
-                                                                    39.71 dB (sf_cold)
-Low -3 dB corner                               20 Hz max (S)        0.561 Hz (ff_hot)     0.212 Hz      extracted core  CI
-High -3 dB corner                              20 kHz min (S)       32.4 kHz (sf_cold)    40.2 kHz      extracted core  CI
-Input-referred noise, 20 Hz to 20 kHz, .noise  10 uVrms max (S)     5.60 uVrms (ff_hot)   5.24 uVrms    extracted core  CI
-Pseudo-resistor noise, estimate beside .noise  0.8 uVrms max (P)    0.335 uVrms (ff_hot)  0.064 uVrms   extracted core  CI
+Mid-band gain at 1 kHz                         39.5 to 40.5 dB (S)  40.37 dB (ff_hot)     40.08 dB      extracted core  CI
+                                                                    39.73 dB (sf_cold)
+Low -3 dB corner                               20 Hz max (S)        0.716 Hz (ff_hot)     0.213 Hz      extracted core  CI
+High -3 dB corner                              20 kHz min (S)       32.4 kHz (sf_cold)    40.1 kHz      extracted core  CI
+Input-referred noise, 20 Hz to 20 kHz, .noise  10 uVrms max (S)     5.61 uVrms (ff_hot)   5.24 uVrms    extracted core  CI
+Pseudo-resistor noise, estimate beside .noise  0.8 uVrms max (P)    0.448 uVrms (ff_hot)  0.088 uVrms   extracted core  CI
 Input clamp noise, estimate beside .noise      none                 0.92 uVrms (ff_hot)   0.58 uVrms    extracted core  CI
-Noise with both estimates in quadrature        10 uVrms max (P)     5.69 uVrms (ff_hot)   5.27 uVrms    extracted core  CI
-PSRR at 1 kHz, input-referred                  60 dB min (St)       60.8 dB (sf_cold)     72.3 dB       extracted core  CI
-OTA phase margin in its own loop               55 deg min (S)       93.2 deg (ss_cold)    94.6 deg      schematic       CI
-Settle-loop phase margin, switch closed        45 deg min (P)       54.2 deg (ff_hot)     60.0 deg      schematic       CI
-Peak across each feedback element at 1 Vpp     0.15 V max (P)       0.1488 V (ff_hot)     0.143 V       extracted core  CI
+Noise with both estimates in quadrature        10 uVrms max (P)     5.70 uVrms (ff_hot)   5.27 uVrms    extracted core  CI
+PSRR at 1 kHz, input-referred                  60 dB min (St)       60.7 dB (sf_cold)     72.5 dB       extracted core  CI
+OTA phase margin in its own loop               55 deg min (S)       93.0 deg (ss_cold)    94.6 deg      schematic       CI
+Settle-loop phase margin, switch closed        45 deg min (P)       50.8 deg (ff_hot)     59.0 deg      schematic       CI
+Peak across each feedback element at 1 Vpp     0.15 V max (P)       0.1496 V (ff_hot)     0.143 V       extracted core  CI
 =============================================  ===================  ====================  ============  ==============  ===
 
-The low corner is set mostly by the input clamp's residual conductance (section 10). .noise does not see that conductance, so pre_noise estimates its noise beside .noise from the conductance and the transimpedance to the output, as it does each element's. The peak across the feedback elements is met since the C2 block sits one row lower in C1's array, with shorter exits (design failures, note 24).
+The low corner is set mostly by the input clamp's residual conductance (section 10). .noise does not see that conductance, so pre_noise estimates its noise beside .noise from the conductance and the transimpedance to the output, as it does each element's. The peak across the feedback elements is met since the C2 block sits one row lower in C1's array, with shorter exits (design failures, note 24). The settle pfets across the elements add capacitance at the inner nodes, and the peak at ff_hot rose from 0.1488 V to 0.1496 V with them.
 
 4.3 Channel
 -----------
@@ -129,28 +129,30 @@ The channel rows are taken from the sensor source to out, through the ADC load. 
 ================================================  ================  ====================  ===================  ==============  ===
 Parameter                                         Limit             Worst (corner)        Typical (tt)         Netlist         Run
 ================================================  ================  ====================  ===================  ==============  ===
-Gain error, codes 1 to 15, each channel           +-0.7 dB (S)      -0.359 dB (sf_cold)   +0.013 to +0.052 dB  extracted core  CI
-Gain error, 25 mismatch samples at tt             +-0.7 dB (S)      +0.078 dB (no. 10)    -0.009 to +0.078 dB  extracted core  CI
-Gain error after power-up, code 15, 150 ms        +-0.7 dB (P)      -0.361 dB (sf_cold)   +0.011 dB            extracted core  CI
-Gain error after power-up, code 1, 1 s            +-0.7 dB (P)      +0.343 dB (ff_hot)    +0.051 dB            extracted core  CI
-THD, 1 kHz, 10 mVpp in, code 1                    0.5 % max (S)     0.023 % (ss_cold)     0.022 %              extracted core  CI
-THD, 10 mVpp peak in the release, code 1, 150 ms  0.5 % max (P)     0.027 % (ss_cold)     0.025 %              extracted core  CI
-Gain error, same run                              +-0.7 dB (P)      +0.340 dB (ff_hot)    +0.049 dB            extracted core  CI
+Gain error, codes 1 to 15, each channel           +-0.7 dB (S)      +0.369 dB (ff_hot)    +0.036 to +0.075 dB  extracted core  CI
+Gain error, 25 mismatch samples at tt             +-0.7 dB (S)      +0.092 dB (no. 10)    -0.009 to +0.092 dB  extracted core  CI
+Gain error after power-up, code 15, 150 ms        +-0.7 dB (P)      -0.340 dB (sf_cold)   +0.034 dB            extracted core  CI
+Gain error after power-up, code 15, 1 s           +-0.7 dB (P)      -0.340 dB (sf_cold)   +0.035 dB            extracted core  CI
+Gain error after power-up, code 15, 10 s at tt    +-0.7 dB (P)      +0.034 dB (tt)        +0.034 dB            extracted core  CI
+Gain error after power-up, code 1, 1 s            +-0.7 dB (P)      +0.369 dB (ff_hot)    +0.075 dB            extracted core  CI
+THD, 1 kHz, 10 mVpp in, code 1                    0.5 % max (S)     0.023 % (ss_hot)      0.021 %              extracted core  CI
+THD, 10 mVpp peak in the release, code 1, 150 ms  0.5 % max (P)     0.034 % (ss_hot)      0.024 %              extracted core  CI
+Gain error, same run                              +-0.7 dB (P)      +0.366 dB (ff_hot)    +0.072 dB            extracted core  CI
 THD, 1 kHz, 1 Vpp out, code 15                    0.5 % max (St)    0.016 % (sf_cold)     0.011 %              extracted core  CI
-Tone at the ADC in a transient, each channel      +-0.7 dB (S)      +0.335 dB (ff_hot)    +0.037 to +0.040 dB  extracted core  CI
-Output DC in that transient, against vmid         +-50 mV (P)       -16.6 mV (ff_hot)     -16.6 to -0.1 mV     extracted core  CI
-Code 0 below code 1 at 1 kHz                      60 dB min (P)     94.5 dB (ff_hot)      96.1 dB              extracted core  CI
+Tone at the ADC in a transient, each channel      +-0.7 dB (S)      +0.361 dB (ff_hot)    +0.060 to +0.063 dB  extracted core  CI
+Output DC in that transient, against vmid         +-50 mV (P)       +25.1 mV (ff_hot)     -23.0 to -6.9 mV     extracted core  CI
+Code 0 below code 1 at 1 kHz                      60 dB min (P)     94.5 dB (ff_hot)      96.2 dB              extracted core  CI
 Separation between channels, 1 kHz, code 15       60 dB min (P)     94.1 dB (ff_hot)      95.7 dB              extracted core  CI
-Code-15 offset from vmid, channel A               +-50 mV (P)       -2.3 mV (sf_cold)     -1.5 mV              extracted core  CI
+Code-15 offset from vmid, channel A               +-50 mV (P)       +4.7 mV (tt)          +4.7 mV              extracted core  CI
 VGA OTA phase margin, codes 1 and 0               55 deg min (S)    70.4 deg (ff_hot)     72.5 to 75.7 deg     extracted core  CI
 Return follower phase margin, codes 0 and 15      55 deg min (P)    64.8 deg (ff_hot)     68.8 to 73.3 deg     extracted core  CI
 Return follower loop gain at 1 Hz                 40 dB min (P)     60.0 dB (sf_cold)     63.2 to 68.2 dB      extracted core  CI
 Gate resistance at vmid, ladders and multiplexer  2500 Ohm max (P)  2014 Ohm (ss_cold)    361 to 540 Ohm       schematic       CI
 VGA OTA offset sigma, follower of vmid_f          1 mV max (P)      0.74 mV (25 samples)  -                    schematic       CI
-Code-15 offset, mean -3 and +3 sigma, 25 samples  +-150 mV (P)      -88.7 mV, +84.3 mV    -                    extracted core  CI
+Code-15 offset, mean -3 and +3 sigma, 25 samples  +-150 mV (P)      -66.0 mV, +78.8 mV    -                    extracted core  CI
 ================================================  ================  ====================  ===================  ==============  ===
 
-The gain and THD rows from the operating point hold after power-up as well: with the sensor quiet, the channel reads within 0.36 dB of its coded gain at code 15 150 ms after the release and at code 1 1 s after it, and a 10 mVpp tone whose peak falls in the release reads 0.027 % at most 150 ms later. The feedback chain's inner nodes still drift after power-up (powerup_settle, section 12). At ff_hot preamplifier A moves by +36.8 mV 150 ms after release and +74.7 mV 1 s after, so at code 15 the output sits about 0.55 V below vmid 150 ms after release, and a 0.9 Vpp output clips on its low peaks there (THD 1.9 % in run CI, against no limit) while its gain stays within 0.2 dB.
+After power-up, with the sensor quiet, the power-up rows read the gain at code 15 150 ms and 1 s after the release, and 10 s after it at tt, and at code 1 1 s after it, and a 10 mVpp tone whose peak falls in the release reads THD and gain at code 1 150 ms later. No other code or time after power-up is read. The settle switches across the pseudo-resistor elements hold both chains' inner nodes through the supply ramp, so preamplifier A stays between -8.2 mV (ff_hot) and +2.7 mV (sf_cold) of vmid from 10 ms to 1 s after the release, and between -5.6 mV and +1.1 mV over 10 s at tt, in run CI. The output at code 15 then stays inside its range after power-up.
 
 4.4 Reference and start-up
 --------------------------
@@ -196,7 +198,7 @@ First captured code and channel out    35           1.09 ms
 Later codes                            each edge    every 31.25 us
 =====================================  ===========  =================
 
-The settle count covers the clamped nodes, which reach vmid within tens of microseconds (the slowest is vmid_f, 22 pF behind the divider's 150 kOhm). The sensor may be live at the release: the input clamps hold in at vss through it and then let go as 1/t (section 2), so the preamplifier does not keep the sensor's value at the release. With a 10 mVpp tone the preamplifier's mean sits 1 mV to 18 mV below vmid from 10 ms to 150 ms after the release in run CI, most of it the clamp's rectification of the tone, which grows with the square of the input. In run CI, with ctrl driving the pins after a supply ramp, the channel reads within 0.36 dB of its coded gain at code 15 150 ms after the release and at code 1 1 s after it, with the sensors quiet, and a 10 mVpp tone whose peak falls 65 us after settle falls reads 0.027 % THD at most and a gain within 0.34 dB 150 ms later, at every corner. For the first milliseconds the clamp still sets a low corner on in, about 100 Hz 1.5 ms after the release and 10 Hz at 15 ms, so tones below a few hundred hertz reach their full gain only some tens of milliseconds after the release. The drift of the feedback chain's inner nodes after power-up, which code 15 multiplies, is in section 12.
+The settle count covers the clamped nodes, which reach vmid within tens of microseconds (the slowest is vmid_f, 22 pF behind the divider's 150 kOhm). The sensor may be live at the release: the input clamps hold in at vss through it and then let go as 1/t (section 2), so the preamplifier does not keep the sensor's value at the release. With a 10 mVpp tone the preamplifier's mean sits 8 mV to 21 mV below vmid 10 ms after the release in run CI, and by 150 ms it has moved to 55 mV below at ff_hot and 48 mV below at ss_hot (8 mV to 16 mV at the other corners). Before the settle switches across the elements it sat 1 mV to 18 mV below, which was taken as the clamp's rectification of the tone. The larger shift when hot has not been traced to its cause. In run CI, with ctrl driving the pins after a supply ramp, the channel reads within 0.37 dB of its coded gain at code 15 150 ms and 1 s after the release and at code 1 1 s after it, with the sensors quiet, and a 10 mVpp tone whose peak falls 65 us after settle falls reads 0.034 % THD at most and a gain within 0.37 dB 150 ms later, at every corner. For the first milliseconds the clamp still sets a low corner on in, about 100 Hz 1.5 ms after the release and 10 Hz at 15 ms, so tones below a few hundred hertz reach their full gain only some tens of milliseconds after the release. The output 10 ms after the release, which powerup_settle holds, is in section 12.
 
 The checks of the logic are listed below, from run CI.
 
@@ -225,11 +227,11 @@ The table gives the model's agreement at code 8 in run CI, on the extracted core
 =======  ===================  ===============================
 Corner   Transistors, code 8  Model less transistors, A and B
 =======  ===================  ===============================
-tt       58.087 dB            +0.0048 dB, +0.0084 dB
-ss_cold  57.732 dB            +0.0045 dB, +0.0080 dB
-ss_hot   57.768 dB            +0.0048 dB, +0.0087 dB
-ff_hot   58.386 dB            +0.0052 dB, +0.0091 dB
-sf_cold  57.722 dB            +0.0045 dB, +0.0080 dB
+tt       58.111 dB            +0.0048 dB, +0.0085 dB
+ss_cold  57.754 dB            +0.0045 dB, +0.0080 dB
+ss_hot   57.789 dB            +0.0048 dB, +0.0087 dB
+ff_hot   58.413 dB            +0.0052 dB, +0.0091 dB
+sf_cold  57.744 dB            +0.0045 dB, +0.0080 dB
 =======  ===================  ===============================
 
 The planted fault msb_leg_unit (one of the MSB leg's two units left out) reads about -6 dB at code 8 and fails both model_agree and chan_gain in run CI. The model's sweeps over the full band at every code and on a 10 s multi-tone record at 32 kS/s, with their results, are in the model-sweep document (``make model-sweeps``, outside CI).
@@ -243,7 +245,7 @@ The curves below were drawn by benches/plot_sheet.py from run P, at tt, on the e
 
    Channel A gain from the sensor source at codes 1, 2, 4, 8 and 15 (plot_gain, .ac).
 
-At 1 kHz the gain reads 40.05 dB at code 1 and 63.53 dB at code 15, which is +0.052 dB and +0.013 dB against 40 dB plus 20log10(code), as chan_gain reads at tt. The upper -3 dB corner falls from about 40 kHz at code 1 to about 32 kHz at code 15, where the VGA's loop runs at a feedback factor of 1/16. The low corner at tt lies near 0.2 Hz, where the input clamp's residual conductance sets it (section 10).
+At 1 kHz the gain reads 40.08 dB at code 1 and 63.56 dB at code 15, which is +0.075 dB and +0.036 dB against 40 dB plus 20log10(code), as chan_gain reads at tt. The upper -3 dB corner falls from about 40 kHz at code 1 to about 32 kHz at code 15, where the VGA's loop runs at a feedback factor of 1/16. The low corner at tt lies near 0.2 Hz, where the input clamp's residual conductance sets it (section 10).
 
 .. figure:: preamp_noise.png
 
@@ -255,7 +257,7 @@ The density is 290 nV/sqrt(Hz) at 20 Hz, 56.5 nV/sqrt(Hz) at 1 kHz and 26.9 nV/s
 
    Output spectrum at code 15, 1 kHz and 1 Vpp, Hann window over ten periods (plot_spectrum).
 
-plot_spectrum is chan_thd15 run over ten periods, because the two periods that chan_thd15 keeps give 500 Hz bins in which the window's skirt of the fundamental lies above the second harmonic. The harmonics read -85.5 dBV (second) and -95.4 dBV (third) against -6.0 dBV at 1 kHz. thd.py reads 0.011 % from the same record, as chan_thd15 reads at tt in run CI.
+plot_spectrum is chan_thd15 run over ten periods, because the two periods that chan_thd15 keeps give 500 Hz bins in which the window's skirt of the fundamental lies above the second harmonic. The harmonics read -85.3 dBV (second) and -95.2 dBV (third) against -6.0 dBV at 1 kHz. thd.py reads 0.011 % from the same record, as chan_thd15 reads at tt in run CI.
 
 8. Power
 ========
@@ -285,13 +287,13 @@ The channel swings 1 Vpp around vmid at both OTA outputs, from 0.31 V to 1.31 V 
 =========================================  ==============  =================  =================
 Row                                        Limit           ss_cold            sf_cold
 =========================================  ==============  =================  =================
-Preamplifier gain at 1 kHz                 39.5 dB min     39.75 dB           39.71 dB
-Preamplifier high corner                   20 kHz min      33.6 kHz           32.4 kHz
-Preamplifier OTA phase margin              55 deg min      93.2 deg           94.1 deg
-Settle-loop phase margin                   45 deg min      56.0 deg           63.0 deg
+Preamplifier gain at 1 kHz                 39.5 dB min     39.77 dB           39.73 dB
+Preamplifier high corner                   20 kHz min      33.5 kHz           32.4 kHz
+Preamplifier OTA phase margin              55 deg min      93.0 deg           94.0 deg
+Settle-loop phase margin                   45 deg min      57.6 deg           63.0 deg
 THD at 1 Vpp out, code 15                  0.5 % max       0.011 %            0.016 %
 Gate resistance at vmid                    2500 Ohm max    2014 Ohm           986 Ohm
-Code-15 offset from vmid                   50 mV max       +0.1 mV            -2.3 mV
+Code-15 offset from vmid                   50 mV max       -1.0 mV            +2.4 mV
 Reference output current at 1.62 V         1 uA min        1.65 uA            1.60 uA
 =========================================  ==============  =================  =================
 
@@ -304,12 +306,12 @@ SKY130's nfet has about 990 nV*um/sqrt(Hz) of flicker noise at 1 kHz, scaled to 
 
 In the first cut the pfet mirror load (10/1 um, six in parallel, 60 um2 a side) gave 64 % of the input-referred noise power at ff, 70 C and 1.62 V, and pre_noise read 8.2 uVrms there on the schematic (the design review, section 3, C1). The load is now 40/4 um, six in parallel, 960 um2 a side at the same W/L, and the second stage was re-ratioed to it. The pfet has about half the nfet's flicker per unit area, but its low gm/ID keeps it out of the input pair.
 
-The noise rows now read 5.24 uVrms at tt and 5.60 uVrms at ff_hot, the worst corner, on the extracted core (run CI), against the specification's 10 uVrms. The density of section 7 shows flicker noise above the white floor up to about 5 kHz.
+The noise rows now read 5.24 uVrms at tt and 5.61 uVrms at ff_hot, the worst corner, on the extracted core (run CI), against the specification's 10 uVrms. The density of section 7 shows flicker noise above the white floor up to about 5 kHz.
 
 9.3 Pseudo-resistor leakage when hot
 ------------------------------------
 
-Each pseudo-resistor element is two 0.42/0.5 um pfets back to back, both n-wells on the shared middle node. Each element's well leaks to the substrate through the kit's n-well junction (sky130_fd_pr__model__parasitic__diode_ps2nw, 6 um2 with 10 um of edge). A well of 3 um2 leaks about 15 fA at 70 C and under 0.1 fA at 27 C, and the drawn wells are about twice that area. An element carries less current than its well leaks when hot, so three choices keep the DC of the channel at mid-rail:
+Each pseudo-resistor element is two 0.42/0.5 um pfets back to back, both n-wells on the shared middle node, with its settle pfet (0.42/0.15 um, from one end to the other) in the same well, so that the settle pfet's junctions repeat the element's own. Each element's well leaks to the substrate through the kit's n-well junction (sky130_fd_pr__model__parasitic__diode_ps2nw, 8.4 um2 with 11.6 um of edge). A well of 3 um2 leaks about 15 fA at 70 C and under 0.1 fA at 27 C, and the drawn wells are about three times that area. An element carries less current than its well leaks when hot, so three choices keep the DC of the channel at mid-rail:
 
 - The reference chain on inp copies the feedback chain, segments included, so the two chains drop alike and the preamplifier output stays at vmid.
 - vmid_f is filtered by one element whose well, and the settle switch's bodies, sit on vmid, so the junctions on vmid_f are at zero bias and nothing pulls vmid_f from vmid.
@@ -320,21 +322,21 @@ Magic extracts no well diode, so the extracted core carries none. The well_leak 
 =======================================  ==============  ============  ============
 Row                                      Limit           ss_hot        ff_hot
 =======================================  ==============  ============  ============
-Code-15 output offset, channel A         +-150 mV (P)    -4.2 mV       -5.4 mV
-inp against vmid, each preamplifier      +-100 mV (P)    -16.0 mV      -16.0 mV
-Preamplifier low -3 dB corner            20 Hz max       0.415 Hz      0.561 Hz
-Pseudo-resistor noise estimate           0.8 uVrms max   0.257 uVrms   0.335 uVrms
+Code-15 output offset, channel A         +-150 mV (P)    +1.8 mV       +1.4 mV
+inp against vmid, each preamplifier      +-100 mV (P)    -17.6 mV      -17.6 mV
+Preamplifier low -3 dB corner            20 Hz max       0.533 Hz      0.716 Hz
+Pseudo-resistor noise estimate           0.8 uVrms max   0.350 uVrms   0.448 uVrms
 =======================================  ==============  ============  ============
 
-The low corner and the pseudo-resistor noise are taken without the junctions, at gmin 1e-13. The elements' own conductance rises when hot, and so does the input clamp's leakage, which together put the low corner at 0.561 Hz at ff_hot, far inside its row. The elements are 0.5 um long because at 0.27 um the eight elements gave 1.19 uVrms of noise at ff_hot (design failures, note 17).
+The low corner and the pseudo-resistor noise are taken without the junctions, at gmin 1e-13. The elements' own conductance rises when hot, and so does the input clamp's leakage, which together put the low corner at 0.716 Hz at ff_hot, far inside its row. The settle pfets' junctions in each element's well raise the element's conductance, which moved the corner from 0.561 Hz and the pseudo-resistor noise from 0.335 uVrms at ff_hot. The elements are 0.5 um long because at 0.27 um the eight elements gave 1.19 uVrms of noise at ff_hot (design failures, note 17).
 
 10. Figures that rest on gmin
 =============================
 
 ngspice puts gmin across each junction, so a pseudo-resistor element in simulation has gmin's path in parallel with it. At gmin 1e-15 the operating point is lost at ss_cold and sf_cold, so the channel benches run at gmin 1e-13. Each element then has about 10 TOhm of gmin across it, which at 27 C and below conducts more than the device itself. The figures below rest on that path:
 
-- The preamplifier's low corner (0.212 Hz at tt, 0.169 Hz at ss_cold and 0.117 Hz at sf_cold in run CI) is set by the input clamp's residual conductance, 0.09 nS to 0.16 nS there. At 27 C and below the clamp's gate is held by femtoamps, among them gmin times the reverse voltage across XMCP's drain junction, so in silicon the corner lies lower. At ss_hot and ff_hot the clamp's and the elements' own leakage set the corner (0.415 Hz and 0.561 Hz), and they bound the row.
-- The DC of the pseudo-resistor nodes at the cold corners is held by gmin. Each channel bench prints both preamplifier outputs and vmid_f against vmid after its operating point, held within 20 mV by a row of its own. In run CI the worst is -11.4 mV (pre_pm at ss_cold).
+- The preamplifier's low corner (0.213 Hz at tt, 0.170 Hz at ss_cold and 0.119 Hz at sf_cold in run CI) is set by the input clamp's residual conductance, 0.09 nS to 0.16 nS there. At 27 C and below the clamp's gate is held by femtoamps, among them gmin times the reverse voltage across XMCP's drain junction, so in silicon the corner lies lower. At ss_hot and ff_hot the clamp's and the elements' own leakage set the corner (0.533 Hz and 0.716 Hz), and they bound the row.
+- The DC of the pseudo-resistor nodes at the cold corners is held by gmin. Each channel bench prints both preamplifier outputs and vmid_f against vmid after its operating point, held within 20 mV by a row of its own. In run CI the worst is -7.3 mV (pre_pm at ss_cold). The channel benches give Newton 1000 iterations and start the elements' wells at vdd/2, without which chan_gain fell back to a transient operating point in 10 of the 25 mismatch samples once the settle pfets were in (design failures, note 31).
 - The leakage rows of section 9.3 run at gmin 1e-15 and at the hot corners only.
 
 The loss of the operating point at gmin 1e-15 at ss_cold and sf_cold is listed in signoff/pending as settle_convergence.
@@ -347,34 +349,35 @@ The output offset is untrimmed. At code 15 it is the preamplifier's DC output er
 =======  ========
 Corner   Offset
 =======  ========
-tt       -1.5 mV
-ss_cold  +0.1 mV
-ss_hot   -0.4 mV
-ff_hot   -0.3 mV
-sf_cold  -2.3 mV
+tt       +4.7 mV
+ss_cold  -1.0 mV
+ss_hot   +2.1 mV
+ff_hot   +1.9 mV
+sf_cold  +2.4 mV
 =======  ========
 
-Over the 25 mismatch samples at tt (run CI) the code-15 offset has a mean of -2.2 mV and a sigma of 28.8 mV, and the samples span -53.1 mV to +65.5 mV. The mean minus and plus three sigma is -88.7 mV and +84.3 mV, inside the project's 150 mV row (offset_spread). The VGA OTA's own offset sigma is 0.74 mV (vga_offset, schematic), about 12 mV at the output. The rest is the preamplifier's DC output, which follows ota_pre's own offset through the feedback chain at DC, and which the junctions of the settle switches on inn once multiplied by about ten (design failures, note 26). A part at the three-sigma offset keeps a 1 Vpp output at code 15 inside the 0.31 V to 1.31 V range at 1.62 V with about 0.4 V of margin at each rail.
+Over the 25 mismatch samples at tt (run CI) the code-15 offset has a mean of +6.4 mV and a sigma of 24.1 mV, and the samples span -32.3 mV to +58.7 mV. The mean minus and plus three sigma is -66.0 mV and +78.8 mV, inside the project's 150 mV row (offset_spread). The VGA OTA's own offset sigma is 0.74 mV (vga_offset, schematic), about 12 mV at the output. The rest is the preamplifier's DC output, which follows ota_pre's own offset through the feedback chain at DC, and which the junctions of the settle switches on inn once multiplied by about ten (design failures, note 26). A part at the three-sigma offset keeps a 1 Vpp output at code 15 inside the 0.31 V to 1.31 V range at 1.62 V with about 0.4 V of margin at each rail.
 
 12. Rows not met
 ================
 
-The rows below miss their limits in run CI, as signoff/pending lists them. Each gives its worst figure, and the corners where it is met. The gain, THD and main-function rows are met from their operating points and after power-up alike (section 4.3).
+The rows below miss their limits in run CI, as signoff/pending lists them. Each gives its worst figure, and the corners where it is met.
 
 ==============  ==============  ============================================  ========================================================================================================================================
 Row             Limit           Figure (run CI, extracted core)               Cause
 ==============  ==============  ============================================  ========================================================================================================================================
-step_code       +-5 mV (P)      -18.5 mV (tt), met at the other corners       1 ms after a code step from 0 to 15 the output is still settling on the time constants of the pseudo-resistor nodes, seconds at tt in simulation
-powerup_settle  +-10 mV (P)     -336 mV (sf_cold, 1.98 V, 10 ms ramp),        The feedback chain's inner nodes end the supply ramp below vmid and take seconds to return, so the output drifts after settle is released
-                                met in 2 of the 20 cases
+step_code       +-5 mV (P)      +6.8 mV (sf_cold), -5.8 mV (tt),              The end state's operating point places the preamplifier's DC up to 1 mV from where the transient holds it through the step, and code 15
+                                met at the other corners                      multiplies that
+powerup_settle  +-10 mV (P)     +244 mV (tt, 1.98 V, 10 ms ramp),             The preamplifier is 16.3 mV off its operating point 10 ms after the release that follows the 10 ms ramp at tt and 1.98 V, and code 15
+                                met in 4 of the 20 cases                      multiplies that
 ==============  ==============  ============================================  ========================================================================================================================================
 
-In powerup_settle the preamplifier is within 22.4 mV of its operating point 10 ms after the release in every case, which code 15 multiplies by 15. Tighter reltol and abstol were tried on step_code, and switches on the wells and on the inner nodes and gmin 1e-15 on powerup_settle (design failures, notes 14, 22 and 23). The input clamp (note 30) took away the share of in in the drift. Two further items stand open. At the crossed corner fs_cold (fs, 0 C, 1.62 V, passives high) the operating point of vga_pm is lost, and with the input clamp so is channel A's operating point at six codes of chan_gain, so neither is measured there, and at ss_cold_plow pre_pm's operating point reads -20.6 mV against its 20 mV guard (crossed-corner document). The operating point is lost at gmin 1e-15 at ss_cold and sf_cold (settle_convergence, section 10).
+In powerup_settle the preamplifier is within 16.3 mV of its operating point 10 ms after the release in every case, and within 5.4 mV after the 10 us ramps. The settle switches across the elements hold both chains' inner nodes through the ramp (design failures, note 31), and what remains is their release and the slower ramp's own error. In step_code the preamplifiers hold their DC within 0.01 mV through the steps, and the separate operating point of the end state resolves the preamplifier's DC at tt to about 1 mV only, so the step rows move by several millivolts between runs of the same channel (note 23). Tighter reltol and abstol were tried on step_code, and switches on the wells and on the inner nodes to vmid and gmin 1e-15 on powerup_settle (notes 14, 22 and 23). Two further items stand open. The crossed corners have not been run since the settle switches across the elements. Before them, at the crossed corner fs_cold (fs, 0 C, 1.62 V, passives high) the operating point of vga_pm was lost, and with the input clamp so was channel A's operating point at six codes of chan_gain, so neither was measured there, and at ss_cold_plow pre_pm's operating point read -20.6 mV against its 20 mV guard (crossed-corner document). The operating point is lost at gmin 1e-15 at ss_cold and sf_cold (settle_convergence, section 10).
 
 13. Drawn core
 ==============
 
-pre_core is drawn by layout/pre_core.py with klayout.db. Its bounding box is 619.55 um by 259.01 um, 160,470 um2 (core_area, run CI). The input pair is a common-centroid array of the two devices' fingers with dummy fingers at both ends. C1, the C2 segments, the reference segments and the 20 pF decoupling on inp are arrays of equal MIM units of 0.2 pF with a ring of dummies, the C2 block inside C1's array, and the inn and out wires are kept apart, because every fF between them adds to C2. The input clamp's ten fingers and its replica are equal single fingers, so that their ratio holds whatever the narrow-channel effect, and its 8 pF is an array of its own. The other blocks are not drawn.
+pre_core is drawn by layout/pre_core.py with klayout.db. Its bounding box is 619.55 um by 259.01 um, 160,470 um2 (core_area, run CI). The input pair is a common-centroid array of the two devices' fingers with dummy fingers at both ends. C1, the C2 segments, the reference segments and the 20 pF decoupling on inp are arrays of equal MIM units of 0.2 pF with a ring of dummies, the C2 block inside C1's array, and the inn and out wires are kept apart, because every fF between them adds to C2. The input clamp's ten fingers and its replica are equal single fingers, so that their ratio holds whatever the narrow-channel effect, and its 8 pF is an array of its own. Each pseudo-resistor element's settle pfet sits under the element's well tap, inside the same well, and the settle pfets' gates share one rp bus a chain. The other blocks are not drawn.
 
 .. figure:: pre_core_layout.png
 

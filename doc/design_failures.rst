@@ -116,17 +116,17 @@ With the long mirror load of the new ota_vga, an output device of 24/0.5 um left
 22. Open: output after power-up
 ===============================
 
-The drawn core leaves the feedback chain's inner nodes about 37 mV below vmid at the end of the supply ramp, because they have capacitance to the substrate and to in that the C2 segments do not hold, and the elements take seconds to pull them back. After release the preamplifier output drifts about 1.6 mV/ms, and the code-15 output misses powerup_settle by up to 526 mV (tt, 1.98 V, extracted core). Switches on the inner nodes (note 14), switches on the wells and a gmin of 1e-15 were tried and did not close it. The row stays in signoff/pending.
+The drawn core left the feedback chain's inner nodes about 37 mV to 60 mV below vmid at the end of the supply ramp, because they have capacitance to the substrate and to in that the C2 segments do not hold, and the elements take seconds to pull them back. Switches on the inner nodes to vmid (note 14), switches on the wells and a gmin of 1e-15 were tried and did not close it. The settle switches across the elements (note 31) now hold the inner nodes through the ramp. powerup_settle is met in 4 of its 20 cases, and its worst case is the 10 ms ramp at tt and 1.98 V, where the preamplifier sits 16.3 mV off its operating point 10 ms after release (within 5.4 mV after the 10 us ramps), which code 15 multiplies to 244 mV (run M of the README, commit 6af0880, extracted core). The row stays in signoff/pending.
 
 23. Open: step rows
 ===================
 
 chan_step compares the output 1 ms after a step (code 0 to 15, then channel A to B at code 15) with a separate operating point of the new state. At tt the step rows miss, and the attempts were:
 
-- reltol 1e-4 and then 3e-4 in place of 1e-3, which lost the operating point at the cold corners.
+- reltol 1e-4 and then 3e-4 in place of 1e-3, which lost the operating point at the cold corners. With the settle switches of note 31, reltol 1e-4 loses it at tt as well.
 - abstol 1e-15 in place of 1e-12 (commit 4d51a2d, option changed by hand), which left step_code at -11.1 mV and step_sel at -9.8 mV at tt, so the miss is not the solver's tolerance on the femtoampere currents of the pseudo-resistor nodes.
 
-The output is therefore still settling 1 ms after the step, on the time constants of the pseudo-resistor nodes, which are seconds at tt and below in simulation. The switch changes of note 26 moved step_code at tt between -1.7 mV and -11.1 mV without any change to the step itself. Both rows are met at ss_cold, ss_hot, ff_hot and sf_cold in run G and stay in signoff/pending.
+A rerun of chan_step at tt by hand on commit b17cd4e (extracted core), printing both preamplifier outputs, places the miss. Through the transient both preamplifiers hold their DC within 0.01 mV across each step. The separate operating points of the three states place preamplifier A at +0.74, -0.26 and -0.13 mV and preamplifier B at +0.51, +0.85 and -0.63 mV against vmid, and a starting guess on the two outputs alone moves the first by 0.11 mV and 0.23 mV. The preamplifier's DC at tt is therefore resolved to about 1 mV by the operating point, and code 15 multiplies that. On commit b17cd4e step_code read -15.0 mV at tt and +6.3 mV at sf_cold, and step_sel -17.2 mV at tt (0.86 mV in run K). With 1000 Newton iterations and starting guesses at the wells (note 31), run M reads step_code -5.8 mV at tt and +6.8 mV at sf_cold, and meets step_sel at every corner (+2.99 mV at tt), although the channel and the steps are the same. step_code stays in signoff/pending.
 
 24. Voltage across the element at the output, on the drawn core
 ================================================================
@@ -178,3 +178,18 @@ The fix holds in at vss, its DC after release, and lets it go slowly. Ten nfet f
 All three were single-bench runs on the schematic. With the 8 pF clamp, in's mean settled 0.12 mV above vss under the 10 mVpp tone and the preamplifier's mean 13 mV below vmid, because a device in weak inversion conducts more when its drain goes below its source than above it, and in's mean moves until the clamp carries no net current. The offset grows with the square of the input. .noise does not see the clamp's conductance, so pre_noise estimates its noise beside .noise as it does each element's. With the default 20 Newton iterations the operating point of power_up at tt and 1.98 V fell back to a transient one once the clamp was in, so the channel benches give Newton 300.
 
 After the fix, the power-up rows read +0.011 dB (tt) to -0.361 dB (sf_cold) at code 15 and -0.300 dB to +0.343 dB at code 1, and release_live 0.020 % to 0.027 % and -0.303 dB to +0.340 dB (single-bench runs at the five corners on commit 4a846d9, extracted core). What remains after power-up is the inner-node drift of note 22: preamplifier A moves by up to +36.8 mV 150 ms after release and +74.7 mV 1 s after at ff_hot, so at code 15 a 0.9 Vpp output clips there 150 ms after release (THD 1.9 %, gain +0.17 dB).
+
+31. Feedback chain's inner nodes left off by the supply ramp
+============================================================
+
+With in clamped (note 30), the drift of note 22 was what remained after power-up. At code 15 the output reached the rail for seconds. 1 s after release preamplifier A was +74.7 mV off vmid at ff_hot and the code-15 gain error read -8.98 dB (THD 58.5 %). At tt it was +64.6 mV 10 s after release and the gain error -7.52 dB (single-bench runs of powerup_gain15_1s and powerup_gain15_10s on commit 126556b, extracted core). powerup_gain15 read at 150 ms, before the drift peaks, and powerup_gain1 at code 1, so no earlier row showed it.
+
+The fix puts a settle switch across each element of both chains. It is a 0.42/0.15 um pfet from a to b with its body on the element's own well and its gate on rp, so while settle is high out, fb1 to fb3 and inn are joined, and so are vmid, ref1 to ref3 and inp. rp rises over the release ramp, so the switches open slowly with the T-switch, and their junctions repeat the element's own in the same well. Two trials came first, on the extracted core of commit 4444bf5 with the devices added to its netlist by hand:
+
+- One 0.42/0.15 um pfet from a to b, as drawn now. powerup_gain15_1s read +0.32 dB at ff_hot, +0.02 dB at tt, -0.31 dB at ss_hot, -0.36 dB at sf_cold and -0.35 dB at ss_cold, with preamplifier A between -7.1 mV (ff_hot, 10 ms after release) and +3.3 mV (sf_cold) from 10 ms to 1 s.
+- Two 0.42/0.5 um pfets, from a to the well and from the well to b, which also set the wells. The gain held, but the release left preamplifier A 20 mV to 29 mV high at tt, ss_cold and sf_cold, because the larger gates put more charge on the chain and on the small wells. It was dropped.
+
+On the drawn core (commit b17cd4e, single-bench runs) powerup_gain15_1s reads +0.34 dB at ff_hot and powerup_gain15_10s +0.03 dB at tt, with preamplifier A within -5.7 mV to +1.1 mV of vmid over the 10 s.
+
+
+The first CI run with the switches (run L of the README, commit b17cd4e) failed chan_gain_mismatch (-67.6 dB at sample 14) and offset_spread (-580 mV), because the operating point fell back to a transient one in 10 of the 25 mismatch samples, at one to four codes each, and the transient one railed the output. The same samples converge without the switches. By hand on the failing samples, 0.42/0.5 um switches still lost it in three samples, 2000 Newton iterations with 50 gmin and source steps lost it at 16 to 18 codes, and 100 iterations at more codes. Starting guesses at vdd/2 on the elements' wells, with 300 iterations, left 6 samples with one fallback each (one of them railed), and with 1000 iterations samples 3, 12 and 16 converged at every code. The channel benches now carry both (benches/channel.spice). In run M (commit 6af0880) no operating point of any mismatch sample or corner falls back, chan_gain_mismatch reads -0.009 dB to +0.092 dB and offset_spread -66.0 mV and +78.8 mV.

@@ -209,7 +209,7 @@ The first cut was run at the locked corners, at seven crossed corners, at gmin f
 4. Faults found after the drawn core
 ====================================
 
-These faults were found in whole-channel runs from power-up, with the sensor model's 100 GOhm, ctrl driving the control pins and the ADC load, which no bench of the earlier rows made. The fix of each is in the design failures, note 30.
+These faults were found in whole-channel runs from power-up, with the sensor model's 100 GOhm, ctrl driving the control pins and the ADC load, which no bench of the earlier rows made. The fix of each is in the design failures, notes 30 and 31.
 
 .. list-table::
    :header-rows: 1
@@ -230,3 +230,8 @@ These faults were found in whole-channel runs from power-up, with the sensor mod
      - THD and gain fail after a release
      - As P1; in's DC follows the source's mean
      - release_thd, release_gain
+   * - P3
+     - The ramp left the feedback chain's inner nodes 40 mV to 60 mV low; 1 s after release code 15 railed (-8.98 dB at ff_hot).
+     - Gain fails for seconds
+     - A settle pfet across each element, body on its well
+     - powerup_gain15_1s, powerup_gain15_10s
