@@ -4,9 +4,6 @@ chan_gain: channel gain at every code, both channels
 * ------------------------------------------------------------------------------
 
 .include channel.spice
-* Newton gets 300 iterations before gmin stepping. At the cold corners the
-* last gmin step failed at some codes otherwise, and the op fell back to a
-* transient one with the filtered nodes far from mid-rail.
 .option gmin=1e-13
 
 .param b0=1 b1=0 b2=0 b3=0 bsel=0 aca=1 acb=0

@@ -24,7 +24,8 @@ xdut in_a in_b out vmid sel g0 g1 g2 g3 settle vdd 0 himpreamp
 * ---- starting guesses ------------------------------------------------------------
 * Newton gets 1000 iterations before gmin stepping. The pseudo-resistor nodes
 * converge slowly: with 300, chan_gain fell back to a transient operating point
-* in 6 of the 25 mismatch samples at tt, and with 100 in more.
+* in 6 of the 25 mismatch samples at tt, and with 100 in more, and the default
+* 20 lost power_up's operating point at tt and 1.98 V.
 .option itl1=1000
 * The pseudo-resistor nodes carry femtoamps, so Newton's first step from zero
 * fails there. Mid-rail guesses and the reference's on-state halve the op time.

@@ -4,8 +4,6 @@ plot_gain: channel gain against frequency at several codes
 * ------------------------------------------------------------------------------
 
 .include channel.spice
-* As in chan_gain: Newton gets 300 iterations before gmin stepping, which the
-* cold corners need at some codes.
 .option gmin=1e-13
 
 .param b0=1 b1=0 b2=0 b3=0

@@ -434,7 +434,7 @@ def element(canvas, x, y, a, b, mid):
 
 def pseudo_block(layout, name, nets, pinned):
     """An element chain in one row, each element in its own well, each junction on met1,
-    and the settle pairs' gates on a met2 bus below. nets run from one end of the chain
+    and the settle pfets' gates on a met2 bus below. nets run from one end of the chain
     to the other."""
     canvas = Canvas(layout, name)
     spacing = 4.0
@@ -450,7 +450,7 @@ def pseudo_block(layout, name, nets, pinned):
                 met1_pin(canvas, nets[index], (previous[0] + a_end[0]) / 2, a_end[1])
         previous = b_end
 
-        # gate bar of the settle pair, down to the bus
+        # settle pfet's gate, down to the bus
         bar = gate_bar(canvas, hold_pads)
         bus_top = bar[1] - 0.6
         middle = (bar[0] + bar[2]) / 2
