@@ -22,6 +22,7 @@ The preamplifier core is drawn (layout/pre_core.py) and extracted by signoff, an
 
 | Run | What was run |
 |---|---|
+| O | `bash .ci/run` on a clean clone of commit 35bb1ab with an empty HOME, after comment-only changes: exit 0, 44 minutes, 125 tests, SIGNOFF OPEN for himpreamp, SIGNOFF PASS for pre_core, faults 4 of 4, with the same figures as runs M and N |
 | N | `bash .ci/run` on a clean clone of commit 0edc61e with an empty HOME: 125 tests passed, SIGNOFF OPEN for himpreamp (every failed row is on signoff/pending), SIGNOFF PASS for pre_core, faults 4 of 4, exit 0, 46 minutes on 8 cores. Every row at tt, ss_cold, ss_hot, ff_hot and sf_cold, the 25-sample mismatch run at tt, and the planted faults, with the same figures as run M |
 | M | The same command on commit 6af0880, which carries the same circuits and benches: 125 tests passed, every row at tt, ss_cold, ss_hot, ff_hot and sf_cold and the 25-sample mismatch run at tt, and SIGNOFF FAIL only because step_sel was met and its pending row had not been removed (stopped by hand after the spec check) |
 | L | The same command on commit b17cd4e, with the settle switches across the elements but before the wells' starting guesses and 1000 Newton iterations: SIGNOFF FAIL (exit 2, 43 minutes), because chan_gain fell back to a transient operating point in 10 of the 25 mismatch samples (design failures, note 31) |
