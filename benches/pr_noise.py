@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# pr_noise.py    pseudo-resistor and input clamp noise estimate
+# pr_noise.py    pseudo-resistor, input clamp and clamp twin noise estimate
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -19,12 +19,13 @@ SIGNAL = 1e3
 
 
 CLAMP = "clamp"
+TWIN = "twin"          # the clamp's twin on inp, counted with the clamp
 
 
 def elements(names):
     """Pseudo-resistor element names that have both a conductance and a transimpedance column."""
     found = sorted(name[2:] for name in names if name.startswith("g_") and f"z_{name[2:]}" in names)
-    found = [name for name in found if name != CLAMP]
+    found = [name for name in found if name not in (CLAMP, TWIN)]
     if not found:
         raise RecordError("the record holds no element (columns g_NAME and z_NAME)")
     return found
@@ -47,9 +48,10 @@ def band_power(frequency, density):
     return float(np.sum(0.5 * (weighted[1:] + weighted[:-1]) * np.diff(logs)))
 
 
-def estimate(table, clamp=False):
+def estimate(table, clamp=False, twin=False):
     """(pseudo-resistor noise, input clamp noise, .noise figure, quadrature sum of the three),
-    in uVrms at the source. The clamp term is zero unless clamp is set, and then it must be there."""
+    in uVrms at the source. The clamp term is zero unless clamp is set, and then it must be there.
+    With twin set, the clamp twin's term must be there too and adds to the clamp's in power."""
     frequency = table["frequency"]
     if len(frequency) < 4 or np.any(np.diff(frequency) <= 0):
         raise RecordError("the sweep is not rising in frequency")
@@ -71,10 +73,14 @@ def estimate(table, clamp=False):
 
     estimate_uv = referred_uv(elements(table.keys()))
     clamp_uv = 0.0
+    if twin and not clamp:
+        raise RecordError("the clamp twin is counted only with the input clamp")
     if clamp:
-        if f"g_{CLAMP}" not in table or f"z_{CLAMP}" not in table:
-            raise RecordError("the record holds no input clamp (columns g_clamp and z_clamp)")
-        clamp_uv = referred_uv([CLAMP])
+        terms = [CLAMP, TWIN] if twin else [CLAMP]
+        for name in terms:
+            if f"g_{name}" not in table or f"z_{name}" not in table:
+                raise RecordError(f"the record holds no {name} term (columns g_{name} and z_{name})")
+        clamp_uv = referred_uv(terms)
     simulated_uv = constant(table, "vn_in_uvrms")
     if simulated_uv <= 0:
         raise RecordError("the .noise figure is not positive")
@@ -85,12 +91,13 @@ def main():
     parser = argparse.ArgumentParser(description="pseudo-resistor noise of each record, in the order given")
     parser.add_argument("records", nargs="+")
     parser.add_argument("--clamp", action="store_true", help="each record must hold the input clamp's term")
+    parser.add_argument("--twin", action="store_true", help="with --clamp, each record must hold the clamp twin's term too")
     args = parser.parse_args()
     found = []
     try:
         for record in args.records:
             table = read_table(record, scale="frequency", needed=("temp_k", "gain", "vn_in_uvrms"))
-            found.append(estimate(table, args.clamp))
+            found.append(estimate(table, args.clamp, args.twin))
     except RecordError as error:
         print(f"pr_noise.py: error: {error}", file=sys.stderr)
         return 1

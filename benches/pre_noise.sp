@@ -41,6 +41,8 @@ ipr_b_ref3 xdut.xpre_b.xnet_ref2 xdut.xpre_b.xnet_ref3 dc 0 ac 0
 ipr_b_ref4 xdut.xpre_b.xnet_ref3 xdut.xpre_b.inp       dc 0 ac 0
 ipr_a_clamp 0                     in_a                  dc 0 ac 0
 ipr_b_clamp 0                     in_b                  dc 0 ac 0
+ipr_a_twin  0                     xdut.xpre_a.xnet_ins  dc 0 ac 0
+ipr_b_twin  0                     xdut.xpre_b.xnet_ins  dc 0 ac 0
 
 * rtemp only reports the simulation temperature
 rtemp tnode 0 1k
@@ -57,6 +59,7 @@ rtemp tnode 0 1k
 *
 * The input clamp is estimated the same way from in to vss, less the sensor's
 * 100 GOhm, whose noise .noise already has.
+* The clamp twin is estimated from ins to vss, where XMCS alone conducts.
 .control
 save all
 
@@ -177,6 +180,16 @@ let z = mag(v(xdut.pre_a))
 set plot_clamp = $curplot
 alter ipr_a_clamp acmag = 0
 
+* clamp twin
+alter ipr_a_twin acmag = 1
+ac lin 1 1e-6 1e-6
+let admittance = real(1 / v(xdut.xpre_a.xnet_ins))
+set g_twin = $&admittance
+ac dec 20 20 20k
+let z = mag(v(xdut.pre_a))
+set plot_twin = $curplot
+alter ipr_a_twin acmag = 0
+
 * record for pr_noise.py
 setplot $signal
 let gain = mag(v(xdut.pre_a))
@@ -200,9 +213,11 @@ let g_ref4 = 0 * gain + $g_ref4
 let z_ref4 = {$plot_ref4}.z
 let g_clamp = 0 * gain + $g_clamp
 let z_clamp = {$plot_clamp}.z
+let g_twin = 0 * gain + $g_twin
+let z_twin = {$plot_twin}.z
 set wr_singlescale
 set wr_vecnames
-wrdata pr_a.csv gain temp_k vn_in_uvrms g_fb1 z_fb1 g_fb2 z_fb2 g_fb3 z_fb3 g_fb4 z_fb4 g_ref1 z_ref1 g_ref2 z_ref2 g_ref3 z_ref3 g_ref4 z_ref4 g_clamp z_clamp
+wrdata pr_a.csv gain temp_k vn_in_uvrms g_fb1 z_fb1 g_fb2 z_fb2 g_fb3 z_fb3 g_fb4 z_fb4 g_ref1 z_ref1 g_ref2 z_ref2 g_ref3 z_ref3 g_ref4 z_ref4 g_clamp z_clamp g_twin z_twin
 
 * ---- preamplifier B ----------------------------------------------------------
 alter vsa acmag = 0
@@ -310,6 +325,16 @@ let z = mag(v(xdut.pre_b))
 set plot_clamp = $curplot
 alter ipr_b_clamp acmag = 0
 
+* clamp twin
+alter ipr_b_twin acmag = 1
+ac lin 1 1e-6 1e-6
+let admittance = real(1 / v(xdut.xpre_b.xnet_ins))
+set g_twin = $&admittance
+ac dec 20 20 20k
+let z = mag(v(xdut.pre_b))
+set plot_twin = $curplot
+alter ipr_b_twin acmag = 0
+
 * record for pr_noise.py
 setplot $signal
 let gain = mag(v(xdut.pre_b))
@@ -333,9 +358,11 @@ let g_ref4 = 0 * gain + $g_ref4
 let z_ref4 = {$plot_ref4}.z
 let g_clamp = 0 * gain + $g_clamp
 let z_clamp = {$plot_clamp}.z
+let g_twin = 0 * gain + $g_twin
+let z_twin = {$plot_twin}.z
 set wr_singlescale
 set wr_vecnames
-wrdata pr_b.csv gain temp_k vn_in_uvrms g_fb1 z_fb1 g_fb2 z_fb2 g_fb3 z_fb3 g_fb4 z_fb4 g_ref1 z_ref1 g_ref2 z_ref2 g_ref3 z_ref3 g_ref4 z_ref4 g_clamp z_clamp
+wrdata pr_b.csv gain temp_k vn_in_uvrms g_fb1 z_fb1 g_fb2 z_fb2 g_fb3 z_fb3 g_fb4 z_fb4 g_ref1 z_ref1 g_ref2 z_ref2 g_ref3 z_ref3 g_ref4 z_ref4 g_clamp z_clamp g_twin z_twin
 .endc
 
 .end

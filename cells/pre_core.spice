@@ -11,6 +11,11 @@
 
 * ---- input capacitor ----------------------------------------------------------
 XC1   in   inn  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=124 mult=124                                       $ 24.8 pF against the 100 pF sensor
+* The input pair puts the supply's ripple on inp and inn alike, and the two
+* inputs' capacitances set what the output keeps of it. With CD held at 20 pF,
+* CN on inn trims them: without it the output kept 59.1 dB of supply rejection
+* at sf_cold. CN counts at inn at slow times too, so XCX below carries it as well.
+XCN   vss  inn  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=3 mult=3                                           $ 0.6 pF, supply-rejection trim
 
 * ---- feedback stack -----------------------------------------------------------
 * C2 is split into four series segments, each across its own pseudo-resistor,
@@ -25,14 +30,14 @@ xfb3  fb2  fb3  rp  vdd  vss  pseudo_res
 xfb4  fb3  inn  rp  vdd  vss  pseudo_res
 
 * ---- reference path -----------------------------------------------------------
-* A copy of the feedback stack, segments included, so that leakage drops and
-* the slow recovery after settle match at inp and inn and the output stays near
-* vmid. The segments close on inp at both ends, so they carry the inner nodes
-* with inp through the supply ramp, and vmid's ripple reaches inp through the
-* elements alone (a segment on vmid cost 14 dB of supply rejection).
-* CD matches the capacitance at inn (C1 in series with the sensor, and C2), so
-* that equal charge on inp and inn leaves the output where it was.
-XCRa  inp  ref1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4 mult=4                                           $ on inp, so vmid ripple passes the elements only
+* A copy of the feedback chain, so that the elements' well leakage and the
+* release's charge move inp as they move inn and the output stays near vmid. The
+* first segment ends on vss where the feedback chain's ends on the output, which
+* the loop holds: each segment then sits as its feedback counterpart does, so
+* equal charge at equal places leaves inp and inn equal. vmid's ripple reaches
+* the chain through the elements alone (a segment on vmid cost 14 dB of supply
+* rejection). CD matches the capacitance at inn (C1 in series with the sensor).
+XCRa  vss  ref1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4 mult=4                                           $ on vss, as XC2a is on the held output
 XCRb  ref1 ref2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4 mult=4                                           $ as XC2b
 XCRc  ref2 ref3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4 mult=4                                           $ as XC2c
 XCRd  ref3 inp  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4 mult=4                                           $ as XC2d
@@ -41,6 +46,14 @@ xref2 ref1  ref2  rp  vdd  vss  pseudo_res
 xref3 ref2  ref3  rp  vdd  vss  pseudo_res
 xref4 ref3  inp   rp  vdd  vss  pseudo_res
 XCD   inp   vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=100 mult=100                                      $ 20 pF, as seen at inn
+* ---- clamp twin on inp ----------------------------------------------------------
+* For seconds after release the clamp holds in, so C1 counts at inn in full and
+* not in series with the sensor: inn then carries about 5.6 pF more than inp, and
+* the elements' well leakage moved inp faster than inn (preamplifier 22 mV off
+* vmid 2.5 s after release at ss_hot). XCX adds that capacitance to inp over the
+* same time: its far plate ins is held by XMCS on the clamp's gate, so ins lets go
+* as in does. XMCS is to XMC as XCX is to C1 and the sensor, about 1 to 20.
+XCX   inp   ins  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=30 mult=30                                        $ 6 pF: C1 and CN less C1 in series with the sensor
 
 * ---- settle release ramp ------------------------------------------------------
 * settle closes every switch at once. On release, rn falls and rp rises over
@@ -89,6 +102,7 @@ XME   ce   rp   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as
 XMCR  cg   cg   ce   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4    nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42               $ replica, one clamp finger
 XCT   cg   vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=40 mult=40                                                   $ 8 pF, sets the pace with the ratio
 XMC   in   cg   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4    nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=10 mult=10  $ clamp, ten replica fingers
+XMCS  ins  cg   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8    nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42               $ clamp twin, 1/20 of XMC
 
 .ends pre_network
 

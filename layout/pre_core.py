@@ -663,27 +663,36 @@ CLAMP = [
     ("XME",   "n", 0.42, 0.15, "ce",       "rp",       "vss",  "vss"),
     ("XMCR",  "n", 0.42, 4.0,  "cg",       "cg",       "ce",   "vss"),
 ] + [(f"XMC{finger}", "n", 0.42, 4.0, "in", "cg", "vss", "vss") for finger in range(10)]
+# clamp twin, drawn under XCX's exit so that the ins track stays short and no
+# signal riser crosses it
+TWIN = [("XMCS",  "n", 0.42, 8.0,  "ins",      "cg",       "vss",  "vss")]
 CT_SHAPE    = (10, 4)           # clamp capacitor XCT, inner rows and columns
 
-# pseudo_res chains, the feedback one under the exits of its capacitor segments
+# pseudo_res chains, the feedback one under the exits of its capacitor segments.
+# Both run in the same order from the OTA input, so that rp couples alike into
+# each chain's nodes. CHAIN_AT moves with the width of CD's array: 37.5 um of
+# longer fb tracks raised the preamplifier gain by 0.1 dB at ff_hot.
 FEEDBACK_CHAIN  = (["inn", "fb3", "fb2", "fb1", "out"], {"fb1", "fb2", "fb3"})
-REFERENCE_CHAIN = (["vmid", "ref1", "ref2", "ref3", "inp"], {"ref1", "ref2", "ref3"})
-CHAIN_AT        = {"pseudo_fb": 245.0}
+REFERENCE_CHAIN = (["inp", "ref3", "ref2", "ref1", "vmid"], {"ref1", "ref2", "ref3"})
+CHAIN_AT        = {"pseudo_fb": 282.5}
 
 # capacitor arrays, inner rows and columns
 C1_UNITS    = 124
 C2_UNITS    = 4                 # units in each of the four series segments
 CD_UNITS    = 100
-CD_SHAPE    = (10, 12)
+CX_UNITS    = 30                # XCX, the clamp twin's capacitor, in CD's array from its right edge
+CD_SHAPE    = (10, 15)
 REF_UNITS   = 4                 # units in each reference chain segment
 RAMP_UNITS  = {"rn": 8, "rp": 8}   # ramp capacitors beside CC, units by net
 CC_SHAPE    = (5, 6)
 C1_SHAPE    = (10, 14)
+CN_UNITS    = 3                 # inn's trim to vss, in the middle of C1's top ring of dummies
 C2_ROW      = 2                 # lowest inner row of the C2 block, low to keep its exits short
 
-# channel tracks from the bottom up; out and inn are kept at opposite ends
+# channel tracks from the bottom up; out and inn are kept at opposite ends, and
+# ins between quiet nets, since XCX carries whatever couples to ins onto inp
 TRACKS = ["out", "vdd", "in", "ce", "cg", "z", "d2", "d1", "tail", "ib", "settle", "settle_b", "rs", "rt",
-          "qs", "qt", "vbp", "rn", "rp", "x", "vmid", "ref1", "ref2", "ref3", "fb1", "fb2", "fb3",
+          "qs", "qt", "vbp", "rn", "rp", "x", "vmid", "ins", "ref1", "ref2", "ref3", "fb1", "fb2", "fb3",
           "vss", "inp", "inn"]
 PORTS = ["out", "vmid", "settle", "ib", "vdd", "vss"]
 
@@ -708,28 +717,34 @@ def chain_block(first_row, first_column, prefix, count):
 
 def decoupling_array(layout):
     """CD, with the reference chain capacitors (if any) as a block of columns near its
-    left edge, after one column of CD that the last segment links to."""
+    left edge, after one column of CD that the last segment links to. XCX fills whole
+    columns from the right edge, its top plates on inp as CD's are."""
     rows, columns = CD_SHAPE
     first_row = (rows - REF_UNITS) // 2
     chain = chain_block(first_row, 1, "cr", REF_UNITS) if REF_UNITS else (lambda row, column: None)
-    spare = rows * columns - CD_UNITS - 4 * REF_UNITS
+    spare = rows * columns - CD_UNITS - 4 * REF_UNITS - CX_UNITS
     if spare < 0:
-        raise SystemExit(f"CD of {CD_UNITS} units does not fit in {rows} x {columns}")
+        raise SystemExit(f"CD of {CD_UNITS} units and XCX of {CX_UNITS} do not fit in {rows} x {columns}")
 
     spares = spare_corners(rows, columns, spare)
+    order = [(row, column) for column in reversed(range(columns)) for row in range(rows)]
+    twin = [place for place in order if place not in spares and not chain(*place)][:CX_UNITS]
 
     def role_at(row, column):
-        return chain(row, column) or ("dummy" if (row, column) in spares else "cd")
+        return chain(row, column) or ("dummy" if (row, column) in spares else
+                                      "cx" if (row, column) in twin else "cd")
 
     roles = ringed(rows, columns, role_at)
-    nets = {"cd": ("inp", "vss"), "cra": ("inp", "ref1"), "crb": ("ref1", "ref2"),
-            "crc": ("ref2", "ref3"), "crd": ("ref3", "inp")}
+    nets = {"cd": ("inp", "vss"), "cra": ("vss", "ref1"), "crb": ("ref1", "ref2"),
+            "crc": ("ref2", "ref3"), "crd": ("ref3", "inp"), "cx": ("inp", "ins")}
     exits = [("inp", 1, columns - 2)]
     links = []
     if REF_UNITS:
         links = [(row + 1, 2 + index) for row in range(first_row, first_row + REF_UNITS) for index in range(4)]
         exits += [(nets["cr" + segment][0], first_row + 1, 2 + index) for index, segment in enumerate("dcba")]
-    return cap_array(layout, "cd", roles, nets, links=links, exits=exits)
+    # ins leaves from the lowest twin unit of the rightmost full column
+    plates = [("ins", 1, max(column for row, column in twin if row == 0) + 1)] if CX_UNITS else []
+    return cap_array(layout, "cd", roles, nets, links=links, exits=exits, plates=plates)
 
 
 def compensation_array(layout):
@@ -753,7 +768,8 @@ def compensation_array(layout):
 
 def feedback_array(layout):
     """C1 with the four C2 segments as a block of columns in its centre. From the left
-    the columns hold segments d, c, b, a, so that each link runs to the left."""
+    the columns hold segments d, c, b, a, so that each link runs to the left. CN's
+    units take the middle of the top ring."""
     rows, columns = C1_SHAPE
     first_row = C2_ROW
     first_column = (columns - 4) // 2
@@ -770,7 +786,12 @@ def feedback_array(layout):
         return chain(row, column) or ("dummy" if (row, column) in spares else "c1")
 
     roles = ringed(rows, columns, role_at)
-    nets = {"c1": ("in", "inn"), "c2a": ("out", "fb1"), "c2b": ("fb1", "fb2"), "c2c": ("fb2", "fb3"), "c2d": ("fb3", "inn")}
+    # CN's units stand in the top ring, their bottom plates bridged to C1's inn
+    first_trim = (columns + 2 - CN_UNITS) // 2
+    for column in range(first_trim, first_trim + CN_UNITS):
+        roles[rows + 1][column] = "cn"
+    nets = {"c1": ("in", "inn"), "c2a": ("out", "fb1"), "c2b": ("fb1", "fb2"), "c2c": ("fb2", "fb3"), "c2d": ("fb3", "inn"),
+            "cn": ("vss", "inn")}
     links = [(row + 1, first_column + 1 + index) for row in range(first_row, first_row + C2_UNITS) for index in range(1, 4)]
     bottom_row = first_row + 1
     exits = [(nets["c2" + segment][0], bottom_row, first_column + 1 + index) for index, segment in enumerate(segments)]
@@ -803,6 +824,7 @@ def draw(path):
     blocks = [
         input_pair(layout, PAIR_UNITS, PAIR_W, PAIR_L),
         nfet_islands(layout, NMOS, NMOS_L)[0],
+        switch_block(layout, "clamp_twin", TWIN)[0],
         pseudo_block(layout, "pseudo_ref", *REFERENCE_CHAIN)[0],
         switch_block(layout, "t_switch", [device for device in SWITCHES if device[0].startswith("XS")])[0],
         pseudo_block(layout, "pseudo_fb", *FEEDBACK_CHAIN)[0],

@@ -91,6 +91,41 @@ class Estimate(unittest.TestCase):
         self.assertAlmostEqual(first[0], second[1], delta=1e-6 * first[0])
         self.assertAlmostEqual(first[1], second[0], delta=1e-6 * first[1])
 
+    def test_twin_adds_to_the_clamp_in_power(self):
+        columns = record([("fb1", 1e12, 1e-12), ("clamp", 4e12, 1e-12), ("twin", 1e12, 2e-12)], simulated=5.0)
+        value, clamp, _, total = pr_noise.estimate(columns, clamp=True, twin=True)
+        self.assertAlmostEqual(value, expected_uv(1e12, 1e-12), delta=0.005 * value)
+        answer = math.hypot(expected_uv(4e12, 1e-12), expected_uv(1e12, 2e-12))
+        self.assertAlmostEqual(clamp, answer, delta=0.005 * answer)
+        self.assertAlmostEqual(total, math.sqrt(value ** 2 + clamp ** 2 + 25.0), delta=1e-9)
+
+    def test_twin_left_out_unless_asked(self):
+        columns = record([("fb1", 1e12, 1e-12), ("clamp", 4e12, 1e-12), ("twin", 1e12, 1e-12)])
+        _, clamp, _, _ = pr_noise.estimate(columns, clamp=True)
+        self.assertAlmostEqual(clamp, expected_uv(4e12, 1e-12), delta=0.005 * clamp)
+
+    def test_twin_and_element_in_both_orders(self):
+        first = pr_noise.estimate(record([("fb1", 1e12, 1e-12), ("clamp", 1e15, 1e-12), ("twin", 4e12, 1e-12)]),
+                                  clamp=True, twin=True)
+        second = pr_noise.estimate(record([("fb1", 4e12, 1e-12), ("clamp", 1e15, 1e-12), ("twin", 1e12, 1e-12)]),
+                                   clamp=True, twin=True)
+        self.assertGreater(first[0], second[0])
+        self.assertGreater(second[1], first[1])
+        self.assertAlmostEqual(first[0] / second[0], 2.0, delta=0.01)
+
+    def test_missing_twin_fails_when_asked(self):
+        with self.assertRaises(RecordError):
+            pr_noise.estimate(record([("fb1", 1e12, 1e-12), ("clamp", 4e12, 1e-12)]), clamp=True, twin=True)
+
+    def test_twin_without_the_clamp_fails(self):
+        with self.assertRaises(RecordError):
+            pr_noise.estimate(record([("fb1", 1e12, 1e-12), ("clamp", 4e12, 1e-12), ("twin", 1e12, 1e-12)]),
+                              twin=True)
+
+    def test_twin_alone_is_no_element(self):
+        with self.assertRaises(RecordError):
+            pr_noise.estimate(record([("clamp", 1e12, 1e-12), ("twin", 1e12, 1e-12)]), clamp=True, twin=True)
+
     def test_missing_clamp_fails_when_asked(self):
         with self.assertRaises(RecordError):
             pr_noise.estimate(record([("fb1", 1e12, 1e-12)]), clamp=True)
@@ -158,6 +193,14 @@ class Command(unittest.TestCase):
             path = Path(folder) / "pr_a.csv"
             write(path, record([("fb1", 1e12, 1e-12)], gain=100))
             done = run("--clamp", path)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertNotIn("vn_total_uvrms", done.stdout)
+
+    def test_missing_twin_fails_the_command(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "pr_a.csv"
+            write(path, record([("fb1", 1e12, 1e-12), ("clamp", 2e12, 1e-12)], gain=100))
+            done = run("--clamp", "--twin", path)
         self.assertNotEqual(done.returncode, 0)
         self.assertNotIn("vn_total_uvrms", done.stdout)
 
