@@ -15,9 +15,9 @@ module himpreamp_model #(
     parameter real c_sensor       = 100e-12,   // F, sensor capacitance in series with C1
     parameter real c1             = 24.8e-12,  // F, 124 units
     parameter real c2             = 0.2e-12,   // F
-    parameter real pre_loop_error = -16.2e-3,  // fraction of Cser/C2 lost to the loop, negative when gained
+    parameter real pre_loop_error = -16.0e-3,  // fraction of Cser/C2 lost to the loop, negative when gained
     parameter real f_low          = 0.213,     // Hz, high-pass corner
-    parameter real f_high         = 40.2e3,    // Hz, low-pass corner
+    parameter real f_high         = 39.3e3,    // Hz, low-pass corner
     parameter real release_k      = 1.04,      // in's time constant over the time since release
     parameter real pre_low        = 0.010,     // V, preamplifier output clip
     parameter real pre_high       = 1.776,     // V
@@ -27,11 +27,11 @@ module himpreamp_model #(
     parameter real gate_error     = 1.68e-4,   // gate resistance against 16 units of R
     parameter real vga_loop_error = 2.67e-4,   // inverse loop gain, per unit of noise gain
     parameter real f_vga          = 82.4e3,    // Hz, VGA pole
-    parameter real out_low        = -0.0010,   // V, output clip
+    parameter real out_low        = -0.0014,   // V, output clip
     parameter real out_high       = 1.785,     // V
 
     // ---- noise, input-referred -----------------------------------------------------
-    parameter real noise_white    = 27.1e-9,   // V/rtHz
+    parameter real noise_white    = 27.8e-9,   // V/rtHz
     parameter real noise_corner   = 2750.0,    // Hz, flicker corner
     parameter integer default_seed = 1
 ) (
