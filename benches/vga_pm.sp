@@ -5,8 +5,11 @@ vga_pm: VGA OTA loop gain and phase margin, code 1 and code 0
 
 .include ../cells/himpreamp.spice
 * Newton gets 1000 iterations before gmin stepping. With 300 the op at
-* code 1 still fell back to a transient one at ss_cold.
-.option gmin=1e-13 itl1=1000
+* code 1 still fell back to a transient one at ss_cold. With the clamp twin in
+* the core, plain Newton, gmin stepping and source stepping all failed at
+* sf_cold, and the transient op left vmid_f 91 mV low; noopiter starts with gmin
+* stepping, which converges at all five corners.
+.option gmin=1e-13 itl1=1000 noopiter
 
 * ---- supply, quiet sensors and controls ----------------------------------------
 vdd    vdd    0  {vdd}
