@@ -143,7 +143,7 @@ The first cut was run at the locked corners, at seven crossed corners, at gmin f
    * - C3
      - Settle closed only the chains' ends, so inner nodes charged for seconds after release.
      - Blocks powerup_settle
-     - The reference chain carries copies of the C2 segments that close on inp. Switches on the feedback chain's inner nodes were tried and dropped (design failures, note 14).
+     - The reference chain carries copies of the C2 segments. Switches on the feedback chain's inner nodes were tried and dropped (design failures, note 14).
      - power_up, still missed at every corner (signoff/pending)
    * - C4
      - With the kit's n-well junctions, vmid_f fell 50 mV at ss_hot and the code-15 output reached the rail.
@@ -209,7 +209,7 @@ The first cut was run at the locked corners, at seven crossed corners, at gmin f
 4. Faults found after the drawn core
 ====================================
 
-These faults were found in whole-channel runs from power-up, with the sensor model's 100 GOhm, ctrl driving the control pins and the ADC load, which no bench of the earlier rows made. The fix of each is in the design failures, notes 30 and 31.
+These faults were found in whole-channel runs from power-up, with the sensor model's 100 GOhm, ctrl driving the control pins and the ADC load, which no bench of the earlier rows made. The fix of each is in the design failures, notes 30 to 32.
 
 .. list-table::
    :header-rows: 1
@@ -235,3 +235,8 @@ These faults were found in whole-channel runs from power-up, with the sensor mod
      - Gain fails for seconds
      - A settle pfet across each element, body on its well
      - powerup_gain15_1s, powerup_gain15_10s
+   * - P4
+     - With well junctions at 70 C the feedback chain's inner nodes sagged faster than the reference's; code 15 lost 2.9 dB 300 ms after release.
+     - Gain fails for seconds when hot
+     - XCRa on vss; clamp twin on inp
+     - powerup_well15_300ms, powerup_well15_1s
