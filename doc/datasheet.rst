@@ -154,7 +154,7 @@ VGA OTA offset sigma, follower of vmid_f          1 mV max (P)      0.74 mV (25 
 Code-15 offset, mean -3 and +3 sigma, 25 samples  +-150 mV (P)      -74.1 mV, +69.7 mV    -                    extracted core  CI
 ================================================  ================  ====================  ===================  ==============  ===
 
-After power-up, with the sensor quiet, the power-up rows read the gain at code 15 150 ms and 1 s after the release, and 10 s after it at tt, and at code 1 1 s after it, and a 10 mVpp tone whose peak falls in the release reads THD and gain at code 1 150 ms later. These rows run the extracted core, which carries no well junction, since Magic extracts none. The rows marked "core, wells" run the same power-up with the kit's n-well junction on each element's extracted well, at gmin 1e-15 as the well_leak rows run, at ss_hot and ff_hot, where the junctions leak: code 15 reads -0.267 dB (ss_hot) and +0.371 dB (ff_hot) 300 ms after the release, and -0.267 dB and +0.372 dB 1 s after it, in run CI. No other code or time after power-up is read by a row; run H read preamplifier A up to 5 s after the release with the junctions (section 9.3). The settle switches across the pseudo-resistor elements hold both chains' inner nodes through the supply ramp, so without the junctions preamplifier A stays between +0.11 mV (sf_cold) and +2.30 mV (tt) of vmid from 10 ms to 1 s after the release, and between +1.56 mV and +2.30 mV over 10 s at tt, and with them between +0.51 mV (ff_hot) and +2.52 mV (ss_hot) from 10 ms to 1 s, in run CI. After these 10 us ramps the output at code 15 stays inside its range. After a 10 ms ramp at tt and 1.98 V, preamplifier A sits 31.1 mV below its operating point 10 ms after the release, which code 15 multiplies to 465 mV (powerup_settle, section 12).
+After power-up, with the sensor quiet, the power-up rows read the gain at code 15 150 ms and 1 s after the release, and 10 s after it at tt, and at code 1 1 s after it, and a 10 mVpp tone whose peak falls in the release reads THD and gain at code 1 150 ms later. The rows marked "core, wells" run the same power-up with the kit's n-well junction on each element's extracted well, at gmin 1e-15 as the well_leak rows run, at ss_hot and ff_hot and at code 15 300 ms and 1 s after the release. No other code or time after power-up is read by a row. The settle switches across the pseudo-resistor elements hold both chains' inner nodes through the supply ramp, so preamplifier A stays between +0.11 mV (sf_cold) and +2.30 mV (tt) of vmid from 10 ms to 1 s after the release, and between +1.56 mV and +2.30 mV over 10 s at tt, in run CI, whose other power-up rows carry no well junction, since Magic extracts none. With the junctions, code 15 reads -0.267 dB (ss_hot) and +0.371 dB (ff_hot) 300 ms after the release and -0.267 dB and +0.372 dB 1 s after it, with preamplifier A between +0.51 mV and +2.52 mV of vmid over that time (run CI), so code 15 fails at no corner after power-up. These rows follow the 10 us ramp. After a 10 ms ramp at tt and 1.98 V, preamplifier A sits 31.1 mV below its operating point 10 ms after the release, which code 15 multiplies to 465 mV (powerup_settle, section 12).
 
 4.4 Reference and start-up
 --------------------------
@@ -319,17 +319,15 @@ Each pseudo-resistor element is two 0.42/0.5 um pfets back to back, both n-wells
 - vmid_f is filtered by one element whose well, and the settle switch's bodies, sit on vmid, so the junctions on vmid_f are at zero bias and nothing pulls vmid_f from vmid.
 - Each settle switch on a filtered node has its bodies on vmid (the nfet in an isolated p-well), or is a T-switch held at vmid. The switches on inp and inn are nfets alone, so that both inputs see the same junctions and the same release charge. A pfet half on inn alone raised the DC gain of ota_pre's offset to about ten (design failures, note 26).
 
-After power-up the settle switches leave both chains' inner nodes at vmid, and the wells pull them towards that DC over seconds. While the input clamp holds in, C1 counts at inn in full and not in series with the sensor, so inn then carries about 5.6 pF more than inp, and equal leakage moved inp faster than inn: preamplifier A fell to -46.1 mV 0.6 s after release at ss_hot before the fix (design failures, note 32). A clamp twin on inp gives inp the same slow capacitance: XCX, 6 pF from inp to ins, whose far plate XMCS holds with 1/20 of the clamp on the clamp's own gate, so that ins lets go as in does. With the junctions, preamplifier A stays between +0.51 mV and +2.52 mV of vmid from 10 ms to 1 s after the release at ss_hot and ff_hot (the powerup_well15 rows, run CI), and within +2.52 mV up to 5 s (the powerup_well15_1s deck run to 5 s without its tone, run H). The DC therefore takes no time after power-up to reach mid-rail when hot that these runs resolve: it is within 2.6 mV of vmid from 10 ms on.
+After power-up the settle switches leave both chains' inner nodes at vmid, and the wells pull them towards that DC over seconds. While the input clamp holds in, C1 counts at inn in full and not in series with the sensor, so inn then carries about 5.6 pF more than inp, and equal leakage moved inp faster than inn: preamplifier A fell to -46.1 mV 0.6 s after release at ss_hot before the fix (design failures, note 32). A clamp twin on inp gives inp the same slow capacitance: XCX, 6 pF from inp to ins, whose far plate XMCS holds with 1/20 of the clamp on the clamp's own gate, so that ins lets go as in does. With the junctions, preamplifier A stays within 2.6 mV of vmid from 10 ms to 5 s after the release at ss_hot and ff_hot (section 4.3, and the powerup_well15_1s deck run to 5 s without its tone, run H), so when hot the DC takes no time after power-up to reach mid-rail that these runs resolve.
 
-Magic extracts no well diode, so the extracted core carries none. The well_leak bench hangs the kit's junction on each extracted well net, runs at gmin 1e-15 so that the junctions and not gmin set the leakage, and is held at the hot corners, and so are the powerup_well15 rows, which run the power-up with the junctions. The table gives their rows, and two rows that the elements' conductance sets when hot, in run CI.
+Magic extracts no well diode, so the extracted core carries none. The well_leak bench hangs the kit's junction on each extracted well net, runs at gmin 1e-15 so that the junctions and not gmin set the leakage, and is held at the hot corners, as are the power-up rows with the junctions (section 4.3). The table gives its rows, and two rows that the elements' conductance sets when hot, in run CI.
 
 =======================================  ==============  ============  ============
 Row                                      Limit           ss_hot        ff_hot
 =======================================  ==============  ============  ============
 Code-15 output offset, channel A         +-150 mV (P)    -0.5 mV       +0.9 mV
 inp against vmid, each preamplifier      +-100 mV (P)    -17.6 mV      -17.6 mV
-Code-15 gain error 300 ms after release  +-0.7 dB (P)    -0.267 dB     +0.371 dB
-Code-15 gain error 1 s after release     +-0.7 dB (P)    -0.267 dB     +0.372 dB
 Preamplifier low -3 dB corner            20 Hz max       0.532 Hz      0.715 Hz
 Pseudo-resistor noise estimate           0.8 uVrms max   0.227 uVrms   0.290 uVrms
 =======================================  ==============  ============  ============

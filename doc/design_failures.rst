@@ -205,7 +205,7 @@ Two changes were made, each run at ss_hot and ff_hot on the extracted core with 
 - The reference chain's first segment XCRa ends on vss, as XC2a ends on the held output, and the reference chain is drawn in the feedback chain's order from the OTA input so that rp couples alike into both. That cost supply rejection (pre_psrr 59.1 dB at sf_cold), and CN, three units from inn to vss in C1's ring of dummies, brings it back (61.2 dB; six units gave 63.9 dB but a larger drift). powerup_well15_300ms read -0.279 dB (ss_hot) and +0.355 dB (ff_hot) and powerup_well15_1s -0.289 dB and +0.353 dB, but the powerup_well15_1s deck run to 3 s without its tone left preamplifier A -21.7 mV off vmid 2.5 s after release at ss_hot and -21.0 mV 2 s after at ff_hot. While the clamp holds in, C1 counts at inn in full and not in series with the sensor, so at slow times inn carries about 5.6 pF more than inp, and equal leakage moves inp faster.
 - A clamp twin on inp: XCX from inp to a node ins, and XMCS from ins to vss with its gate on the clamp's gate, 1/20 of the clamp as XCX is of C1 and the sensor, so ins lets go as in does and inp carries the same slow capacitance as inn. With the devices added to the extracted netlist by hand, the same 3 s runs stayed within 2.1 mV of vmid with 26 units and 0.42/8 um, 1.9 mV with 26 units and two 0.42/4 um in series, 2.2 mV with 30 units and 0.42/7 um, and 1.9 mV (ss_hot) and 1.0 mV (ff_hot) with 30 units and 0.42/8 um, which is drawn.
 
-The first drawing put XMCS in the clamp's block, so the ins track ran beside inp under the signal risers and carried 1.8 fF from inn and 0.6 fF from out onto inp through XCX. pre_gain rose to 40.41 dB and pr_swing to 0.15016 V at ff_hot. XMCS now has a block of its own under XCX's exit, with a short ins track between vmid and ref1, and the feedback chain's block moves 37.5 um right with CD's wider array, since the longer fb tracks had raised the gain by a further 0.05 dB. On the drawn core (commit e88cea9) pre_gain reads 40.372 dB and pr_swing 0.14956 V at ff_hot, and pre_psrr 61.30 dB at sf_cold. powerup_well15_300ms reads -0.267 dB (ss_hot) and +0.371 dB (ff_hot) and powerup_well15_1s -0.267 dB and +0.372 dB, with preamplifier A between +0.51 mV and +2.52 mV of vmid from 10 ms to 1 s. The powerup_well15_1s deck run to 5 s without its tone holds it between +0.71 mV and +2.52 mV (at 1 s, ss_hot), and at +1.32 mV (ss_hot) and +1.19 mV (ff_hot) 5 s after release. The twin's conductance adds noise at inp, which pre_noise counts with the clamp's.
+The first drawing put XMCS in the clamp's block, so the ins track ran beside inp under the signal risers and carried 1.8 fF from inn and 0.6 fF from out onto inp through XCX. pre_gain rose to 40.41 dB and pr_swing to 0.15016 V at ff_hot. XMCS now has a block of its own under XCX's exit, with a short ins track between vmid and ref1, and the feedback chain's block moves 37.5 um right with CD's wider array, since the longer fb tracks had raised the gain by a further 0.05 dB. On the drawn core (commit e88cea9) pre_gain reads 40.372 dB and pr_swing 0.14956 V at ff_hot, and pre_psrr 61.30 dB at sf_cold. powerup_well15_300ms reads -0.267 dB (ss_hot) and +0.371 dB (ff_hot) and powerup_well15_1s -0.267 dB and +0.372 dB, with preamplifier A between +0.51 mV and +2.52 mV of vmid from 10 ms to 1 s. The powerup_well15_1s deck run to 5 s without its tone holds it between +0.71 mV and +2.52 mV (at 1 s, ss_hot), and at +1.32 mV (ss_hot) and +1.19 mV (ff_hot) 5 s after release. The twin's conductance adds noise at inp, which pre_noise counts with the clamp's. The powerup_well15_1s deck with pre_core's schematic in place of the extracted core, each element carrying its own junction as cells/pseudo_res.spice defines it, holds preamplifier A between -0.73 mV and +3.41 mV of vmid from 10 ms to 1 s after the release, and reads -0.532 dB (ss_hot) and -0.019 dB (ff_hot) at code 15 1 s after it (the cells of commit 9c57b76, netlist changed by hand, tone read by tone_window.py).
 
 The first CI run with the twin (run Q of the README, commit 801e789) met the rows of this note and every other row met before, but three. op_vga_pm lost its operating point at sf_cold: plain Newton, gmin stepping and source stepping failed, and the transient op left vmid_f 91 mV low. Starting guesses at the element wells and at ins, gminsteps, srcsteps, 5000 Newton iterations, pivrel and pivtol did not help; the same deck converged with the twin's lines taken out and failed with XCX alone on vss, so the loss rides on the matrix, not on the twin's DC. vga_pm now starts with gmin stepping (noopiter), which converges at all five corners. step_sel read +16.3 mV at tt, against +2.99 mV in run M, and step_code +20.2 mV at tt, both met at the other corners: the end state's operating point resolves the preamplifier's DC to about 1 mV (note 23), and noopiter on the tt deck gave +7.2 mV and -35.8 mV. step_sel is now in signoff/pending with step_code. In powerup_settle's worst case, tt at 1.98 V with the 10 ms ramp, the preamplifier sat 31.1 mV below its operating point 10 ms after release, against 16.3 mV in run M; after the 10 us ramp the same case reads +1.6 mV. With run Q's deck changed by hand, that case read +3.3 mV with the twin taken out, -15.3 mV with XCX on vss, -5.1 mV with 15 of XCX's units, and -29.8 mV with 15 units on two XMCS in series, so the release after the slow ramp moves with inp's capacitance by steps that no trial made smooth. The row was open before and stays in signoff/pending.
 
