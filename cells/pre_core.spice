@@ -49,10 +49,12 @@ XCD   inp   vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=100 mult=100            
 * ---- clamp twin on inp ----------------------------------------------------------
 * For seconds after release the clamp holds in, so C1 counts at inn in full and
 * not in series with the sensor: inn then carries about 5.6 pF more than inp, and
-* the elements' well leakage moved inp faster than inn (preamplifier 22 mV off
-* vmid 2.5 s after release at ss_hot). XCX adds that capacitance to inp over the
-* same time: its far plate ins is held by XMCS on the clamp's gate, so ins lets go
-* as in does. XMCS is to XMC as XCX is to C1 and the sensor, about 1 to 20.
+* without XCX the elements' well leakage moved inp faster than inn (preamplifier
+* 22 mV off vmid 2.5 s after release at ss_hot). XCX adds that capacitance to inp
+* over the same time: its far plate ins is held by XMCS on the clamp's gate, so
+* ins lets go as in does. XMCS has 1/20 of XMC's W/L, as XCX is about 1/20 of C1
+* and the sensor; its length, 8 um against 7 um and two 4 um in series, was
+* chosen by trial, as unequal lengths do not scale by W/L alone.
 XCX   inp   ins  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=30 mult=30                                        $ 6 pF: C1 and CN less C1 in series with the sensor
 
 * ---- settle release ramp ------------------------------------------------------
@@ -102,7 +104,7 @@ XME   ce   rp   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as
 XMCR  cg   cg   ce   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4    nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42               $ replica, one clamp finger
 XCT   cg   vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=40 mult=40                                                   $ 8 pF, sets the pace with the ratio
 XMC   in   cg   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4    nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=10 mult=10  $ clamp, ten replica fingers
-XMCS  ins  cg   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8    nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42               $ clamp twin, 1/20 of XMC
+XMCS  ins  cg   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8    nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42               $ clamp twin, 1/20 of XMC's W/L
 
 .ends pre_network
 

@@ -670,11 +670,9 @@ CT_SHAPE    = (10, 4)           # clamp capacitor XCT, inner rows and columns
 
 # pseudo_res chains, the feedback one under the exits of its capacitor segments.
 # Both run in the same order from the OTA input, so that rp couples alike into
-# each chain's nodes. CHAIN_AT moves with the width of CD's array: 37.5 um of
-# longer fb tracks raised the preamplifier gain by 0.1 dB at ff_hot.
+# each chain's nodes.
 FEEDBACK_CHAIN  = (["inn", "fb3", "fb2", "fb1", "out"], {"fb1", "fb2", "fb3"})
 REFERENCE_CHAIN = (["inp", "ref3", "ref2", "ref1", "vmid"], {"ref1", "ref2", "ref3"})
-CHAIN_AT        = {"pseudo_fb": 282.5}
 
 # capacitor arrays, inner rows and columns
 C1_UNITS    = 124
@@ -688,6 +686,11 @@ CC_SHAPE    = (5, 6)
 C1_SHAPE    = (10, 14)
 CN_UNITS    = 3                 # inn's trim to vss, in the middle of C1's top ring of dummies
 C2_ROW      = 2                 # lowest inner row of the C2 block, low to keep its exits short
+
+# The feedback chain's block starts 64 um into C1's array, which follows CD's
+# array and a 6 um gap, so that it stays under the C2 exits whatever CD's width:
+# 37.5 um of longer fb tracks raised the preamplifier gain by 0.05 dB at ff_hot.
+CHAIN_AT    = {"pseudo_fb": (CD_SHAPE[1] + 2) * PITCH + 6.0 + 64.0}
 
 # channel tracks from the bottom up; out and inn are kept at opposite ends, and
 # ins between quiet nets, since XCX carries whatever couples to ins onto inp
@@ -742,7 +745,7 @@ def decoupling_array(layout):
     if REF_UNITS:
         links = [(row + 1, 2 + index) for row in range(first_row, first_row + REF_UNITS) for index in range(4)]
         exits += [(nets["cr" + segment][0], first_row + 1, 2 + index) for index, segment in enumerate("dcba")]
-    # ins leaves from the lowest twin unit of the rightmost full column
+    # ins leaves from the rightmost twin unit of the lowest inner row
     plates = [("ins", 1, max(column for row, column in twin if row == 0) + 1)] if CX_UNITS else []
     return cap_array(layout, "cd", roles, nets, links=links, exits=exits, plates=plates)
 
