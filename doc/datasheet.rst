@@ -88,7 +88,7 @@ The figures of this section come from the runs below.
 =====  ============================================================================================================
 Run    What was run
 =====  ============================================================================================================
-CI     ``bash .ci/run`` on a clean clone of commit 9c57b76 (run R of the README): every row at tt, ss_cold, ss_hot, ff_hot and sf_cold, the 25-sample mismatch run at tt, the planted faults and signoff/pre_core.toml
+CI     ``bash .ci/run`` on a clean clone of commit 9c57b76 (run R of the README), whose figures run S on commit 17b56c2 repeats: every row at tt, ss_cold, ss_hot, ff_hot and sf_cold, the 25-sample mismatch run at tt, the planted faults and signoff/pre_core.toml
 P      ``make plots`` on commit 6af0880, before the settle switches across the elements and the clamp twin: plot_gain, plot_noise and plot_spectrum at tt (section 7)
 H      Single-bench runs of ``signoff sim`` named in the design failures, notes 23 to 26 and 30 to 32, and the powerup_well15_1s deck run to 5 s without its tone at ss_hot and ff_hot on commit e88cea9 (note 32)
 =====  ============================================================================================================
@@ -319,7 +319,7 @@ Each pseudo-resistor element is two 0.42/0.5 um pfets back to back, both n-wells
 - vmid_f is filtered by one element whose well, and the settle switch's bodies, sit on vmid, so the junctions on vmid_f are at zero bias and nothing pulls vmid_f from vmid.
 - Each settle switch on a filtered node has its bodies on vmid (the nfet in an isolated p-well), or is a T-switch held at vmid. The switches on inp and inn are nfets alone, so that both inputs see the same junctions and the same release charge. A pfet half on inn alone raised the DC gain of ota_pre's offset to about ten (design failures, note 26).
 
-After power-up the settle switches leave both chains' inner nodes at vmid, and the wells pull them towards that DC over seconds. While the input clamp holds in, C1 counts at inn in full and not in series with the sensor, so inn then carries about 5.6 pF more than inp, and equal leakage moved inp faster than inn: preamplifier A fell to -46.1 mV 0.6 s after release at ss_hot before the fix (design failures, note 32). A clamp twin on inp gives inp the same slow capacitance: XCX, 6 pF from inp to ins, whose far plate XMCS holds with 1/20 of the clamp on the clamp's own gate, so that ins lets go as in does. With the junctions, preamplifier A stays within 2.6 mV of vmid from 10 ms to 5 s after the release at ss_hot and ff_hot (section 4.3, and the powerup_well15_1s deck run to 5 s without its tone, run H), so when hot the DC takes no time after power-up to reach mid-rail that these runs resolve.
+After power-up the settle switches leave both chains' inner nodes at vmid, and the wells pull them towards that DC over seconds. While the input clamp holds in, C1 counts at inn in full and not in series with the sensor, so inn then carries about 5.6 pF more than inp, and equal leakage would move inp faster than inn (design failures, note 32). A clamp twin on inp gives inp the same slow capacitance: XCX, 6 pF from inp to ins, whose far plate XMCS holds with 1/20 of the clamp on the clamp's own gate, so that ins lets go as in does. With the junctions, preamplifier A stays within 2.6 mV of vmid from 10 ms to 5 s after the release at ss_hot and ff_hot on the extracted core (section 4.3, and the powerup_well15_1s deck run to 5 s without its tone, run H), so when hot the DC takes no time after power-up to reach mid-rail that these runs resolve.
 
 Magic extracts no well diode, so the extracted core carries none. The well_leak bench hangs the kit's junction on each extracted well net, runs at gmin 1e-15 so that the junctions and not gmin set the leakage, and is held at the hot corners, as are the power-up rows with the junctions (section 4.3). The table gives its rows, and two rows that the elements' conductance sets when hot, in run CI.
 

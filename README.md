@@ -22,6 +22,7 @@ The preamplifier core is drawn (layout/pre_core.py) and extracted by signoff, an
 
 | Run | What was run |
 |---|---|
+| S | `bash .ci/run` on a clean clone of commit 17b56c2 with an empty HOME, after the feedback chain's place was taken from CD's width (the same drawn geometry) and comment changes: exit 0, 48 minutes, 132 tests passed, SIGNOFF OPEN for himpreamp, SIGNOFF PASS for pre_core, faults 4 of 4, and every one of the 295 figures of run R again |
 | R | `bash .ci/run` on a clean clone of commit 9c57b76 with an empty HOME: exit 0, 49 minutes on 8 cores, 132 tests passed, SIGNOFF OPEN for himpreamp (every failed row is on signoff/pending), SIGNOFF PASS for pre_core, faults 4 of 4. Every row at tt, ss_cold, ss_hot, ff_hot and sf_cold, the 25-sample mismatch run at tt, and the planted faults. The figures below come from this run unless they name another |
 | Q | The same command on commit 801e789, with the clamp twin but before vga_pm's noopiter: SIGNOFF FAIL (exit 2, 48 minutes), because op_vga_pm lost its operating point at sf_cold (-96.9 mV) and step_sel read +16.3 mV at tt (design failures, note 32); the figures it printed for pre_psrr, chan_offset, chan_thd_full, step_code and powerup_settle are those of run R |
 | O | `bash .ci/run` on a clean clone of commit 35bb1ab with an empty HOME, after comment-only changes: exit 0, 44 minutes, 125 tests, SIGNOFF OPEN for himpreamp, SIGNOFF PASS for pre_core, faults 4 of 4, with the same figures as runs M and N |
