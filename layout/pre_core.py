@@ -240,7 +240,8 @@ def met2_pin(canvas, net, x, y):
 
 def resistor(canvas, x, y, length):
     """res_high_po of w=0.35 standing on (x, y), heads of 2.08 um with 0.19 x 2 um contacts.
-    Returns the centres of the lower and upper head."""
+    The upper head mirrors the lower, so each contact sits 0.08 um in from its end of the
+    poly, inside the 0.175 um of npc beyond it. Returns the centres of the lower and upper head."""
     head = 2.08
     top = y + 2 * head + length
     canvas.rect("poly", x, y, x + 0.35, top)
@@ -248,11 +249,15 @@ def resistor(canvas, x, y, length):
     canvas.rect("rpm", x - 0.46, y - 0.2, x + 0.81, top + 0.2)
     canvas.rect("psdm", x - 0.11, y - 0.11, x + 0.46, top + 0.11)
     canvas.rect("npc", x - 0.095, y - 0.095, x + 0.445, top + 0.095)
-    for base in (y, top - head):
-        canvas.rect("licon", x + 0.08, base + 0.08, x + 0.27, base + 2.08)
-        canvas.rect("li", x, base, x + 0.35, base + 2.16 if base == y else base + head)
-        canvas.cuts("mcon", x + 0.09, base + 0.15, x + 0.26, base + 2.0)
-        canvas.rect("met1", x + 0.03, base + 0.05, x + 0.32, base + 2.1)
+    for end, inward in ((y, 1), (top, -1)):
+        # (layer, left, right, and the span in um measured inwards from this end of the poly)
+        for layer, left, right, near, far in (("licon", 0.08, 0.27, 0.08, 2.08), ("li", 0, 0.35, 0, 2.16),
+                                              ("mcon", 0.09, 0.26, 0.15, 2.0), ("met1", 0.03, 0.32, 0.05, 2.1)):
+            low, high = sorted((end + inward * near, end + inward * far))
+            if layer == "mcon":
+                canvas.cuts(layer, x + left, low, x + right, high)
+            else:
+                canvas.rect(layer, x + left, low, x + right, high)
     return (x + 0.175, y + 1.0), (x + 0.175, top - 1.0)
 
 
