@@ -400,3 +400,5 @@ Gain at 1 kHz, extracted core alone           39.5 to 40.5 dB    39.73 to 40.37 
 Output against vmid at its operating point    +-20 mV (P)        +0.08 to +0.74 mV
 Planted fault (a C2 segment unit), by LVS     caught             caught
 ============================================  =================  =======================
+
+The sign-off's DRC does not check the enclosure of a poly contact by npc (the kit's rule licon.15, 0.1 um) or by poly. A klayout.db measurement of every poly contact of the core drawn at commit d23ac02, made once and not part of CI, finds each of them enclosed by npc by at least 0.100 um, the gate pads' enclosure, and by poly by at least 0.080 um (design failures, note 33).

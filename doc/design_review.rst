@@ -209,7 +209,7 @@ The first cut was run at the locked corners, at seven crossed corners, at gmin f
 4. Faults found after the drawn core
 ====================================
 
-These faults were found in whole-channel runs from power-up, with the sensor model's 100 GOhm, ctrl driving the control pins and the ADC load, which no bench of the earlier rows made. The fix of each is in the design failures, notes 30 to 32.
+P1 to P4 were found in whole-channel runs from power-up, with the sensor model's 100 GOhm, ctrl driving the control pins and the ADC load, which no bench of the earlier rows made. P5 breaks a rule of the kit that the sign-off's DRC does not check. The fix of each is in the design failures, notes 30 to 33.
 
 .. list-table::
    :header-rows: 1
@@ -240,3 +240,8 @@ These faults were found in whole-channel runs from power-up, with the sensor mod
      - Gain fails for seconds when hot
      - XCRa on vss; clamp twin on inp
      - powerup_well15_300ms, powerup_well15_1s
+   * - P5
+     - The nulling resistor's upper contact ran to the poly's end: npc enclosed it by 0.095 um, under licon.15's 0.1 um.
+     - Breaks a rule of the kit
+     - Upper head drawn as the lower head's mirror
+     - A klayout.db measurement made once, not in CI (note 33)

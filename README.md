@@ -30,7 +30,7 @@ The preamplifier core is drawn (layout/pre_core.py) and extracted by signoff, an
 | M | The same command on commit 6af0880, which carries the same circuits and benches: 125 tests passed, every row at tt, ss_cold, ss_hot, ff_hot and sf_cold and the 25-sample mismatch run at tt, and SIGNOFF FAIL only because step_sel was met and its pending row had not been removed (stopped by hand after the spec check) |
 | L | The same command on commit b17cd4e, with the settle switches across the elements but before the wells' starting guesses and 1000 Newton iterations: SIGNOFF FAIL (exit 2, 43 minutes), because chan_gain fell back to a transient operating point in 10 of the 25 mismatch samples (design failures, note 31) |
 | K | The same command on commit 5e2899f, before the settle switches across the elements: exit 0, about 20 minutes |
-| H | `signoff sim` single-bench runs named in doc/design_failures.rst (notes 23 to 26 and 30 to 32), the powerup_well15_1s deck run to 5 s without its tone (note 32), and `make crossings` (doc/crossings.rst) |
+| H | `signoff sim` single-bench runs named in doc/design_failures.rst (notes 23 to 26 and 30 to 32), the powerup_well15_1s deck run to 5 s without its tone (note 32), `make crossings` (doc/crossings.rst), and a klayout.db measurement of the poly contacts of the core drawn at commit d23ac02, made once and not part of CI (note 33) |
 
 The table gives each row's worst figure in run R.
 
@@ -75,6 +75,7 @@ The table gives each row's worst figure in run R.
 | Output 1 ms after a code step 0 to 15 (project row) | within 5 mV | +20.2 mV | tt | missed | extracted core |
 | Output 10 ms after settle release, both ramps and supplies (project row) | within 10 mV | +465 mV | tt, 1.98 V, 10 ms ramp | missed | extracted core |
 | Drawn core alone, gain at 1 kHz (pre_core.toml) | 39.5 to 40.5 dB | 39.73 to 40.37 dB | sf_cold, ff_hot | met | extracted core |
+| Drawn core, npc around each poly contact (kit rule licon.15, which the sign-off's DRC does not check) | at least 0.1 um | 0.100 um (run H) | gate pads | met | layout |
 | Drawn core, bounding box (stretch) | no limit | 171,234 um2 | - | measured | layout |
 
 After power-up with the sensors quiet, the power-up rows above read the channel's gain at code 15 150 ms and 1 s after ctrl releases settle, and 10 s after it at tt, and at code 1 1 s after it, on the extracted core, which carries no well junction. The powerup_well15 rows read code 15 300 ms and 1 s after the release at ss_hot and ff_hot with the kit's n-well junction on each element's well. The release rows read THD and gain at code 1 150 ms after a release with a 10 mVpp tone running. No other code or time after power-up is read by a row. Run H read preamplifier A up to 5 s after the release with the junctions at ss_hot and ff_hot (within +0.71 mV to +2.52 mV of vmid), and powerup_settle reads the output 10 ms after the release at every corner.
