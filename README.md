@@ -22,6 +22,7 @@ The preamplifier core is drawn (layout/pre_core.py) and extracted by signoff, an
 
 | Run | What was run |
 |---|---|
+| T | `bash .ci/run` on a clean clone of commit f10f331 with an empty HOME, after the nulling resistor's upper head was drawn as the mirror of its lower head (design failures, note 33): exit 0, 48 minutes, 132 tests passed, SIGNOFF OPEN for himpreamp, SIGNOFF PASS for pre_core (DRC, LVS, extraction and the drawn core's rows), faults 4 of 4; every figure of the table below reads as in run R |
 | S | `bash .ci/run` on a clean clone of commit 17b56c2 with an empty HOME, after the feedback chain's place was taken from CD's width (the same drawn geometry) and comment changes: exit 0, 48 minutes, 132 tests passed, SIGNOFF OPEN for himpreamp, SIGNOFF PASS for pre_core, faults 4 of 4, and every one of the 295 figures of run R again |
 | R | `bash .ci/run` on a clean clone of commit 9c57b76 with an empty HOME: exit 0, 49 minutes on 8 cores, 132 tests passed, SIGNOFF OPEN for himpreamp (every failed row is on signoff/pending), SIGNOFF PASS for pre_core, faults 4 of 4. Every row at tt, ss_cold, ss_hot, ff_hot and sf_cold, the 25-sample mismatch run at tt, and the planted faults. The figures below come from this run unless they name another |
 | Q | The same command on commit 801e789, with the clamp twin but before vga_pm's noopiter: SIGNOFF FAIL (exit 2, 48 minutes), because op_vga_pm lost its operating point at sf_cold (-96.9 mV) and step_sel read +16.3 mV at tt (design failures, note 32); the figures it printed for pre_psrr, chan_offset, chan_thd_full, step_code and powerup_settle are those of run R |
@@ -41,7 +42,7 @@ The table gives each row's worst figure in run R.
 | Preamplifier high -3 dB corner | at least 20 kHz | 31.6 kHz | sf_cold | met | extracted core |
 | Preamplifier input-referred noise, 20 Hz to 20 kHz, .noise | at most 10 uVrms | 5.73 uVrms | ff_hot | met | extracted core |
 | Pseudo-resistor noise, estimate beside .noise (project row) | at most 0.8 uVrms | 0.290 uVrms | ff_hot | met | extracted core |
-| Noise with the pseudo-resistor and input clamp estimates in quadrature (project row) | at most 10 uVrms | 5.70 uVrms | ff_hot | met | extracted core |
+| Noise with the pseudo-resistor and input clamp estimates in quadrature (project row) | at most 10 uVrms | 5.95 uVrms | ff_hot | met | extracted core |
 | Preamplifier PSRR at 1 kHz (stretch) | at least 60 dB | 61.3 dB | sf_cold | met | extracted core |
 | Channel gain error, codes 1 to 15, each channel, from the operating point | within 0.7 dB | +0.368 dB | ff_hot | met | extracted core |
 | Channel gain error, 25 mismatch samples at tt | within 0.7 dB | +0.095 dB | tt | met | extracted core |
