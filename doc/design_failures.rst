@@ -210,7 +210,6 @@ The first drawing put XMCS in the clamp's block, so the ins track ran beside inp
 The first CI run with the twin (run Q of the README, commit 801e789) met the rows of this note and every other row met before, but three. op_vga_pm lost its operating point at sf_cold: plain Newton, gmin stepping and source stepping failed, and the transient op left vmid_f 91 mV low. Starting guesses at the element wells and at ins, gminsteps, srcsteps, 5000 Newton iterations, pivrel and pivtol did not help; the same deck converged with the twin's lines taken out and failed with XCX alone on vss, so the loss rides on the matrix, not on the twin's DC. vga_pm now starts with gmin stepping (noopiter), which converges at all five corners. step_sel read +16.3 mV at tt, against +2.99 mV in run M, and step_code +20.2 mV at tt, both met at the other corners: the end state's operating point resolves the preamplifier's DC to about 1 mV (note 23), and noopiter on the tt deck gave +7.2 mV and -35.8 mV. step_sel is now in signoff/pending with step_code. In powerup_settle's worst case, tt at 1.98 V with the 10 ms ramp, the preamplifier sat 31.1 mV below its operating point 10 ms after release, against 16.3 mV in run M; after the 10 us ramp the same case reads +1.6 mV. With run Q's deck changed by hand, that case read +3.3 mV with the twin taken out, -15.3 mV with XCX on vss, -5.1 mV with 15 of XCX's units, and -29.8 mV with 15 units on two XMCS in series, so the release after the slow ramp moves with inp's capacitance by steps that no trial made smooth. The row was open before and stays in signoff/pending.
 
 
-
 33. Contact of the nulling resistor's upper head at the poly's end
 ==================================================================
 

@@ -250,14 +250,13 @@ def resistor(canvas, x, y, length):
     canvas.rect("psdm", x - 0.11, y - 0.11, x + 0.46, top + 0.11)
     canvas.rect("npc", x - 0.095, y - 0.095, x + 0.445, top + 0.095)
     for end, inward in ((y, 1), (top, -1)):
-        # (layer, left, right, and the span in um measured inwards from this end of the poly)
-        for layer, left, right, near, far in (("licon", 0.08, 0.27, 0.08, 2.08), ("li", 0, 0.35, 0, 2.16),
-                                              ("mcon", 0.09, 0.26, 0.15, 2.0), ("met1", 0.03, 0.32, 0.05, 2.1)):
-            low, high = sorted((end + inward * near, end + inward * far))
-            if layer == "mcon":
-                canvas.cuts(layer, x + left, low, x + right, high)
-            else:
-                canvas.rect(layer, x + left, low, x + right, high)
+        # spans measured inwards from this end of the poly, as (low, high)
+        licon, li, mcon, met1 = (sorted((end + inward * near, end + inward * far))
+                                 for near, far in ((0.08, 2.08), (0, 2.16), (0.15, 2.0), (0.05, 2.1)))
+        canvas.rect("licon", x + 0.08, licon[0], x + 0.27, licon[1])
+        canvas.rect("li", x, li[0], x + 0.35, li[1])
+        canvas.cuts("mcon", x + 0.09, mcon[0], x + 0.26, mcon[1])
+        canvas.rect("met1", x + 0.03, met1[0], x + 0.32, met1[1])
     return (x + 0.175, y + 1.0), (x + 0.175, top - 1.0)
 
 
