@@ -88,7 +88,7 @@ The figures of this section come from the runs below.
 =====  ============================================================================================================
 Run    What was run
 =====  ============================================================================================================
-CI     ``bash .ci/run`` on a clean clone of commit 9c57b76 (run R of the README), whose figures runs S on commit 17b56c2 and T on commit f10f331 repeat: every row at tt, ss_cold, ss_hot, ff_hot and sf_cold, the 25-sample mismatch run at tt, the planted faults and signoff/pre_core.toml
+CI     ``bash .ci/run`` on a clean clone of commit 9c57b76 (run R of the README), whose figures runs S, T and U on commits 17b56c2, f10f331 and c9369c7 repeat: every row at tt, ss_cold, ss_hot, ff_hot and sf_cold, the 25-sample mismatch run at tt, the planted faults and signoff/pre_core.toml
 P      ``make plots`` on commit 6af0880, before the settle switches across the elements and the clamp twin: plot_gain, plot_noise and plot_spectrum at tt (section 7)
 H      Single-bench runs of ``signoff sim`` named in the design failures, notes 23 to 26 and 30 to 32, and the powerup_well15_1s deck run to 5 s without its tone at ss_hot and ff_hot on commit e88cea9 (note 32)
 =====  ============================================================================================================

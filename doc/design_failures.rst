@@ -213,4 +213,4 @@ The first CI run with the twin (run Q of the README, commit 801e789) met the row
 33. Contact of the nulling resistor's upper head at the poly's end
 ==================================================================
 
-The upper head of the OTA's nulling resistor (res_high_po, 0.35 um wide) was drawn with the lower head's offsets measured from its own base, so its 0.19 x 2 um contact ran to the end of the poly: npc enclosed it by 0.095 um, under the 0.1 um of the kit's rule licon.15, and the poly did not enclose it at that end. The sign-off's DRC makes neither check. The upper head is now the mirror of the lower: its contact sits 0.08 um in from the poly's end and 0.175 um inside npc, and the resistor's body and pins are where they were. A klayout.db measurement of every poly contact of the core drawn at commit d23ac02, made once and not part of CI, finds each of them enclosed by npc by at least 0.100 um, the gate pads' enclosure, and by poly by at least 0.080 um.
+The upper head of the OTA's nulling resistor (res_high_po, 0.35 um wide) was drawn with the lower head's offsets measured from its own base, so its 0.19 x 2 um contact ran to the end of the poly: npc enclosed it by 0.095 um, under the 0.1 um of the kit's rule licon.15, and the poly did not enclose it at that end (a klayout.db measurement of the core drawn at commit a037bdc). The sign-off's DRC makes neither check. The upper head is now the mirror of the lower: its contact sits 0.08 um in from the poly's end and 0.175 um inside npc, and the resistor's body and pins are where they were. A klayout.db measurement of every poly contact of the core drawn at commit d23ac02, made once and not part of CI, finds each of them enclosed by npc by at least 0.100 um, the gate pads' enclosure, and by poly by at least 0.080 um.

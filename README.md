@@ -22,6 +22,7 @@ The preamplifier core is drawn (layout/pre_core.py) and extracted by signoff, an
 
 | Run | What was run |
 |---|---|
+| U | `bash .ci/run` on a clean clone of commit c9369c7 with an empty HOME, after the resistor heads' drawing code was simplified (the same drawn geometry): exit 0, 46 minutes, 132 tests passed, SIGNOFF OPEN for himpreamp, SIGNOFF PASS for pre_core, faults 4 of 4, and a values file identical to run T's |
 | T | `bash .ci/run` on a clean clone of commit f10f331 with an empty HOME, after the nulling resistor's upper head was drawn as the mirror of its lower head (design failures, note 33): exit 0, 48 minutes, 132 tests passed, SIGNOFF OPEN for himpreamp, SIGNOFF PASS for pre_core (DRC, LVS, extraction and the drawn core's rows), faults 4 of 4; every figure of the table below reads as in run R |
 | S | `bash .ci/run` on a clean clone of commit 17b56c2 with an empty HOME, after the feedback chain's place was taken from CD's width (the same drawn geometry) and comment changes: exit 0, 48 minutes, 132 tests passed, SIGNOFF OPEN for himpreamp, SIGNOFF PASS for pre_core, faults 4 of 4, and every one of the 295 figures of run R again |
 | R | `bash .ci/run` on a clean clone of commit 9c57b76 with an empty HOME: exit 0, 49 minutes on 8 cores, 132 tests passed, SIGNOFF OPEN for himpreamp (every failed row is on signoff/pending), SIGNOFF PASS for pre_core, faults 4 of 4. Every row at tt, ss_cold, ss_hot, ff_hot and sf_cold, the 25-sample mismatch run at tt, and the planted faults. The figures below come from this run unless they name another |
@@ -31,7 +32,7 @@ The preamplifier core is drawn (layout/pre_core.py) and extracted by signoff, an
 | M | The same command on commit 6af0880, which carries the same circuits and benches: 125 tests passed, every row at tt, ss_cold, ss_hot, ff_hot and sf_cold and the 25-sample mismatch run at tt, and SIGNOFF FAIL only because step_sel was met and its pending row had not been removed (stopped by hand after the spec check) |
 | L | The same command on commit b17cd4e, with the settle switches across the elements but before the wells' starting guesses and 1000 Newton iterations: SIGNOFF FAIL (exit 2, 43 minutes), because chan_gain fell back to a transient operating point in 10 of the 25 mismatch samples (design failures, note 31) |
 | K | The same command on commit 5e2899f, before the settle switches across the elements: exit 0, about 20 minutes |
-| H | `signoff sim` single-bench runs named in doc/design_failures.rst (notes 23 to 26 and 30 to 32), the powerup_well15_1s deck run to 5 s without its tone (note 32), `make crossings` (doc/crossings.rst), and a klayout.db measurement of the poly contacts of the core drawn at commit d23ac02, made once and not part of CI (note 33) |
+| H | `signoff sim` single-bench runs named in doc/design_failures.rst (notes 23 to 26 and 30 to 32), the powerup_well15_1s deck run to 5 s without its tone (note 32), `make crossings` (doc/crossings.rst), and a klayout.db measurement of the poly contacts of the cores drawn at commits a037bdc and d23ac02, made once and not part of CI (note 33) |
 
 The table gives each row's worst figure in run R.
 
